@@ -1,0 +1,31 @@
+# crest-hold build and checks
+PYTHON ?= python3
+CELLS := core sampler phases bias
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SPICE := $(wildcard spice/*.spice)
+
+.PHONY: all wired sim test check clean
+
+all: wired
+
+wired: $(CELLS:%=build/wired/%.spice)
+
+build/wired/%.spice: spice/%.spice scripts/wire_loads.py $(SPICE)
+	$(PYTHON) scripts/wire_loads.py $*
+
+# whole sample-and-hold at tt: full-scale sine from power-up
+sim: wired
+	signoff sim signoff/crest_hold.toml sine --corner tt
+	$(PYTHON) scripts/held_samples.py build/signoff/crest_hold.sim.sine/spec/sine/tt/sine.raw --after 20e-6 --samples 16 --plot build/sim/held_tt.png
+
+test:
+	$(PYTHON) -m pytest -q
+
+check: wired test
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

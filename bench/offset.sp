@@ -1,0 +1,24 @@
+crest-hold path-to-path offset at zero input
+
+.include ../spice/crest_hold.spice
+.include stimulus.spice
+
+vsup vdd 0 {vdd}
+iref vdd ibias 10u
+
+vinp inp_src 0 0.9
+vinn inn_src 0 0.9
+
+.ic v(xdut.sump)={vdd-0.32} v(xdut.sumn)={vdd-0.32} v(xdut.vcmfb)=0.75
+
+.control
+save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) i(vsup)
+tran 1n 6.2u 0 2n
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let p1e = v(xdut.p1e)
+let p2e = v(xdut.p2e)
+let ivdd = -i(vsup)
+write offset.raw v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) p1 p2 p1e p2e ivdd
+.endc
+.end

@@ -1,0 +1,168 @@
+* phases: non-overlap, early lead, path skew and power
+.include ../spice/phases.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclock clock 0 pulse(0 {vdd} 249.5n 1n 1n 499n 1u)
+rclock clock clk 100
+
+xphases clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss phases
+
+* Loads as at the top level: the gates of both samplers' and the CMFB's switches on each line,
+* plus wiring. p1 and p2 carry about 200 um of lvt NMOS gate, p1b and p2b about 360 um of PMOS,
+* p1e and p2e the 6 um bottom-plate dummies, p1eb and p2eb the 12 um bottom-plate switches.
+xp1_gate vss p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=206 ps=226.6
+xp2_gate vss p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=206 ps=226.6
+xp1b_gate vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.4 ps=390.98
+xp2b_gate vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.4 ps=390.98
+xp1e_gate vdd p1e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xp2e_gate vdd p2e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xp1eb_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.32 ps=18.48
+xp2eb_gate vdd p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.32 ps=18.48
+xp1_wire p1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xp2_wire p2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xp1b_wire p1b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xp2b_wire p2b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xp1e_wire p1e vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+xp2e_wire p2e vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+xp1eb_wire p1eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+xp2eb_wire p2eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+
+.control
+save v(vdd) i(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
+* A 50 ps step limit is enough, because error control already shortens the step on
+* every edge. Against a 10 ps limit no figure moved by more than 5 ps (skew by 1.3 ps),
+* at a fifth of the run time.
+tran 10p 4u 0 50p
+let level = 0.5 * v(vdd)[0]
+let begin = 2u
+let finish = 4u
+let period = 1u
+
+* Every timing figure is a trig-targ difference, because meas keeps absolute
+* times to 1 ps only. -1 marks a measure that found no crossing.
+
+* non-overlap gaps
+let gap1 = -1
+let gap2 = -1
+let gap3 = -1
+let gap4 = -1
+meas tran gap1 trig v(p1) val=$&level td=$&begin fall=1 targ v(p2) val=$&level td=$&begin rise=1
+meas tran gap2 trig v(p1) val=$&level td=$&begin fall=2 targ v(p2) val=$&level td=$&begin rise=2
+meas tran gap3 trig v(p2) val=$&level td=$&begin fall=1 targ v(p1) val=$&level td=$&begin rise=1
+meas tran gap4 trig v(p2) val=$&level td=$&begin fall=2 targ v(p1) val=$&level td=$&begin rise=2
+let missing = 0
+foreach result gap1 gap2 gap3 gap4
+  if $result < -0.5
+    echo "error: $result found no crossing after two periods"
+    let missing = missing + 1
+  end
+end
+if missing = 0
+  let gaps = vector(4)
+  let gaps[0] = gap1
+  let gaps[1] = gap2
+  let gaps[2] = gap3
+  let gaps[3] = gap4
+  let gap_ns = vecmin(gaps) * 1e9
+  let gap_max_ns = vecmax(gaps) * 1e9
+  echo "gap_ns = $&gap_ns"
+  echo "gap_max_ns = $&gap_max_ns"
+end
+
+* early-phase leads
+let lead1 = -1
+let lead2 = -1
+let lead3 = -1
+let lead4 = -1
+meas tran lead1 trig v(p1e) val=$&level td=$&begin fall=1 targ v(p1) val=$&level td=$&begin fall=1
+meas tran lead2 trig v(p1e) val=$&level td=$&begin fall=2 targ v(p1) val=$&level td=$&begin fall=2
+meas tran lead3 trig v(p2e) val=$&level td=$&begin fall=1 targ v(p2) val=$&level td=$&begin fall=1
+meas tran lead4 trig v(p2e) val=$&level td=$&begin fall=2 targ v(p2) val=$&level td=$&begin fall=2
+let missing = 0
+foreach result lead1 lead2 lead3 lead4
+  if $result < -0.5
+    echo "error: $result found no crossing after two periods"
+    let missing = missing + 1
+  end
+end
+if missing = 0
+  let leads = vector(4)
+  let leads[0] = lead1
+  let leads[1] = lead2
+  let leads[2] = lead3
+  let leads[3] = lead4
+  let lead_ns = vecmin(leads) * 1e9
+  let lead_max_ns = vecmax(leads) * 1e9
+  echo "lead_ns = $&lead_ns"
+  echo "lead_max_ns = $&lead_max_ns"
+end
+
+* sampling instants over three half periods
+let interval1 = -1
+let interval2 = -1
+let interval3 = -1
+meas tran interval1 trig v(p2e) val=$&level td=$&begin fall=1 targ v(p1e) val=$&level td=$&begin fall=1
+meas tran interval2 trig v(p1e) val=$&level td=$&begin fall=1 targ v(p2e) val=$&level td=$&begin fall=2
+meas tran interval3 trig v(p2e) val=$&level td=$&begin fall=2 targ v(p1e) val=$&level td=$&begin fall=2
+let missing = 0
+foreach result interval1 interval2 interval3
+  if $result < -0.5
+    echo "error: $result found no crossing after two periods"
+    let missing = missing + 1
+  end
+end
+if missing = 0
+  let errors = vector(3)
+  let errors[0] = interval1 - period / 2
+  let errors[1] = interval2 - period / 2
+  let errors[2] = interval3 - period / 2
+  let skew_ps = vecmax(abs(errors)) * 1e12
+  echo "skew_ps = $&skew_ps"
+end
+
+* complements against their phases
+let comps = vector(16)
+let slot = 0
+let missing = 0
+foreach name p1 p2 p1e p2e
+  foreach count 1 2
+    set result = {$name}_rise{$count}
+    let $result = -1
+    meas tran $result trig v($name) val=$&level td=$&begin rise=$count targ v({$name}b) val=$&level td=$&begin fall=$count
+    if $result < -0.5
+      echo "error: $result found no crossing after two periods"
+      let missing = missing + 1
+    end
+    let comps[slot] = $result
+    let slot = slot + 1
+
+    set result = {$name}_fall{$count}
+    let $result = -1
+    meas tran $result trig v($name) val=$&level td=$&begin fall=$count targ v({$name}b) val=$&level td=$&begin rise=$count
+    if $result < -0.5
+      echo "error: $result found no crossing after two periods"
+      let missing = missing + 1
+    end
+    let comps[slot] = $result
+    let slot = slot + 1
+  end
+end
+if missing = 0
+  let comp_skew_ns = vecmax(abs(comps)) * 1e9
+  echo "comp_skew_ns = $&comp_skew_ns"
+end
+
+* supply power over two periods
+let supply = -v(vdd) * i(vdd)
+let power = -1
+meas tran power avg supply from=$&begin to=$&finish
+if power < 0
+  echo "error: no supply power over two periods"
+else
+  let power_uw = power * 1e6
+  echo "power_uw = $&power_uw"
+end
+.endc
+
+.end

@@ -1,0 +1,17 @@
+* Bench sources and loads shared by the transient decks
+
+* Vcmref and clock behind their source resistances
+vcmref vcmref_src 0 0.9
+rcmref vcmref_src vcmref 200
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+rclk clk_src clk 100
+
+* input sources behind 200 ohm per side
+rinp inp_src inp 200
+rinn inn_src inn 200
+
+* SAR capacitor DAC stand-in, 1 pF a side
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+xdut vdd 0 inp inn outp outn clk ibias vcmref crest_hold

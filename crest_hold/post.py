@@ -1,0 +1,237 @@
+"""Figures of the transient and loop benches from their raw files."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (
+    MeasureError, average_power, crossings, least_squares, phase_margin,
+    settle_error, value_at, worst,
+)
+from .rawfile import RawFileError, read
+
+SETTLE_DELAY = 400e-9
+END_GUARD = 1e-9
+PERIOD = 1e-6
+
+# hold phase and early sampling phase of each path
+PATHS = {"a": ("p2", "p1e"), "b": ("p1", "p2e")}
+
+
+@dataclass
+class Hold:
+    path: str
+    start: float
+    stop: float
+    held: float
+
+    @property
+    def end(self):
+        return self.stop - END_GUARD
+
+
+class Record:
+    def __init__(self, plot):
+        self.plot = plot
+        self.t = plot.scale
+        self.threshold = 0.5 * float(np.mean(plot["vdd"]))
+
+    def __getitem__(self, name):
+        return self.plot[name]
+
+    def edges(self, phase, direction):
+        return crossings(self.t, self[phase], self.threshold, direction)
+
+    def differential(self, positive, negative):
+        return self[positive] - self[negative]
+
+    def holds(self, begin=float("-inf")):
+        # Phases that rise before begin are passed over, so that the generator's
+        # start-up while the supply ramps is never read as a hold phase.
+        output = self.differential("outp", "outn")
+        found = []
+        for path, (phase, _) in PATHS.items():
+            falls = self.edges(phase, "fall")
+            rises = self.edges(phase, "rise")
+            for start in rises[rises > begin]:
+                later = falls[falls > start]
+                if later.size == 0:
+                    continue
+                hold = Hold(path, float(start), float(later[0]), 0.0)
+                if hold.end <= hold.start:
+                    raise MeasureError(f"hold phase of path {path} at {start:.6g} s is shorter than 1 ns")
+                hold.held = float(value_at(self.t, output, hold.end))
+                found.append(hold)
+        return sorted(found, key=lambda hold: hold.start)
+
+    def inputs(self, holds):
+        source = self.differential("inp_src", "inn_src")
+        sampled = {path: self.edges(early, "fall") for path, (_, early) in PATHS.items()}
+        ends = {path: self.edges(phase, "fall") for path, (phase, _) in PATHS.items()}
+        values = []
+        for hold in holds:
+            before = sampled[hold.path][sampled[hold.path] < hold.start]
+            previous_end = ends[hold.path][ends[hold.path] < hold.start]
+
+            # The sampling instant must fall in the track phase just before this hold phase.
+            if before.size == 0 or (previous_end.size and before[-1] < previous_end[-1]):
+                raise MeasureError(
+                    f"no sampling instant of path {hold.path} before its hold phase at {hold.start:.6g} s"
+                )
+            values.append(float(value_at(self.t, source, before[-1])))
+        return values
+
+
+def of_path(holds, path):
+    return [hold for hold in holds if hold.path == path]
+
+
+def require(count, needed, what):
+    if count < needed:
+        raise MeasureError(f"found {count} {what}, need {needed}")
+
+
+def settle(record, options):
+    # One period before the window, so that its first hold phase has a predecessor for its direction.
+    holds = record.holds(options.after - PERIOD)
+    output = record.differential("outp", "outn")
+    errors = {}
+    for previous, hold in zip(holds, holds[1:]):
+        if hold.start <= options.after:
+            continue
+        direction = "up" if hold.held > previous.held else "down"
+        error = settle_error(record.t, output, hold.start, SETTLE_DELAY, hold.end)
+        errors[(hold.path, direction, hold.start)] = 1000 * error
+
+    kinds = {}
+    for path in PATHS:
+        for direction in ("up", "down"):
+            kind = {key: value for key, value in errors.items() if key[:2] == (path, direction)}
+            require(len(kind), 1, f"hold phases of path {path} stepping {direction} after {options.after:g} s")
+            kinds[f"settle_{path}_{direction}_mv"] = worst(kind, "max")[1]
+    return {"settle_mv": worst(errors, "max")[1], **kinds}
+
+
+def gain(record, options):
+    holds = record.holds(options.after)
+    figures = {}
+    errors = []
+    for path in PATHS:
+        chosen = of_path(holds, path)
+        require(len(chosen), options.samples, f"held samples of path {path} after {options.after:g} s")
+        slope, intercept = least_squares(record.inputs(chosen), [hold.held for hold in chosen])
+        errors.append(abs(slope - 1))
+        figures[f"gain_{path}"] = slope
+        figures[f"offset_{path}_mv"] = 1000 * intercept
+    return {"gain_error_pct": 100 * max(errors), **figures}
+
+
+def sine(record, options):
+    holds = record.holds(options.after)
+    require(len(holds), options.samples, f"held samples after {options.after:g} s")
+    chosen = holds[:options.samples]
+    errors = {
+        (hold.path, hold.start): 1000 * abs(hold.held - source)
+        for hold, source in zip(chosen, record.inputs(chosen))
+    }
+    figures = {"error_mv": worst(errors, "max")[1]}
+    for path in PATHS:
+        kind = {key: value for key, value in errors.items() if key[0] == path}
+        require(len(kind), 1, f"held samples of path {path} among the first {options.samples}")
+        figures[f"error_{path}_mv"] = worst(kind, "max")[1]
+
+    rises = record.edges("p1", "rise")
+    rises = rises[rises > options.after]
+    require(rises.size, 2, f"rising edges of p1 after {options.after:g} s (one whole period)")
+    power = average_power(record.t, record["vdd"], record["ivdd"], rises[0], rises[-1])
+    figures["power_uw"] = 1e6 * power
+    return figures
+
+
+def startup(record, options):
+    common = 0.5 * (record["outp"] + record["outn"]) - record["vcmref_src"]
+    ends = np.concatenate([record.edges(phase, "fall") for phase in ("p1", "p2")])
+    ends = ends[ends > options.after] - END_GUARD
+    require(ends.size, options.samples, f"phase ends after {options.after:g} s")
+    return {"cm_error_mv": 1000 * float(np.max(np.abs(value_at(record.t, common, ends))))}
+
+
+def offset(record, options):
+    holds = record.holds(options.after)
+    means = {}
+    for path in PATHS:
+        chosen = of_path(holds, path)
+        require(len(chosen), 2, f"hold phases of path {path} after {options.after:g} s")
+        means[path] = float(np.mean([hold.held for hold in chosen]))
+    return {
+        "path_offset_mv": 1000 * abs(means["a"] - means["b"]),
+        "offset_a_mv": 1000 * means["a"],
+        "offset_b_mv": 1000 * means["b"],
+    }
+
+
+def loop(plot):
+    if not plot.is_complex:
+        raise MeasureError(f"plot '{plot.plotname}' is not complex, so it holds no ac loop gain")
+    margin, unity, dc_gain = phase_margin(plot.scale, plot["loopgain"])
+    return {"pm_deg": margin, "unity_mhz": unity / 1e6, "dc_gain_db": dc_gain}
+
+
+TRANSIENT = {"settle": settle, "gain": gain, "sine": sine, "startup": startup, "offset": offset}
+LOOPS = ("loop", "cmloop")
+DEFAULT_SAMPLES = {"gain": 8, "sine": 16, "startup": 4}
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m crest_hold.post")
+    parser.add_argument("bench", choices=[*TRANSIENT, *LOOPS])
+    parser.add_argument("--after", type=float, default=None, metavar="SECONDS")
+    parser.add_argument("--samples", type=int, default=None, metavar="N")
+    options = parser.parse_args(argv)
+
+    if options.bench in LOOPS and options.after is not None:
+        parser.error(f"--after does not apply to {options.bench}")
+    if options.samples is not None and options.bench not in DEFAULT_SAMPLES:
+        parser.error(f"--samples does not apply to {options.bench}")
+    if options.samples is None:
+        options.samples = DEFAULT_SAMPLES.get(options.bench)
+    if options.samples is not None and options.samples < 1:
+        parser.error("--samples must be at least 1")
+    if options.after is None:
+        options.after = 0.0
+    return options
+
+
+def bench_figures(options):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    plot = read(Path(folder) / f"{options.bench}.raw")
+    if options.bench in LOOPS:
+        return loop(plot)
+    return TRANSIENT[options.bench](Record(plot), options)
+
+
+def main(argv=None):
+    options = parse(argv)
+    try:
+        results = bench_figures(options)
+        for name, value in results.items():
+            if value is None or not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except (RawFileError, MeasureError) as error:
+        print(f"crest_hold.post {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

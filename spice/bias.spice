@@ -1,0 +1,51 @@
+* Cascode bias, CMFB reference and bottom-plate reference
+.subckt bias ibias vbn vbnc vbp vbpc vbcm vbot vdd vss
+
+* Mirrors use the OTA's unit devices, 2.5 uA each (NMOS W=1 L=2, PMOS W=2 L=1).
+
+* reference diode, 10 uA: four units
+XMR_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR_2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR_3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR_4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vbp leg, 2.5 uA
+XMPN vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vbn leg, 2.5 uA: kept apart from the reference, so ibias and vbn are separate nets
+XMNP vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMND vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vbnc leg, 2.5 uA: long narrow diode for wide-swing NMOS cascodes
+XMCP vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCD vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vbpc leg, 2.5 uA: diode sized so the folding nodes sit about 0.3 V below vdd
+XMQN vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* half-scale replica of one OTA half
+* Its folding node is vbot, so the summing nodes track the real folding nodes. The CMFB-half
+* replica is diode-connected through its cascode, so vbcm is the gate voltage at which the CMFB
+* half balances its leg and only random mismatch is left as CM error.
+XRF_1 vbot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF_2 vbot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF_3 vbot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF_4 vbot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRI_1 vbot vbot rtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRI_2 vbot vbot rtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRT_1 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRT_2 rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP_1 vbcm vbpc vbot vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRP_2 vbcm vbpc vbot vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN_1 vbcm vbnc rsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN_2 vbcm vbnc rsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS rsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRC rsrc vbcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* decoupling: vbot takes the bottom plates' charge at every sampling edge
+XCB vbot vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC vbcm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+.ends bias

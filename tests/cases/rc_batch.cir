@@ -1,0 +1,13 @@
+* rc low-pass run in batch mode with one raw file for all analyses
+vin in 0 pwl(0 0 1n 1) ac 1
+r1 in out 1k
+c1 out 0 1n
+.tran 10n 5u 0 10n
+.ac dec 10 1k 100meg
+.op
+
+.control
+set num_threads=1
+run
+.endc
+.end
