@@ -1,12 +1,21 @@
 # crest-hold build and checks
-PYTHON ?= python3
+VENV := build/venv
+SYSTEM_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := python3
 CELLS := core sampler phases bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPICE := $(wildcard spice/*.spice)
 
-.PHONY: all wired sim test check clean
+.PHONY: all setup wired sim test check clean
 
 all: wired
+
+# Python packages in a virtual environment of the project's own; signoff's post scripts find it on PATH
+setup:
+	test -x $(VENV)/bin/python || $(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
 
 wired: $(CELLS:%=build/wired/%.spice)
 

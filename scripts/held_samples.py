@@ -50,7 +50,7 @@ def main():
             axis.plot(*zip(*chosen), marker, ms=4, ls="none", label=f"held, path {path.upper()}")
         axis.set_xlabel("time (us)")
         axis.set_ylabel("differential (V)")
-        axis.legend(fontsize=7, loc="upper right")
+        axis.legend(fontsize=7, loc="lower left")
         axis.grid(alpha=0.3)
         figure.tight_layout()
         Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
