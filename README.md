@@ -57,7 +57,7 @@ The project's own rows, from the same run:
 | ron_bottom_kohm, bottom-plate switch to vbot | at most 5 kohm | 0.79 | 1.44 (ss_cold) | met |
 | ron_cmfb_out_kohm, CMFB output side and vcmref | at most 100 kohm | 3.8 | 62.7 (ss_cold) | met |
 | ron_cmfb_gate_kohm, CMFB vbcm and vcmfb side | at most 100 kohm | 3.2 | 37.3 (ss_cold) | met |
-| switch_phases_mv, plates at their ports in the real phase sequence | at most 5 mV | 5e-6 | | met |
+| switch_phases_mv, plates at their ports in the real phase sequence | at most 5 mV | 5e-6 | 6e-5 (ss_cold) | met |
 | gap_ns and gap_max_ns, non-overlap of p1 and p2 | 2 to 6 ns | 3.16 | 2.35 (ff_hot), 4.97 (ss_hot) | met |
 | lead_ns and lead_max_ns, early phase ahead of its main phase | 1 to 3 ns | 1.61 | 1.27 (ff_hot), 2.56 (ss_hot) | met |
 | skew_ps, sampling instants from T/2 | at most 20 ps | 5.1 | 40.3 (ss_hot), 26.1 (ss_cold) | missed at ss, pending |
