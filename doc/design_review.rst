@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and calculation. Each finding below is a case
 that failed in the plan, with the fix that the design carries and the run in this project that now
-covers it. Figures are from the schematic at tt unless a corner is named.
+covers it. Figures are from ``signoff run signoff/crest_hold.toml`` on the schematic with wire loads,
+at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
