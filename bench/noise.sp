@@ -7,6 +7,9 @@ crest-hold output noise estimate, hold-phase .noise plus sampled track-phase noi
 etrackp trackp 0 xsa.top_p xsa.bottom_p 1
 etrack track trackp xsa.bottom_n xsa.top_n 1
 
+* simulation temperature as a node voltage, for kT
+btemperature temperature 0 v=temper
+
 .control
 op
 let cm_error_mv = 1000*abs((v(outp)+v(outn))/2 - v(vcmref))
@@ -23,9 +26,18 @@ setplot op1
 noise v(track) vinp dec 20 1k 10g
 let track_rms = onoise_total
 
+* sampled term
+* The track-phase .noise figure reads about 7 % below kT/C, because the kit's model gives an on-switch
+* too little thermal noise. The sampled term is therefore 2kT/Cs, with each Cs read from its capacitor.
+let kelvin = op1.v(temperature) + 273.15
+let cs_p = @c.xsa.xcap_p.c1[capacitance]
+let cs_n = @c.xsa.xcap_n.c1[capacitance]
+let cs_pf = 0.5e12*(cs_p + cs_n)
+let noise_sampled_uvrms = 1e6*sqrt(1.380649e-23*kelvin*(1/cs_p + 1/cs_n))
+
 let noise_hold_uvrms = 1e6*noise2.hold_rms
 let noise_track_uvrms = 1e6*track_rms
-let noise_uvrms = sqrt(noise_hold_uvrms^2 + noise_track_uvrms^2)
-print noise_hold_uvrms noise_track_uvrms noise_uvrms
+let noise_uvrms = sqrt(noise_hold_uvrms^2 + noise_sampled_uvrms^2)
+print cs_pf noise_hold_uvrms noise_sampled_uvrms noise_track_uvrms noise_uvrms
 .endc
 .end

@@ -9,16 +9,19 @@ rclock clock clk 100
 xphases clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss phases
 
 * Loads as at the top level: the gates of both samplers' and the CMFB's switches on each line,
-* plus wiring. p1 and p2 carry about 200 um of lvt NMOS gate, p1b and p2b about 360 um of PMOS,
-* p1e and p2e the 6 um bottom-plate dummies, p1eb and p2eb the 12 um bottom-plate switches.
+* plus wiring. p1 and p2 carry about 200 um of lvt NMOS gate, p1b and p2b about 350 um of PMOS,
+* p1e and p2e the 6 um bottom-plate dummies, p1eb and p2eb the 12 um bottom-plate switches of one
+* path and the 5 um summing-node switches of the other.
 xp1_gate vss p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=206 ps=226.6
 xp2_gate vss p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=206 ps=226.6
-xp1b_gate vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.4 ps=390.98
-xp2b_gate vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.4 ps=390.98
+xp1b_gate vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=350 l=0.15 nf=35 ad=50.75 as=53.65 pd=360.3 ps=380.88
+xp2b_gate vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=350 l=0.15 nf=35 ad=50.75 as=53.65 pd=360.3 ps=380.88
 xp1e_gate vdd p1e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xp2e_gate vdd p2e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xp1eb_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.32 ps=18.48
 xp2eb_gate vdd p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.32 ps=18.48
+xp1eb_sum_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+xp2eb_sum_gate vdd p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
 xp1_wire p1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xp2_wire p2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xp1b_wire p1b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -96,6 +99,34 @@ if missing = 0
   let lead_max_ns = vecmax(leads) * 1e9
   echo "lead_ns = $&lead_ns"
   echo "lead_max_ns = $&lead_max_ns"
+end
+
+* early rise after the other main phase has fallen
+* An early phase that rose before the other main phase fell would join a summing node to the
+* plates of both paths at once.
+let margin1 = -1
+let margin2 = -1
+let margin3 = -1
+let margin4 = -1
+meas tran margin1 trig v(p2) val=$&level td=$&begin fall=1 targ v(p1e) val=$&level td=$&begin rise=1
+meas tran margin2 trig v(p2) val=$&level td=$&begin fall=2 targ v(p1e) val=$&level td=$&begin rise=2
+meas tran margin3 trig v(p1) val=$&level td=$&begin fall=1 targ v(p2e) val=$&level td=$&begin rise=1
+meas tran margin4 trig v(p1) val=$&level td=$&begin fall=2 targ v(p2e) val=$&level td=$&begin rise=2
+let missing = 0
+foreach result margin1 margin2 margin3 margin4
+  if $result < -0.5
+    echo "error: $result found no crossing after two periods"
+    let missing = missing + 1
+  end
+end
+if missing = 0
+  let margins = vector(4)
+  let margins[0] = margin1
+  let margins[1] = margin2
+  let margins[2] = margin3
+  let margins[3] = margin4
+  let early_margin_ns = vecmin(margins) * 1e9
+  echo "early_margin_ns = $&early_margin_ns"
 end
 
 * sampling instants over three half periods

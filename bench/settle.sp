@@ -21,13 +21,15 @@ vinn inn_src 0 pwl(0 0.65 0.25u 0.65 0.251u 1.15 0.75u 1.15 0.751u 0.65 1.25u 0.
 .ic v(xdut.sump)={vdd-0.32} v(xdut.sumn)={vdd-0.32} v(xdut.vcmfb)=0.75
 
 .control
-save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) i(vsup)
+save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) v(xdut.sump) v(xdut.sumn) i(vsup)
 tran 1n 8.6u 0 2n
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
 let p1e = v(xdut.p1e)
 let p2e = v(xdut.p2e)
+let sump = v(xdut.sump)
+let sumn = v(xdut.sumn)
 let ivdd = -i(vsup)
-write settle.raw v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) p1 p2 p1e p2e ivdd
+write settle.raw v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) p1 p2 p1e p2e sump sumn ivdd
 .endc
 .end

@@ -16,7 +16,7 @@ voutn outn 0 dc 0.9
 vvbot vbot 0 dc {vdd-0.3} ac 1
 vsump sump 0 dc {vdd-0.3}
 vsumn sumn 0 dc {vdd-0.3}
-xsampler inp inn outp outn sump sumn vbot vdd 0 vdd 0 vdd 0 vdd 0 sampler
+xsampler inp inn outp outn sump sumn vbot vdd 0 vdd 0 vdd 0 0 vdd 0 sampler
 
 * cmfb with both phases on
 * Each output then reaches vcmref through pair A and pair B, two output-side gates in series for
@@ -40,6 +40,7 @@ vcheck_se check_se 0 pulse(0 {vdd} 1n 1n 1n 184n 400n)
 vcheck_seb check_seb 0 pulse({vdd} 0 1n 1n 1n 184n 400n)
 vcheck_h check_h 0 pulse(0 {vdd} 201n 1n 1n 189n 400n)
 vcheck_hb check_hb 0 pulse({vdd} 0 201n 1n 1n 189n 400n)
+vcheck_heb check_heb 0 pulse({vdd} 0 201n 1n 1n 184n 400n)
 vcheck_inp check_inp 0 pwl(0 1.15 395n 1.15 396n 0.65)
 vcheck_inn check_inn 0 pwl(0 1.05 395n 1.05 396n 0.75)
 vcheck_outp check_outp 0 pwl(0 0.65 395n 0.65 396n 1.15)
@@ -48,7 +49,7 @@ vcheck_vbot check_vbot 0 {vdd-0.3}
 vcheck_sump check_sump 0 pwl(0 {vdd-0.25} 395n {vdd-0.25} 396n {vdd-0.35})
 vcheck_sumn check_sumn 0 pwl(0 {vdd-0.27} 395n {vdd-0.27} 396n {vdd-0.33})
 xsampler_check check_inp check_inn check_outp check_outn check_sump check_sumn check_vbot
-+ check_s check_sb check_se check_seb check_h check_hb vdd 0 sampler
++ check_s check_sb check_se check_seb check_h check_hb check_heb vdd 0 sampler
 
 * phase check, cmfb
 vcheck_p1 check_p1 0 pulse(0 {vdd} 1n 1n 1n 189n 400n)

@@ -57,6 +57,23 @@ def least_squares(x, y):
     return float(slope), float(y.mean() - slope * x.mean())
 
 
+def linear_fit(columns, y):
+    """Least-squares coefficients of y against the columns and a constant, the constant last."""
+    y = np.asarray(y, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in columns]
+    if any(column.shape != y.shape for column in columns):
+        raise MeasureError("every column of a fit needs one value a sample")
+    matrix = np.column_stack(columns + [np.ones(y.size)])
+    if y.size <= matrix.shape[1]:
+        raise MeasureError(f"a fit of {matrix.shape[1]} terms needs more than {matrix.shape[1]} samples, not {y.size}")
+
+    # A badly conditioned fit would split one effect between two columns at random.
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1] or np.linalg.cond(matrix) > 1e6:
+        raise MeasureError("the columns of the fit are not independent")
+    coefficients, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    return [float(value) for value in coefficients]
+
+
 def average_power(t, vdd, idd, t_start, t_stop):
     t = np.asarray(t, dtype=float)
     if not t_start < t_stop:

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (
-    MeasureError, average_power, crossings, least_squares, phase_margin,
+    MeasureError, average_power, crossings, least_squares, linear_fit, phase_margin,
     settle_error, value_at, worst,
 )
 from .rawfile import RawFileError, read
@@ -18,6 +18,7 @@ from .rawfile import RawFileError, read
 SETTLE_DELAY = 400e-9
 END_GUARD = 1e-9
 PERIOD = 1e-6
+FULL_SCALE = 1.0
 
 # hold phase and early sampling phase of each path
 PATHS = {"a": ("p2", "p1e"), "b": ("p1", "p2e")}
@@ -104,7 +105,12 @@ def settle(record, options):
     for previous, hold in zip(holds, holds[1:]):
         if hold.start <= options.after:
             continue
-        direction = "up" if hold.held > previous.held else "down"
+
+        # A hold that follows a level within half of full scale is no full-scale step.
+        step = hold.held - previous.held
+        if abs(step) <= FULL_SCALE / 2:
+            continue
+        direction = "up" if step > 0 else "down"
         error = settle_error(record.t, output, hold.start, SETTLE_DELAY, hold.end)
         errors[(hold.path, direction, hold.start)] = 1000 * error
 
@@ -114,21 +120,47 @@ def settle(record, options):
             kind = {key: value for key, value in errors.items() if key[:2] == (path, direction)}
             require(len(kind), 1, f"hold phases of path {path} stepping {direction} after {options.after:g} s")
             kinds[f"settle_{path}_{direction}_mv"] = worst(kind, "max")[1]
-    return {"settle_mv": worst(errors, "max")[1], **kinds}
+    figures = {"settle_mv": worst(errors, "max")[1], **kinds}
+
+    # summing nodes against the supply, for the junctions of their PMOS switches
+    window = record.t > options.after
+    if not np.any(window):
+        raise MeasureError(f"no samples after {options.after:g} s")
+    above = np.maximum(record["sump"], record["sumn"]) - record["vdd"]
+    figures["sum_overshoot_v"] = float(np.max(above[window]))
+    return figures
 
 
 def gain(record, options):
-    holds = record.holds(options.after)
+    # One period before the window, so that the first held sample has a predecessor.
+    holds = record.holds(options.after - PERIOD)
+    previous = dict(zip([hold.start for hold in holds[1:]], holds))
+    holds = [hold for hold in holds if hold.start > options.after]
     figures = {}
     errors = []
+    memories = []
     for path in PATHS:
         chosen = of_path(holds, path)
         require(len(chosen), options.samples, f"held samples of path {path} after {options.after:g} s")
-        slope, intercept = least_squares(record.inputs(chosen), [hold.held for hold in chosen])
+        inputs = record.inputs(chosen)
+        held = [hold.held for hold in chosen]
+        slope, intercept = least_squares(inputs, held)
         errors.append(abs(slope - 1))
         figures[f"gain_{path}"] = slope
         figures[f"offset_{path}_mv"] = 1000 * intercept
-    return {"gain_error_pct": 100 * max(errors), **figures}
+
+        # memory: the share of the previous held sample, the other path's, in this one
+        if any(hold.start not in previous for hold in chosen):
+            raise MeasureError(f"the first held sample of path {path} after {options.after:g} s has no predecessor")
+        before = [previous[hold.start].held for hold in chosen]
+
+        # The fit carries the static bend of the transfer too. At ss_hot the held value bends by
+        # about -0.003 x^3, and over eight samples a straight fit read part of it as memory.
+        x = np.asarray(inputs)
+        _, memory, _, _, _ = linear_fit([inputs, before, x ** 2, x ** 3], held)
+        memories.append(abs(memory))
+        figures[f"memory_{path}_pct"] = 100 * memory
+    return {"gain_error_pct": 100 * max(errors), "memory_pct": 100 * max(memories), **figures}
 
 
 def sine(record, options):

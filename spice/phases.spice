@@ -162,7 +162,7 @@ Xp2b_stage3_p p2b p2b_stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25
 
 * gap feedback
 * Taken from the loaded output, so the other phase waits for this one to fall.
-* 1.3 um long sets the gap less the lead to about 1.7 ns.
+* 1 um long sets the gap less the lead to about 1.5 ns at tt.
 Xfeedback1_first_n feedback1_b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfeedback2_first_n feedback2_b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfeedback1_first_p feedback1_b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

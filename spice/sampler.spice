@@ -1,5 +1,5 @@
 * sampler
-.subckt sampler inp inn outp outn sump sumn vbot s sb se seb h hb vdd vss
+.subckt sampler inp inn outp outn sump sumn vbot s sb se seb h hb heb vdd vss
 
 * sampling capacitors
 * The path's bottom-plate node becomes the summing node in hold, so it takes the MIM top plate
@@ -42,9 +42,12 @@ Xhold_top_nmos_n top_n h outn vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 nf=5 a
 Xhold_top_pmos_n top_n hb outn vdd sky130_fd_pr__pfet_01v8 w=49.5 l=0.15 nf=90 ad=7.178 as=7.337 pd=75.6 ps=77.28
 
 * hold switches to the summing nodes
+* Gated by the early complement of the hold phase, so each opens before the top-plate gate. The top
+* gate's level-dependent charge then lands on the floating bottom plate, which is reset to vbot in the
+* next track phase, and never on the summing node that the other path inherits.
 * PMOS alone as above, 4.2 kohm at ss_cold at vbot - 50 mV. Inner strip on the summing node
-Xhold_bottom_p sump hb bottom_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+Xhold_bottom_p sump heb bottom_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 * as the p side
-Xhold_bottom_n sumn hb bottom_n vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+Xhold_bottom_n sumn heb bottom_n vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 
 .ends sampler

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from crest_hold.measure import (
-    MeasureError, average_power, crossings, least_squares, phase_margin,
+    MeasureError, average_power, crossings, least_squares, linear_fit, phase_margin,
     settle_error, value_at, worst,
 )
 
@@ -82,6 +82,29 @@ def test_least_squares_recovers_line():
         least_squares([0.1], [0.2])
     with pytest.raises(MeasureError):
         least_squares([0.1, 0.1], [0.2, 0.3])
+
+
+def test_linear_fit_separates_two_columns():
+    x = np.linspace(-0.5, 0.5, 8)[[5, 1, 4, 3, 0, 7, 2, 6]]
+    previous = np.linspace(-0.5, 0.5, 8)[[2, 1, 2, 4, 5, 7, 6, 0]]
+    gain, memory, offset = linear_fit([x, previous], 0.998 * x - 0.0012 * previous + 0.0007)
+    assert gain == pytest.approx(0.998, rel=1e-12)
+    assert memory == pytest.approx(-0.0012, rel=1e-9)
+    assert offset == pytest.approx(0.0007, rel=1e-9)
+
+    # columns swapped give the coefficients swapped
+    memory, gain, _ = linear_fit([previous, x], 0.998 * x - 0.0012 * previous + 0.0007)
+    assert (gain, memory) == (pytest.approx(0.998, rel=1e-12), pytest.approx(-0.0012, rel=1e-9))
+
+
+def test_linear_fit_refuses_dependent_columns_and_short_records():
+    x = np.linspace(-0.5, 0.5, 8)
+    with pytest.raises(MeasureError):
+        linear_fit([x, 0.99 * x + 0.001], x)
+    with pytest.raises(MeasureError):
+        linear_fit([x[:3], x[:3] ** 2], x[:3])
+    with pytest.raises(MeasureError):
+        linear_fit([x, x ** 2], x[:7])
 
 
 def test_average_power_over_window():

@@ -10,8 +10,9 @@ from waveforms import bench, staircase, write_raw
 
 FIGURE_LINE = re.compile(r"^\s*\S+\s*=\s*\S+", re.MULTILINE)
 
-# steps between successive hold phases: B down, A up, B up, A down, B down, A up
-SETTLE_LEVELS = [0.5, -0.5, 0.3, 0.45, -0.25, -0.4] * 3
+# Held levels in time order, path A first. Both paths step both ways by more than half of full scale,
+# and two steps (-0.4 to -0.3 and 0.3 to 0.5) are too small to count.
+SETTLE_LEVELS = [0.5, -0.5, 0.3, -0.45, 0.25, -0.4, -0.3, 0.45, -0.25, 0.4, -0.5, 0.3] * 2
 SETTLE_TAU = {"a": 40e-9, "b": 60e-9}
 
 
@@ -56,7 +57,10 @@ def expected_settle(holds, after):
         if hold.start <= after:
             continue
         end = hold.stop - 1e-9 - hold.start
-        direction = "up" if hold.at(end) > previous.at(previous.stop - 1e-9 - previous.start) else "down"
+        step = hold.at(end) - previous.at(previous.stop - 1e-9 - previous.start)
+        if abs(step) <= 0.5:
+            continue
+        direction = "up" if step > 0 else "down"
         error = 1000 * abs(hold.at(400e-9) - hold.at(end))
         name = f"settle_{hold.path}_{direction}_mv"
         kinds[name] = max(kinds.get(name, 0.0), error)
@@ -67,7 +71,7 @@ def test_settle_worst_of_each_kind(post):
     columns, holds = settle_bench()
     result = post("settle", columns, "--after", "0.9e-6")
     expected = expected_settle(holds, 0.9e-6)
-    assert sorted(expected) == sorted(name for name in result if name != "settle_mv")
+    assert sorted(expected) == sorted(name for name in result if name not in ("settle_mv", "sum_overshoot_v"))
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, rel=1e-7), name
     assert result["settle_mv"] == pytest.approx(max(expected.values()), rel=1e-7)
@@ -98,12 +102,42 @@ def test_settle_needs_every_kind(post):
     assert post("settle", columns, "--after", "0.9e-6") is None
 
 
+def test_settle_counts_only_full_scale_steps(post):
+    # Path A steps up by 0.8 V and down by only 0.3 V, so it has no downward full-scale step.
+    columns, _ = bench(9, staircase([0.5, -0.8, 0, 0.8] * 5), tau=SETTLE_TAU)
+    assert post("settle", columns, "--after", "0.9e-6") is None
+
+    # The same pattern with 1.3 V downward steps on path A counts them.
+    columns, _ = bench(9, staircase([-0.5, 0.8, 0, -0.8, 0.5, 0.8, 0, -0.8] * 3), tau=SETTLE_TAU)
+    result = post("settle", columns, "--after", "0.9e-6")
+    assert result is not None and result["settle_a_down_mv"] > 0
+
+
+def test_settle_summing_node_peak(post):
+    columns, _ = settle_bench()
+    columns = dict(columns)
+    columns["sump"] = np.full_like(columns["time"], waveforms.VDD - 0.3)
+    columns["sumn"] = columns["sump"].copy()
+    columns["sumn"][3000] = waveforms.VDD + 0.12
+    columns["sump"][3100] = waveforms.VDD + 0.05
+    assert post("settle", columns, "--after", "0.9e-6")["sum_overshoot_v"] == pytest.approx(0.12, rel=1e-9)
+
+    # a peak before the window is the start of the run, not a step
+    columns["sumn"][3000] = waveforms.VDD - 0.3
+    columns["sump"][100] = waveforms.VDD + 0.5
+    assert post("settle", columns, "--after", "0.9e-6")["sum_overshoot_v"] == pytest.approx(0.05, rel=1e-9)
+
+
 GAIN = {"a": 0.997, "b": 1.002}
 OFFSET = {"a": 1.5e-3, "b": -0.5e-3}
 
+# the gain deck's order: path A holds levels 5 1 4 3 0 7 2 6, path B 1 2 4 5 7 6 0 3
+GAIN_ORDER = [5, 1, 1, 2, 4, 4, 3, 5, 0, 7, 7, 6, 2, 0, 6, 3]
 
-def gain_bench():
-    return bench(9, staircase(np.repeat(np.linspace(-0.5, 0.5, 8), 2)), gain=GAIN, offset=OFFSET)
+
+def gain_bench(memory=None, bend=0.0):
+    levels = np.linspace(-0.5, 0.5, 8)[GAIN_ORDER]
+    return bench(9, staircase(levels), gain=GAIN, offset=OFFSET, memory=memory, bend=bend)
 
 
 def test_gain_of_each_path(post):
@@ -114,6 +148,35 @@ def test_gain_of_each_path(post):
     assert result["gain_b"] == pytest.approx(1.002, rel=1e-7)
     assert result["offset_a_mv"] == pytest.approx(1.5, rel=1e-6)
     assert result["offset_b_mv"] == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_memory_of_the_previous_sample(post):
+    columns, _ = gain_bench()
+    assert post("gain", columns, "--after", "0.1e-6")["memory_pct"] == pytest.approx(0, abs=1e-9)
+
+    for memory in ({"a": -1e-3, "b": 4e-4}, {"a": 4e-4, "b": -1e-3}):
+        columns, _ = gain_bench(memory)
+        result = post("gain", columns, "--after", "0.1e-6")
+        assert result["memory_a_pct"] == pytest.approx(100 * memory["a"], rel=1e-6)
+        assert result["memory_b_pct"] == pytest.approx(100 * memory["b"], rel=1e-6)
+        assert result["memory_pct"] == pytest.approx(0.1, rel=1e-6)
+        assert result["gain_a"] == pytest.approx(GAIN["a"], abs=2e-5)
+
+
+def test_memory_apart_from_a_bent_transfer(post):
+    # a cubic bend as at ss_hot, with no memory and with a known one
+    columns, _ = gain_bench(bend=-3e-3)
+    assert post("gain", columns, "--after", "0.1e-6")["memory_pct"] == pytest.approx(0, abs=1e-9)
+    columns, _ = gain_bench({"a": 2e-4, "b": -1.5e-4}, bend=-3e-3)
+    result = post("gain", columns, "--after", "0.1e-6")
+    assert result["memory_a_pct"] == pytest.approx(0.02, rel=1e-6)
+    assert result["memory_b_pct"] == pytest.approx(-0.015, rel=1e-6)
+
+
+def test_memory_needs_a_scrambled_order(post):
+    # Each level held by A and then by B makes B's previous sample its own input.
+    columns, _ = bench(9, staircase(np.repeat(np.linspace(-0.5, 0.5, 8), 2)), gain=GAIN, offset=OFFSET)
+    assert post("gain", columns, "--after", "0.1e-6") is None
 
 
 def test_gain_paths_follow_their_phases(post):
@@ -130,7 +193,7 @@ def test_gain_ignores_a_hold_phase_cut_by_the_record(post):
     columns, _ = gain_bench()
     kept = columns["time"] <= 8.7e-6
     cut = {name: values[kept] for name, values in columns.items()}
-    assert post("gain", cut, "--after", "0.1e-6") == post("gain", columns, "--after", "0.1e-6")
+    assert post("gain", cut, "--after", "0.1e-6") == pytest.approx(post("gain", columns, "--after", "0.1e-6"), rel=1e-9, abs=1e-9)
 
 
 def test_gain_needs_enough_samples(post):
@@ -241,7 +304,7 @@ def test_binary_and_ascii_raw_files_give_same_figures(post):
     columns, _ = settle_bench(cycles=5)
     binary = post("settle", columns, "--after", "0.9e-6")
     ascii = post("settle", columns, "--after", "0.9e-6", ascii=True)
-    assert len(binary) == 5
+    assert len(binary) == 6
     assert binary == pytest.approx(ascii, rel=1e-7)
 
 
@@ -269,7 +332,7 @@ def test_command_line_prints_figures(tmp_path, run_post, settle_columns, ascii):
     result = run_post(tmp_path, "settle", "--after", "0.9e-6")
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["settle_mv", "settle_a_up_mv", "settle_a_down_mv", "settle_b_up_mv", "settle_b_down_mv"]
+    assert names == ["settle_mv", "settle_a_up_mv", "settle_a_down_mv", "settle_b_up_mv", "settle_b_down_mv", "sum_overshoot_v"]
 
 
 def cut(data):
@@ -277,7 +340,8 @@ def cut(data):
 
 
 def wrong_count(data):
-    return data.replace(b"No. Variables: 12", b"No. Variables: 13", 1)
+    count = int(re.search(rb"No. Variables: (\d+)", data).group(1))
+    return data.replace(b"No. Variables: %d" % count, b"No. Variables: %d" % (count + 1), 1)
 
 
 def text_value(data):

@@ -69,15 +69,18 @@ class Hold:
         return self.target + (self.initial - self.target) * math.exp(-seconds / self.tau)
 
 
-def bench(cycles, source, gain=None, offset=None, tau=None, common=None, supply_current=None):
+def bench(cycles, source, gain=None, offset=None, tau=None, common=None, supply_current=None, memory=None,
+          bend=0.0):
     """Return the raw columns of a sample-and-hold run and its hold phases.
 
     source maps a time array to the ideal differential input. Path A holds
-    gain["a"] * input + offset["a"] with time constant tau["a"], as does B.
+    gain["a"] * input + bend * input ** 3 + offset["a"] + memory["a"] * (the
+    previous held value) with time constant tau["a"], as does B.
     """
     gain = gain or {"a": 1.0, "b": 1.0}
     offset = offset or {"a": 0.0, "b": 0.0}
     tau = tau or {"a": 1e-12, "b": 1e-12}
+    memory = memory or {"a": 0.0, "b": 0.0}
 
     index = np.arange(cycles * PERIOD_STEPS + 1)
     t = index * STEP
@@ -92,7 +95,7 @@ def bench(cycles, source, gain=None, offset=None, tau=None, common=None, supply_
             ("a", base + P2_RISE, base + P2_FALL, base + P1E_FALL),
         ):
             value = float(vin[sample]) if sample >= 0 else 0.0
-            target = gain[path] * value + offset[path]
+            target = gain[path] * value + bend * value ** 3 + offset[path]
             holds.append(Hold(path, rise * STEP, fall * STEP, sample * STEP, value, 0.0, target, tau[path]))
 
     differential = np.zeros_like(t)
@@ -100,6 +103,7 @@ def bench(cycles, source, gain=None, offset=None, tau=None, common=None, supply_
     previous = 0.0
     for hold, first, last in zip(holds, starts, starts[1:]):
         hold.initial = previous
+        hold.target += memory[hold.path] * previous
         elapsed = (index[first:last] - first) * STEP
         differential[first:last] = hold.target + (previous - hold.target) * np.exp(-elapsed / hold.tau)
         previous = hold.at((last - first) * STEP)
@@ -119,6 +123,8 @@ def bench(cycles, source, gain=None, offset=None, tau=None, common=None, supply_
         "p1e": phase(index, P1_RISE, P1E_FALL),
         "p2e": phase(index, P2_RISE, P2E_FALL),
         "vdd": np.full_like(t, VDD),
+        "sump": np.full_like(t, VDD - 0.3),
+        "sumn": np.full_like(t, VDD - 0.3),
         "ivdd": current,
     }
     return columns, holds
