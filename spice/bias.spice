@@ -26,9 +26,9 @@ XMQN vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 XMQD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * half-scale replica of one OTA half
-* Its folding node is vbot, so the summing nodes track the real folding nodes. The CMFB-half
-* replica is diode-connected through its cascode, so vbcm is the gate voltage at which the CMFB
-* half balances its leg and only random mismatch is left as CM error.
+* Its folding node is vbot, so the summing nodes track the real folding nodes. The replica sinks
+* are diode-connected through its cascode, so vbcm is the gate voltage at which the OTA's sinks
+* balance their leg and only random mismatch is left as CM error.
 XRF_1 vbot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRF_2 vbot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRF_3 vbot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,7 +41,7 @@ XRP_1 vbcm vbpc vbot vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XRP_2 vbcm vbpc vbot vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN_1 vbcm vbnc rsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN_2 vbcm vbnc rsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRS rsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS rsrc vbcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRC rsrc vbcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling: vbot takes the bottom plates' charge at every sampling edge

@@ -64,13 +64,14 @@ XM9_2 outn vbnc srcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XM9_3 outn vbnc srcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM9_4 outn vbnc srcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sinks, fixed half on vbn: two bias units, 5 uA
-XM10_1 srcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10_2 srcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM11_1 srcn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM11_2 srcn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* sinks, CMFB half on vcmg: equal to the fixed half, so the CM loop gain stays below the differential one
+* sinks, all on vcmg: four bias units a side, 10 uA
+* Every sink unit takes the CMFB gate, because the SC-CMFB is proportional and its static error is
+* the folding current's mismatch over the sinks' gm. With only half of them on vcmg a mismatch run
+* at tt left 33 mV of output CM error in its worst of 30 samples.
+XM10_1 srcp vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10_2 srcp vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11_1 srcn vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11_2 srcn vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM12_1 srcp vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM12_2 srcp vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM13_1 srcn vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
