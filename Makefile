@@ -22,19 +22,40 @@ wired: $(CELLS:%=build/wired/%.spice)
 build/wired/%.spice: spice/%.spice scripts/wire_loads.py $(SPICE)
 	$(PYTHON) scripts/wire_loads.py $*
 
-# whole sample-and-hold at tt: full-scale sine from power-up
-sim: wired
+# whole sample-and-hold at tt, with the drawn core: full-scale sine from power-up
+sim: wired layout
 	signoff sim signoff/crest_hold.toml sine --corner tt
-	$(PYTHON) scripts/held_samples.py build/signoff/crest_hold.sim.sine/spec/sine/tt/sine.raw --after 20e-6 --samples 16 --plot build/sim/held_tt.png
+	$(PYTHON) scripts/held_samples.py build/signoff/crest_hold-extracted.sim.sine/spec/sine/tt/sine.raw --after 20e-6 --samples 16 --plot build/sim/held_tt.png
 
 test:
 	$(PYTHON) -m pytest -q
 
-check: wired test
+# The configurations judge the drawn core; the second run of crest_hold.toml judges its schematic.
+SCHEMATIC_PASS := -D pass=schematic -D core_layout= -D core_parasitics= -D core_schematic=build/wired/core.spice
+
+check: wired layout test
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "== signoff run signoff/crest_hold.toml $(SCHEMATIC_PASS)"
+	signoff run signoff/crest_hold.toml $(SCHEMATIC_PASS)
 
 clean:
 	rm -rf build
+
+# corner crossings: run by hand before the corners are closed, never by CI
+.PHONY: crossings
+crossings: wired
+	signoff run crossings/crest_hold_crossings.toml
+
+# Drawn core and its picture. The project's virtual environment has no klayout, so these use the EDA python.
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(SYSTEM_PYTHON))
+
+.PHONY: layout layout-png
+
+layout:
+	$(LAYOUT_PYTHON) layout/core.py build/gds/core.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/plots/core_layout.png
