@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and calculation. Each finding below is a case
-that failed in the plan, with the fix that the design carries and the run in this project that now
-covers it. Figures are from ``signoff run signoff/crest_hold.toml`` on the schematic with wire loads,
-at tt unless a corner is named.
+The plan was reviewed before design work by reading and calculation, and the landed first circuit
+was reviewed again by reading its netlists and simulating copies of its benches (findings 9 to 15).
+Each finding below is a case that failed, with the fix that the design carries and the run in this
+project that now covers it. Figures are from ``signoff run signoff/crest_hold.toml`` (extracted
+core) and its schematic pass with ``-D pass=schematic``, at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -54,14 +55,15 @@ at tt unless a corner is named.
      - moderate
      - The core brings out vcmfb and vcmg as separate ports, joined in crest_hold. The cmloop deck
        injects between them.
-     - cmloop bench; the extracted pass is not built yet
+     - cm_pm_deg in the extracted pass (85.1 to 90.1 deg over the four corners)
    * - 7
      - Kind models has no DRC, LVS or extraction check, and a drawn block loses its wire loads, so
        the schematic pass would judge gain and noise without them.
      - serious
      - Wire loads are added by a script into build/wired/, which the listed schematics use.
-       The drawn core gets a configuration of kind analog.
-     - wired schematics in every bench; the core's analog configuration is not built yet
+       The drawn core gets a configuration of kind analog, and CI runs crest_hold.toml twice,
+       on the extracted core and on the wired schematic.
+     - signoff/core.toml (DRC, LVS, extraction, core_gain_db); the schematic pass
    * - 8
      - The frozen decks put 0 V across Cs, so the summing nodes sat at 0.9 V instead of vbot. At
        ss_cold both halves of the hold switch to the summing node are then off and the input pair's
@@ -70,6 +72,60 @@ at tt unless a corner is named.
      - The Cs fixture carries vcmref - vbot (output to summing node). The decks also print the
        summing nodes' DC level against vbot, which must be within 20 mV.
      - loop_dc_sum_mv and cmloop_dc_sum_mv rows (0.07 mV at tt)
+
+   * - 9
+     - A held sample remembers the previous one. The holding path's summing-node switch opened after
+       its top-plate gate, so the gate's level-dependent charge reached the shared summing node
+       (+6.3 mV differential after a +500 mV output, -0.1 % of the previous sample at tt).
+     - serious
+     - The summing-node switch takes the early complement of the hold phase (sampler port heb), so
+       it opens first. The gain bench holds its levels in a scrambled order so that memory can be
+       fitted apart from gain.
+     - memory_pct row at every corner, at most 0.02 % (0.0033 % at tt, 0.014 % at ss_hot); gain
+       error 0.044 % at tt
+   * - 10
+     - Path skew is matched only at tt: 40.3 ps at ss_hot, because rising and falling clock edges
+       pass unlike devices on their way to the two sampling instants.
+     - serious
+     - Not fixed yet. The clock path is to be redesigned so that both sampling instants come from
+       the same kind of transition through identical devices.
+     - skew_ps row, pending
+   * - 11
+     - A full-scale step lifts a summing node above the supply (1.866 V at tt, 1.99 V at ff_hot in
+       the review), which could forward-bias the PMOS switch junctions at another crossing.
+     - moderate
+     - The settle bench prints the peak summing-node level above vdd, held by a row of at most
+       0.3 V. No circuit change was needed at the four corners.
+     - sum_overshoot_v row (0.082 V at tt, 0.169 V at ss_cold); the crossings
+   * - 12
+     - The sampled noise term read 7 % low, because the kit's model gives an on-switch too little
+       thermal noise (83.5 uV at 27 C against 90.2 uV for kT/C).
+     - moderate
+     - The sampled term is 2kT/Cs with both Cs read from the simulated capacitors at the corner.
+       The track-phase .noise figure is printed beside it.
+     - noise_uvrms row (170.6 uV at 27 C, 188.6 uV at 85 C, extracted)
+   * - 13
+     - A hold that follows an equal level was counted as a downward step.
+     - minor
+     - Only holds that step by more than half of full scale are classified.
+     - the settle post script's tests
+   * - 14
+     - A differential clock receiver with identical legs needs a 25 uA tail for 20 ps of skew,
+       which breaks the power limit.
+     - serious
+     - Not used. The redesign of the clock path is to weigh a low-power duty-cycle servo instead.
+     - skew_ps row, pending; power_uw
+   * - 15
+     - The phases bench loaded p1eb and p2eb with 12 um of PMOS gate, against 17 um at the top
+       level once heb exists.
+     - minor
+     - Bench loads follow the top level. A row holds the delay from a main phase falling to the
+       other early phase rising.
+     - early_margin_ns row, at least 0.5 ns (0.82 ns at ff_hot)
+
+Two more faults were found while this was built and are kept in the design failures: a mismatch run
+on the replica that sets vbcm (33 mV of output CM error in the worst of 30 samples) and a coupling
+from each summing node to its own output in the first drawn core (0.031 % of memory).
 
 Checked and found sound in the review: the power arithmetic, sampled noise (99 uV at 85 C), gain
 error at 60 dB (0.12 %), loop bandwidth (about 16 MHz), the folding-node pole (about 250 MHz), the

@@ -42,7 +42,22 @@ while the samplers and the CMFB put about 200 um of lvt NMOS gate on p1 and p2 a
 PMOS gate on p1b and p2b, so the switch edges were several times slower than designed. Each main
 phase and its complement now has three inverters tapered about 3x a stage, and the phases bench
 loads every line with the real gate widths. The gain error at tt fell to 0.14 % and the memory term
-to about -0.1 % (gain and settle benches, tt, schematic). The rest of the memory is not explained yet.
+to about -0.1 % (gain and settle benches, tt, schematic).
+
+The rest of the memory came from the order in which the holding path let go. Its PMOS switch to the
+summing node and its top-plate gate both opened on the main phase edge, the switch last, so the top
+gate's charge, which depends on the held level, reached the shared summing node through Cs. A copy
+of the settle deck at tt showed +6.3 mV differential on the summing nodes in the gap after a +500 mV
+output, and the next path inherited it. The summing-node switch now takes the early complement of
+the hold phase (a sampler port heb, p2eb for path A and p1eb for path B), so it opens first and the
+top gate's charge lands on the floating bottom plate, which is reset to vbot in the next track
+phase. The gain bench now holds its eight levels in a scrambled order, so that a fit can tell the
+memory from the gain. At tt it gives a memory term of +0.0027 % and a gain error of 0.045 %
+(``signoff sim signoff/crest_hold.toml gain --corner tt``, schematic with wire loads).
+
+Note that the output now runs open-loop for the last lead time of each hold, after heb opens. It
+moves by about 42 uV after a full-scale step at tt (0.008 % of the held value), which the settle
+figure counts because it is measured against the level 1 ns before the hold ends.
 
 Settle bench stepped one way a path
 -----------------------------------
@@ -58,3 +73,46 @@ At ff_hot the phase generator gives a short pulse on p2 while the supply ramps, 
 script stopped on it as a hold phase shorter than 1 ns. Hold phases that start before the measured
 window are now passed over, with a test that a pulse before the window leaves the figures unchanged
 and the same pulse inside it fails the run.
+
+Output common mode set by mismatch in the CMFB replica
+------------------------------------------------------
+
+A mismatch row on the loop deck's DC output common mode (30 samples at tt) failed at 33 mV in its
+worst sample, with two of 30 over the 20 mV that the output CM error allows. The SC-CMFB is
+proportional, so its static error is the gap between vbcm and the gate voltage at which the OTA's
+CMFB sinks balance their leg. Only half of the sinks were on vcmg, so a folding-current error of
+1 % (0.2 uA of 20 uA) became 4 % of the CMFB half's 5 uA. Printing vbcm and vcmfb in every sample
+gave a spread of 11.5 mV (one sigma) in their difference. A replica four times larger, in units
+identical to the OTA's, cut that to 7.3 mV, so the half-scale replica's own mismatch made about
+four fifths of the variance. Scaling its W and L by three instead, at the same current, moved its
+threshold and broke the replica outright, because a unit only mirrors the OTA if it has the same
+length. A larger replica in identical units costs 30 uA, which the power limit does not leave.
+
+Every sink unit now takes vcmg (the fixed half is gone), and so does the replica's. The same current
+error then meets twice the gm. The spread of the difference fell to 5.6 mV and the worst of 30
+samples to 16.3 mV (loop bench with mismatch at tt, schematic, run on a copy). The CM loop's phase
+margin stayed at 87 to 89 degrees at tt, ss_cold and ff_hot, and the power-up CM error fell from
+0.91 to 0.37 mV at tt.
+
+Summing node coupled to its own output in the drawn core
+--------------------------------------------------------
+
+The first extracted pass measured a memory term of 0.035 to 0.050 % at the four corners, against
+0.003 to 0.020 % on the schematic. The extracted core held 0.32 fF between sump and outp and the same
+between sumn and outn. In hold that capacitance lies in parallel with Cs, and it is never reset, so
+each held sample keeps Cc/Cs (0.32 fF against 1.02 pF, 0.031 %) of the previous output. The summing
+nodes' gate tracks ran out to their side channel across the output strap. The summing-node strap is
+now innermost in each channel, so its tracks cross no other strap, and the tail strap runs between it
+and the output strap. The coupling fell to 2 aF, and the memory term at tt to 0.0033 % (gain bench,
+extracted core).
+
+Memory fit read a bent transfer as memory
+-----------------------------------------
+
+After the layout fix, path B still read 0.022 % at ss_hot and path A 0.005 %. The settle bench showed
+no slow tail (the output moved by less than 1 uV between 200 ns and the end of the hold), and the
+step at the end of each hold depended on the held level only. The held samples of the gain bench bent
+by about -0.003 x^3 at ss_hot, with residuals of 120 uV from a straight line, and over eight samples
+a fit of input and previous sample alone gave part of that bend to the previous sample. The memory
+fit now carries x^2 and x^3 terms as well (the previous sample stays nearly independent of them,
+with a variance inflation of 1.4). Both paths then read 0.013 to 0.014 % at ss_hot.
