@@ -21,58 +21,91 @@ in both phases.
 ```
 
 The bottom plates sample onto vbot, a replica of the OTA's folding node about 0.3 V below vdd, so the
-summing nodes sit there in hold and their switches are PMOS. Signal switches are transmission gates
-with lvt NMOS halves. vbcm, the CMFB reference, comes from a half-scale replica of one OTA half with
-its CMFB sink diode-connected, so the CMFB is left with random mismatch only.
+summing nodes sit there in hold and their switches are PMOS. Each path's summing-node switch opens
+on the early edge, before its top-plate gate, so no level-dependent charge is left on the summing
+node that the other path inherits. Signal switches are transmission gates with lvt NMOS halves.
+vbcm, the CMFB reference, comes from a half-scale replica of one OTA half with its sinks
+diode-connected, and every sink of the OTA takes the CMFB gate, so the output common mode is left
+with random mismatch only, over twice the gm.
 
 ## Results
 
-All figures below are from `signoff run signoff/crest_hold.toml` on the schematic netlists with
-estimated wire loads (no layout is drawn yet), in the run that closed with SIGNOFF OPEN for this
-revision. "Worst" is over the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V,
-85 C) and ff_hot (ff, 1.98 V, 85 C), except where the row holds at tt only.
+Every figure below comes from one of two runs of the same configuration, on the same commit:
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| settle_mv, error 400 ns after a full-scale step | at most 0.5 mV | 0.00025 | 0.0029 (ss_hot) | met |
-| gain_error_pct | at most 0.3 % | 0.14 | 0.21 (ff_hot) | met |
-| cm_error_mv, 20 cycles after power-up | at most 20 mV | 0.91 | 2.35 (ff_hot) | met |
-| pm_deg, differential loop in hold | at least 60 deg | 86.4 | 82.7 (ss_cold) | met |
-| cm_pm_deg, CM loop in hold | at least 60 deg | 90.1 | 89.2 (ss_cold) | met |
-| noise_uvrms, .noise estimate plus sampled kT/C | at most 250 uV | 168.6 (27 C) | 186.5 (85 C) | met |
-| path_offset_mv, 30 mismatch samples | at most 2 mV | 0.26 (worst sample) | | met |
-| power_uw at 1.8 V, 27 C | at most 150 uW | 126.4 | | met |
-| function_tt, held sample error, full-scale sine | at most 5 mV | 0.78 | | met |
-| function, at every corner | at most 5 mV | 0.78 | 1.70 (ss_cold) | met |
-| model_match_mv | at most 1 mV | | | pending, no model yet |
-| spur_dbc (stretch) | at most -62 dBc | | | not built |
+- extracted: ``signoff run signoff/crest_hold.toml``, with the drawn core extracted (capacitance
+  only) and the other blocks as schematics with estimated wire loads;
+- schematic: ``signoff run signoff/crest_hold.toml -D pass=schematic -D core_layout= -D core_parasitics=
+  -D core_schematic=build/wired/core.spice``, every block as a schematic with estimated wire loads.
 
-The project's own rows, from the same run:
+Both ended in SIGNOFF OPEN, with every row met but the two on the pending list. "Worst" is over
+the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V,
+85 C), except where the row holds at tt only, and over 30 mismatch samples where it says so.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| ron_input_kohm, input switch over 0.65 to 1.15 V | at most 2 kohm | 0.085 | 1.79 (ss_cold) | met |
-| ron_hold_top_kohm, hold switch to output | at most 5 kohm | 0.21 | 4.49 (ss_cold) | met |
-| ron_hold_bottom_kohm, hold switch to summing node | at most 5 kohm | 2.07 | 4.21 (ss_cold) | met |
-| ron_bottom_kohm, bottom-plate switch to vbot | at most 5 kohm | 0.79 | 1.44 (ss_cold) | met |
-| ron_cmfb_out_kohm, CMFB output side and vcmref | at most 100 kohm | 3.8 | 62.7 (ss_cold) | met |
-| ron_cmfb_gate_kohm, CMFB vbcm and vcmfb side | at most 100 kohm | 3.2 | 37.3 (ss_cold) | met |
-| switch_phases_mv, plates at their ports in the real phase sequence | at most 5 mV | 5e-6 | 6e-5 (ss_cold) | met |
-| gap_ns and gap_max_ns, non-overlap of p1 and p2 | 2 to 6 ns | 3.16 | 2.35 (ff_hot), 4.97 (ss_hot) | met |
-| lead_ns and lead_max_ns, early phase ahead of its main phase | 1 to 3 ns | 1.61 | 1.27 (ff_hot), 2.56 (ss_hot) | met |
-| skew_ps, sampling instants from T/2 | at most 20 ps | 5.1 | 40.3 (ss_hot), 26.1 (ss_cold) | missed at ss, pending |
-| loop_dc_cm_mv, loop_dc_sum_mv and the cmloop and noise twins | at most 20 mV | 0.085, 0.066 | 0.13 (ff_hot) | met |
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
+|---|---|---|---|---|---|---|
+| settle_mv, 400 ns after a full-scale step | at most 0.5 mV | 0.040 | 0.041 (ff_hot) | 0.042 | 0.061 (ss_hot) | met |
+| gain_error_pct | at most 0.3 % | 0.044 | 0.088 (ss_hot) | 0.044 | 0.091 (ss_hot) | met |
+| cm_error_mv, 20 cycles after power-up | at most 20 mV | 0.37 | 0.90 (ff_hot) | 2.23 | 2.23 (tt) | met |
+| pm_deg, differential loop in hold | at least 60 deg | 86.4 | 82.7 (ss_cold) | 85.1 | 81.0 (ss_cold) | met |
+| cm_pm_deg, CM loop in hold | at least 60 deg | 89.4 | 86.9 (ss_cold) | 90.1 | 86.2 (ss_cold) | met |
+| noise_uvrms, .noise estimate plus 2kT/Cs | at most 250 uV | 172.0 (27 C) | 190.1 (85 C) | 170.6 (27 C) | 188.5 (85 C) | met |
+| path_offset_mv, 30 mismatch samples at tt | at most 2 mV | | 0.24 | | 0.25 | met |
+| power_uw at 1.8 V, 27 C | at most 150 uW | 126.4 | | 126.7 | | met |
+| function_tt, held sample error, full-scale sine | at most 5 mV | 0.63 | | 0.64 | | met |
+| function, at every corner | at most 5 mV | 0.63 | 1.83 (ss_cold) | 0.64 | 1.80 (ss_cold) | met |
+| model_match_mv | at most 1 mV | | | | | pending, no model yet |
+| spur_dbc (stretch) | at most -62 dBc | | | | | not built |
 
-The last row checks that the frozen small-signal decks stand at the switched circuit's operating
-point: output common mode at vcmref and summing nodes at vbot.
+The project's own rows, from the same runs:
 
-Everything still open is listed in `signoff/pending`, which CI prints.
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
+|---|---|---|---|---|---|---|
+| memory_pct, share of the previous held sample | at most 0.02 % | 0.0024 | 0.013 (ss_hot) | 0.0030 | 0.014 (ss_hot) | met |
+| sum_overshoot_v, summing node above vdd | at most 0.3 V | 0.082 | 0.170 (ss_cold) | 0.083 | 0.170 (ss_cold) | met |
+| loop_dc_cm_mismatch_mv, 30 mismatch samples at tt | at most 20 mV | | 16.3 | | 12.9 | met |
+| ron_input_kohm, input switch over 0.65 to 1.15 V | at most 2 kohm | 0.085 | 1.79 (ss_cold) | same | same | met |
+| ron_hold_top_kohm, hold switch to output | at most 5 kohm | 0.21 | 4.49 (ss_cold) | same | same | met |
+| ron_hold_bottom_kohm, hold switch to summing node | at most 5 kohm | 2.07 | 4.21 (ss_cold) | same | same | met |
+| ron_bottom_kohm, bottom-plate switch to vbot | at most 5 kohm | 0.79 | 1.44 (ss_cold) | same | same | met |
+| ron_cmfb_out_kohm, CMFB output side and vcmref | at most 100 kohm | 3.8 | 62.7 (ss_cold) | same | same | met |
+| ron_cmfb_gate_kohm, CMFB vbcm and vcmfb side | at most 100 kohm | 3.2 | 37.3 (ss_cold) | same | same | met |
+| switch_phases_mv, plates at their ports in the real phase sequence | at most 5 mV | 5e-6 | 6e-5 (ss_cold) | same | same | met |
+| gap_ns and gap_max_ns, non-overlap of p1 and p2 | 2 to 6 ns | 3.16 | 2.35 (ff_hot), 4.97 (ss_hot) | same | same | met |
+| lead_ns and lead_max_ns, early phase ahead of its main phase | 1 to 3 ns | 1.61 | 1.27 (ff_hot), 2.56 (ss_hot) | same | same | met |
+| early_margin_ns, main phase falling to the other early phase rising | at least 0.5 ns | 1.14 | 0.82 (ff_hot) | same | same | met |
+| skew_ps, sampling instants from T/2 | at most 20 ps | 5.1 | 40.2 (ss_hot), 26.3 (ss_cold) | same | same | missed at ss, pending |
+| loop_dc_cm_mv, loop_dc_sum_mv and the cmloop and noise twins | at most 20 mV | 0.010, 0.009 | 0.054 (ss_hot) | 0.021, 0.040 | 0.100 (ss_hot) | met |
+
+The switches and phases benches simulate the sampler, the CMFB's schematic and the phase generator
+alone, so both runs give them the same figures. The last row checks that the frozen small-signal
+decks stand at the switched circuit's operating point: output common mode at vcmref and summing
+nodes at vbot.
+
+The drawn core is judged by ``signoff run signoff/core.toml``, which ended in SIGNOFF PASS: no error
+in Magic's full DRC rules or the kit's KLayout deck, a netgen LVS match, capacitance-only
+extraction, and the core's differential DC gain (core_gain_db, at least 60 dB) of 70.1 dB at tt and
+67.3 dB at ss_hot on the extracted core. Its area (core.area_um2) is 6159 um², 91.7 um by 67.2 um.
+How it is drawn is in doc/layout.rst.
+
+![Core layout](doc/plots/core_layout.png)
+
+The picture is generated by layout/plot.py from build/gds/core.gds (``make layout-png``).
+
+The shortest bench of each block was also run at the corner crossings that the supply and
+temperature ranges allow, outside CI, with ``make crossings``. Every row is met there except
+skew_ps, as recorded with its figures in doc/crossings.rst.
+
+Everything still open is listed in `signoff/pending`, which CI prints. Three planted faults prove
+that the rows catch what they guard: a CMFB refresh pair on one phase (caught by switch_phases_mv),
+the gap feedback at minimum length (gap_ns) and an input-pair unit strapped to the other half's
+folding node in the layout (LVS).
 
 ![Held output at tt](doc/plots/held_tt.png)
 
 The plot shows sixteen held samples of the full-scale 156.25 kHz sine, 20 cycles after power-up, at
-tt on the schematic. It is generated by scripts/held_samples.py from the sine bench's raw file, the
-same plot that `make sim` writes to build/sim/held_tt.png.
+tt with the drawn core extracted. It is generated by scripts/held_samples.py from the sine bench's
+raw file of ``make sim``, which writes it to build/sim/held_tt.png. The largest error there is
+0.64 mV, most of it the input's phase lag through the 200 ohm source and the tracking switch.
 
 ## Ports
 
@@ -95,12 +128,15 @@ failed is on the pending list.
 On a fresh machine:
 
 ```
-make setup sim   # Python packages into build/venv, then the whole sample-and-hold at tt:
-                 # prints the held samples and writes build/sim/held_tt.png
+make setup sim   # Python packages into build/venv, the drawn core, then the whole sample-and-hold
+                 # at tt: prints the held samples and writes build/sim/held_tt.png
 make check       # the test command: pytest, then signoff run on each configuration in signoff/
+                 # and the schematic pass of crest_hold.toml
+make crossings   # outside CI: the shortest benches at the corner crossings
 ```
 
-CI runs `bash .ci/run`, which checks that the tools are on PATH and runs `make setup` and `make check`.
+CI runs `bash .ci/run`, which installs make and patch if they are missing, checks that the tools are
+on PATH, and runs `make setup` and `make check`. Its time is in doc/ci_time.rst.
 
 ## Layout of the repository
 
@@ -108,7 +144,10 @@ CI runs `bash .ci/run`, which checks that the tools are on PATH and runs `make s
 |---|---|
 | spice/ | one hand-written subcircuit a block: ota, cmfb, core, sampler, phases, bias, and the top level |
 | bench/ | ngspice decks, one a row group |
+| layout/ | the klayout.db script that draws the core, and the script that pictures it |
 | crest_hold/ | Python that reads ngspice raw files and reduces them to figures |
 | scripts/ | the wire-load script and the held-sample printer |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, CI time |
+| signoff/ | the configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
+| crossings/ | the configuration of the corner crossings, run by hand |
+| tests/ | pytest tests of the measurement code, their cases, and the planted faults |
+| doc/ | design review, design failures, layout, crossings, CI time |
