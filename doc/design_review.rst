@@ -103,7 +103,9 @@ core) and its schematic pass with ``-D pass=schematic``, at tt unless a corner i
      - moderate
      - The sampled term is 2kT/Cs with both Cs read from the simulated capacitors at the corner.
        The track-phase .noise figure is printed beside it.
-     - noise_uvrms row (170.6 uV at 27 C, 188.6 uV at 85 C, extracted)
+     - noise_uvrms row (170.6 uV at 27 C, 188.5 uV at 85 C, extracted). The summing nodes' own
+       kT/C carried into the next sample (about 24 uV at 85 C, estimated) is stated in the README
+       and not simulated.
    * - 13
      - A hold that follows an equal level was counted as a downward step.
      - minor

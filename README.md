@@ -56,6 +56,14 @@ the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and 
 | model_match_mv | at most 1 mV | | | | | pending, no model yet |
 | spur_dbc (stretch) | at most -62 dBc | | | | | not built |
 
+The noise row is the specification's estimate: hold-phase `.noise` at the output plus the sampled
+2kT/Cs of the track phase, with each Cs read from its simulated capacitor (1.017 pF at tt). The
+track-phase `.noise` figure across the capacitors is printed beside it (91.3 uV at 85 C, extracted pass)
+and reads about 7 % below 2kT/Cs (98.6 uV), because the kit's model gives an on-switch too little
+thermal noise. Not in the row: the summing nodes' own kT/C, frozen when heb opens and carried into
+the next sample, about 24 uV differential at 85 C by a design estimate (not simulated). Added in
+power it would move the extracted figure at 85 C from 188.5 to 190.0 uV.
+
 The project's own rows, from the same runs:
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
