@@ -46,7 +46,7 @@ clean:
 
 # corner crossings: run by hand before the corners are closed, never by CI
 .PHONY: crossings
-crossings: wired
+crossings: wired layout
 	signoff run crossings/crest_hold_crossings.toml
 
 # Drawn core and its picture. The project's virtual environment has no klayout, so these use the EDA python.

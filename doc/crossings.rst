@@ -15,13 +15,24 @@ The crossings live in ``crossings/crest_hold_crossings.toml``. CI runs every con
 signoff/, so this one sits outside it, and its own name (``crest_hold_crossings``) keeps its run in
 build/signoff/crest_hold_crossings/. It repeats five bench entries of the sign-off configuration
 (settle, loop, cmloop, switches and phases) and every row that those benches judge, with the same
-limits. The settle bench is the short whole-circuit run, started from ``.ic``.
+limits. The settle bench is the short whole-circuit run, started from ``.ic``. The core is given its
+layout as in the extracted pass of the sign-off configuration (build/gds/core.gds against
+spice/core.spice, capacitance only), so every whole-circuit bench simulates the extracted core. The
+sampler, the phase generator and the bias network are not drawn and stay schematics with estimated
+wire loads.
+
+The core's own bench (core_gain) and its row ``core_gain_db``, at least 60 dB, are taken from the
+core's configuration, signoff/core.toml, and sit in the same file. A configuration of kind analog
+for the core alone must have a typical corner and two process extremes, and signoff refuses to read
+one that has only these crossings. Because bias is a listed cell here, the gain deck takes the bias
+network from build/wired/ rather than from spice/. The wire loads are capacitors only, so the DC
+gain does not change.
 
 We chose a standalone file over one that includes ``signoff/crest_hold.toml`` and adds corners.
 Included rows cannot be changed, so every bench of the sign-off configuration would run at all
 eleven corners, including sf and fs, and the rows without a bench yet would fail there too. At the
 per-bench CPU times at tt in CI time, that is about 2,400 CPU-seconds for the corners alone, before
-the 30-sample offset bench, against the 740 of this run.
+the 30-sample offset bench, against the 816 of this run.
 
 .. list-table::
    :header-rows: 1
@@ -37,31 +48,31 @@ the 30-sample offset bench, against the 740 of this run.
      - high
      - 1.98
      - -40
-     - all five
+     - all six
    * - ff_hot_1v62
      - ff
      - low
      - 1.62
      - 85
-     - all five
+     - all six
    * - ff_cold_1v62
      - ff
      - low
      - 1.62
      - -40
-     - all five
+     - all six
    * - ss_hot_rc_low
      - ss
      - low
      - 1.62
      - 85
-     - all five
+     - all six
    * - ff_hot_rc_high
      - ff
      - high
      - 1.98
      - 85
-     - all five
+     - all six
    * - sf_cold
      - sf
      - nominal
@@ -76,22 +87,32 @@ the 30-sample offset bench, against the 740 of this run.
      - switches, phases
 
 The skewed processes move NMOS against PMOS, which the switches and phases benches judge directly,
-so the rows of the settle, loop and cmloop benches carry ``corners`` with the other five crossings.
-The mismatch row ``loop_dc_cm_mismatch_mv`` runs its 30 fixed-seed samples at each of those five.
+so the rows of the settle, loop, cmloop and core_gain benches carry ``corners`` with the other
+five crossings. The mismatch row ``loop_dc_cm_mismatch_mv`` runs its 30 fixed-seed samples at each
+of those five.
 
 Running
 -------
 
-``make crossings`` writes build/wired/ from spice/ and then runs::
+``make crossings`` writes build/wired/ from spice/ and build/gds/core.gds from layout/core.py, and
+then runs::
 
    signoff run crossings/crest_hold_crossings.toml
 
-The run behind every figure below took 190 s of wall time and 740 CPU-seconds (704 s user, 36 s
+The run behind every figure below took 111 s of wall time and 816 CPU-seconds (779 s user, 37 s
 system), timed by ``/usr/bin/time`` around ``make crossings`` on the shared 8-core machine, with
-ngspice at one thread. It ends with SIGNOFF FAIL, because ``skew_ps`` is missed and no pending entry
-covers this configuration's name. All figures are from the schematic netlists with estimated wire
-loads. No layout was simulated, and the gain, startup, sine, offset and noise benches were not run
-at the crossings.
+ngspice at one thread. In the same run signoff extracted the core with Magic (capacitance only) and
+netgen matched it to spice/core.spice. The run ends with SIGNOFF FAIL, because ``skew_ps`` is missed
+and no pending entry covers this configuration's name.
+
+The rows of the settle, loop and cmloop benches are from the extracted core with the other blocks as
+schematics, and ``core_gain_db`` is from the extracted core with the bias schematic. The switches
+bench takes the CMFB from its own schematic rather than from the drawn core, and the phases bench
+holds no drawn block, so their rows are schematic figures. Note that signoff's own table in the run
+folder (spec/table.md) marks every row "on the schematic", because every bench holds at least one
+block that is not drawn. The extracted wiring is written as plain capacitors, so it does not follow
+the res and cap skew of the crossings, while the kit's devices do. The gain, startup, sine, offset
+and noise benches were not run at the crossings, and the core's gain was not run with mismatch.
 
 Whole circuit
 -------------
@@ -110,87 +131,133 @@ Whole circuit
      - Verdict
    * - ``settle_mv``
      - at most 0.5 mV
-     - 0.0460
-     - 0.0328
-     - 0.0363
-     - 0.0343
-     - 0.0289
-     - schematic, wire loads
+     - 0.0433
+     - 0.0512
+     - 0.0432
+     - 0.0759
+     - 0.0303
+     - extracted core, other blocks schematic
      - met
    * - ``sum_overshoot_v``
      - at most 0.3 V
-     - 0.131
-     - 0.0528
-     - 0.151
-     - 0.0415
+     - 0.132
+     - 0.0540
+     - 0.152
      - 0.0433
-     - schematic, wire loads
+     - 0.0445
+     - extracted core, other blocks schematic
      - met
    * - ``pm_deg``
      - at least 60 deg
-     - 86.5
-     - 86.4
-     - 85.6
-     - 86.0
-     - 87.1
-     - schematic, wire loads
+     - 85.2
+     - 85.0
+     - 84.2
+     - 84.7
+     - 85.8
+     - extracted core, other blocks schematic
      - met
    * - ``cm_pm_deg``
      - at least 60 deg
-     - 89.4
-     - 89.3
-     - 89.1
-     - 89.1
-     - 89.5
-     - schematic, wire loads
+     - 90.0
+     - 90.1
+     - 89.9
+     - 89.7
+     - 90.2
+     - extracted core, other blocks schematic
      - met
    * - ``loop_dc_cm_mismatch_mv``, worst of 30 samples
      - at most 20 mV
-     - 16.0
-     - 16.3
-     - 15.8
-     - 16.4
-     - 16.6
-     - schematic, wire loads
+     - 12.7
+     - 12.9
+     - 12.6
+     - 13.0
+     - 13.1
+     - extracted core, other blocks schematic
      - met
    * - ``loop_dc_cm_mv``
      - at most 20 mV
-     - 0.0286
-     - 0.0438
-     - 0.0272
-     - 0.00385
-     - 0.0172
-     - schematic, wire loads
+     - 0.0616
+     - 0.000205
+     - 0.00380
+     - 0.0499
+     - 0.0268
+     - extracted core, other blocks schematic
      - met
    * - ``loop_dc_sum_mv``
      - at most 20 mV
-     - 0.0451
-     - 0.00542
-     - 0.0126
-     - 0.0539
-     - 0.0332
-     - schematic, wire loads
+     - 0.0781
+     - 0.0494
+     - 0.0184
+     - 0.100
+     - 0.0772
+     - extracted core, other blocks schematic
      - met
    * - ``cmloop_dc_cm_mv``
      - at most 20 mV
-     - 0.0286
-     - 0.0438
-     - 0.0272
-     - 0.00385
-     - 0.0172
-     - schematic, wire loads
+     - 0.0616
+     - 0.000205
+     - 0.00380
+     - 0.0499
+     - 0.0268
+     - extracted core, other blocks schematic
      - met
    * - ``cmloop_dc_sum_mv``
      - at most 20 mV
-     - 0.0451
-     - 0.00542
-     - 0.0126
-     - 0.0539
-     - 0.0332
-     - schematic, wire loads
+     - 0.0781
+     - 0.0494
+     - 0.0184
+     - 0.100
+     - 0.0772
+     - extracted core, other blocks schematic
      - met
 
-The loop and cmloop decks start from the same frozen operating point, so their DC rows agree.
+The loop and cmloop decks start from the same frozen operating point, so their DC rows agree. The
+row closest to its limit is ``loop_dc_cm_mismatch_mv`` at ff_hot_rc_high, 13.1 mV against 20 mV.
+
+Core gain
+---------
+
+bench/core_gain.sp holds the phases as with the clock high, closes the CM loop through its DC
+fixture and steps the summing nodes by 40 uV about vbot. The gain row is judged, and the DC output
+common mode that the deck also prints is given for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ff_cold_1v62
+     - ss_hot_rc_low
+     - ff_hot_rc_high
+     - Netlist
+     - Verdict
+   * - ``core_gain_db``
+     - at least 60 dB
+     - 71.53
+     - 67.49
+     - 68.32
+     - 67.33
+     - 70.91
+     - extracted core, bias schematic
+     - met
+   * - ``cm_error_mv``, DC output common mode from vcmref
+     - none
+     - 0.161
+     - 0.127
+     - 0.0968
+     - 0.183
+     - 0.154
+     - extracted core, bias schematic
+     - printed, not judged
+
+The gain follows the supply more than the process. The three crossings at 1.62 V give 67.3 to
+68.3 dB and the two at 1.98 V give 70.9 and 71.5 dB, so the lowest is 7.3 dB above the limit. The
+core and the bias network contain no resistors and capacitors do not act at DC, so the gain does not
+depend on the res and cap corner. ss_hot_rc_low and ff_hot_rc_high therefore repeat the figures that
+``signoff run signoff/core.toml`` gives at ss_hot and ff_hot, which differ from them only in res and
+cap.
 
 Switches and phase generator
 ----------------------------
@@ -218,7 +285,7 @@ Switches and phase generator
      - 0.0297
      - 0.668
      - 0.461
-     - schematic, wire loads
+     - sampler schematic, wire loads
      - met
    * - ``ron_hold_top_kohm``
      - at most 5 kohm
@@ -229,7 +296,7 @@ Switches and phase generator
      - 0.0747
      - 1.66
      - 1.15
-     - schematic, wire loads
+     - sampler schematic, wire loads
      - met
    * - ``ron_hold_bottom_kohm``
      - at most 5 kohm
@@ -240,7 +307,7 @@ Switches and phase generator
      - 1.46
      - 4.77
      - 2.71
-     - schematic, wire loads
+     - sampler schematic, wire loads
      - met
    * - ``ron_bottom_kohm``
      - at most 5 kohm
@@ -251,7 +318,7 @@ Switches and phase generator
      - 0.584
      - 1.54
      - 0.998
-     - schematic, wire loads
+     - sampler schematic, wire loads
      - met
    * - ``ron_cmfb_out_kohm``
      - at most 100 kohm
@@ -262,7 +329,7 @@ Switches and phase generator
      - 0.624
      - 24.9
      - 14.6
-     - schematic, wire loads
+     - CMFB schematic
      - met
    * - ``ron_cmfb_gate_kohm``
      - at most 100 kohm
@@ -273,7 +340,7 @@ Switches and phase generator
      - 1.83
      - 5.04
      - 64.5
-     - schematic, wire loads
+     - CMFB schematic
      - met
    * - ``switch_phases_mv``
      - at most 5 mV
@@ -284,7 +351,7 @@ Switches and phase generator
      - 7.1e-6
      - 2.2e-5
      - 1.0e-4
-     - schematic, wire loads
+     - sampler and CMFB schematics
      - met
    * - ``gap_ns``
      - at least 2 ns
@@ -295,7 +362,7 @@ Switches and phase generator
      - 2.35
      - 4.69
      - 3.86
-     - schematic, wire loads
+     - phases schematic, wire loads
      - met
    * - ``gap_max_ns``
      - at most 6 ns
@@ -306,7 +373,7 @@ Switches and phase generator
      - 2.35
      - 4.69
      - 3.86
-     - schematic, wire loads
+     - phases schematic, wire loads
      - met
    * - ``lead_ns``
      - at least 1 ns
@@ -317,7 +384,7 @@ Switches and phase generator
      - 1.26
      - 2.17
      - 1.93
-     - schematic, wire loads
+     - phases schematic, wire loads
      - met
    * - ``lead_max_ns``
      - at most 3 ns
@@ -328,7 +395,7 @@ Switches and phase generator
      - 1.26
      - 2.17
      - 1.93
-     - schematic, wire loads
+     - phases schematic, wire loads
      - met
    * - ``early_margin_ns``
      - at least 0.5 ns
@@ -339,7 +406,7 @@ Switches and phase generator
      - 0.836
      - 1.69
      - 1.47
-     - schematic, wire loads
+     - phases schematic, wire loads
      - met
    * - ``skew_ps``
      - at most 20 ps
@@ -350,7 +417,7 @@ Switches and phase generator
      - 5.8
      - 138.2
      - 74.2
-     - schematic, wire loads
+     - phases schematic, wire loads
      - missed at ss_cold_1v98, ff_hot_1v62, ff_cold_1v62, ss_hot_rc_low, sf_cold, fs_cold
 
 The tightest row that is met is ``ron_hold_bottom_kohm`` at sf_cold, 4.77 kohm against 5 kohm.
@@ -361,8 +428,9 @@ Skew at the crossings
 ``skew_ps`` is missed at six of the seven crossings, by up to 138 ps at sf_cold. To find the cause,
 a copy of the phases deck measured the crossing time of every stage on both sampling edges, and a
 DC sweep of one pair of the input inverter gave its switching threshold. Both ran through
-``signoff sim`` at each corner, on the schematic with wire loads. The sign is that of the interval
-from the p2e sampling edge to the p1e one, less 500 ns.
+``signoff sim`` at each corner, on the schematic with wire loads, and the table's figures are from
+those runs rather than from the crossings run. The sign is that of the interval from the p2e
+sampling edge to the p1e one, less 500 ns.
 
 .. list-table::
    :header-rows: 1

@@ -37,7 +37,10 @@ Every figure below comes from one of two runs of the same configuration, on the 
 - schematic: ``signoff run signoff/crest_hold.toml -D pass=schematic -D core_layout= -D core_parasitics=
   -D core_schematic=build/wired/core.spice``, every block as a schematic with estimated wire loads.
 
-Both ended in SIGNOFF OPEN, with every row met but the two on the pending list. "Worst" is over
+Both ended in SIGNOFF OPEN, with every row met but the two on the pending list. Note that signoff's
+own tables (spec/table.md and spec/values.csv) label the rows of the extracted pass "schematic" too,
+because the sampler, phases and bias are never drawn. Its run notes name those three as simulated
+from their SPICE netlists, so the core is the extracted one. "Worst" is over
 the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V,
 85 C), except where the row holds at tt only, and over 30 mismatch samples where it says so.
 
