@@ -1,71 +1,42 @@
 CI time
 =======
 
-Each bench was run once at tt with ``signoff sim signoff/crest_hold.toml BENCH --corner tt`` on the
-schematic with wire loads, timed by ``/usr/bin/time``; the offset bench was run as one nominal sample
-(``--samples 0``). CPU time is user plus system time of the whole command, ngspice at one thread.
+One ``.ci/run`` on a clean clone of this revision, beside a write-protected copy of the shared
+folder, with an empty HOME and CI=true, took 7 min 13 s of wall time and 2,858 CPU-seconds
+(2,813 s user, 46 s system) on the 8-core machine, timed by ``/usr/bin/time -v``. It ended with
+exit 0: 77 tests passed, signoff/core.toml gave SIGNOFF PASS and both passes of
+signoff/crest_hold.toml gave SIGNOFF OPEN. ngspice runs at one thread, so CPU time is what a
+slower machine pays in proportion to its cores.
+
+Each configuration and pass was then run once more, alone, in the same clone, timed by
+``/usr/bin/time``:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Simulated
-     - CPU s at tt
-     - Runs in one pass
-     - CPU s in one pass
-   * - settle
-     - 8.6 us from .ic
-     - 21.2
-     - 4 corners
-     - 85
-   * - gain
-     - 12.6 us from .ic
-     - 27.8
-     - 4 corners
-     - 111
-   * - startup
-     - 22.2 us from power-up
-     - 46.3
-     - 4 corners
-     - 185
-   * - sine
-     - 28.2 us from power-up
-     - 59.1
-     - 4 corners
-     - 236
-   * - offset
-     - 6.2 us from .ic
-     - 16.0
-     - 30 samples at tt
-     - 480
-   * - loop
-     - .ac
-     - 3.0
-     - 4 corners
-     - 12
-   * - cmloop
-     - .ac
-     - 3.2
-     - 4 corners
-     - 13
-   * - noise
-     - two .noise runs
-     - 5.3
-     - tt at 27 and 85 C
-     - 5
-   * - switches
-     - .ac sweep and 0.8 us
-     - 3.3
-     - 4 corners
-     - 13
-   * - phases
-     - 4 us, 50 ps steps
-     - 45.7
-     - 4 corners
-     - 183
+   * - Run
+     - Wall s
+     - CPU s
+     - Of which faults, wall s
+   * - ``signoff run signoff/core.toml`` (DRC, LVS, extraction, core_gain_db, layout fault)
+     - 5.6
+     - 11.5
+     - 2
+   * - ``signoff run signoff/crest_hold.toml`` (extracted core)
+     - 223.4
+     - 1,543
+     - 40
+   * - the same with ``-D pass=schematic`` and the core's layout blanked
+     - 203.0
+     - 1,416
+     - 38
 
-One pass adds up to about 1,320 CPU-seconds (22 CPU-minutes). The whole-circuit transients cost
-about 2.1 CPU-seconds per simulated microsecond, below the 3 that the budget assumed. A whole
-``signoff run signoff/crest_hold.toml`` took 21.5 CPU-minutes and 2 min 54 s of wall time on the
-8-core machine that ran it, which is about 11 minutes on two cores. Only this one pass exists so
-far; the extracted pass and the faults will be added to this table when they are built.
+The rest of the 7 min 13 s is the virtual environment, pytest and the layout script. A fault reruns
+only its own row at every corner, here the switches and phases benches, which cost about 200
+CPU-seconds a pass (an estimate from the phases bench's 46 CPU-seconds and the switches bench's 3 at
+tt, not timed apart). ``signoff run ... --only faults`` cannot time the faults alone, because it
+runs the clean rows first as the faults' baseline (350 s wall, 1,532 CPU-seconds).
+
+At 2,858 CPU-seconds the whole CI run would take about 24 minutes on two cores if both stay busy,
+inside the 30 minutes that CI aims at and well inside the 120-minute limit. The crossings run (``make
+crossings``, 816 CPU-seconds, doc/crossings.rst) is not part of CI.
