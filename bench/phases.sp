@@ -102,8 +102,8 @@ if missing = 0
 end
 
 * early rise after the other main phase has fallen
-* An early phase that rose before the other main phase fell would join a summing node to the
-* plates of both paths at once.
+* An early phase that rose before the other main phase fell would tie the holding path's bottom
+* plates to vbot while its top plates still drive the output.
 let margin1 = -1
 let margin2 = -1
 let margin3 = -1
