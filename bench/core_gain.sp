@@ -25,7 +25,7 @@ xcore sump sumn outp outn vcmfb vcmfb vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2
 * DC fixture for C2 and C1
 * It holds vcmfb at the output common mode less vcmref - vbcm, as the refreshed capacitors do in
 * steady state, and senses the outputs without loading them. Two resistors from the outputs, as in
-* the loop deck, would load each output with 10 Mohm and read about 8 dB low at ss_hot.
+* the loop deck, would load each output with 10 Mohm and read about 7 dB low at ss_hot.
 bfixture fixture 0 v=0.5*(v(outp) + v(outn)) - v(vcmref) + v(vbcm)
 rfixture fixture vcmfb 10meg noisy=0
 
