@@ -1,0 +1,67 @@
+"""Command bench of the interleaving spur, from each seed's path gains, offsets and sampling instants."""
+
+import os
+import sys
+
+from .model import from_figures, held_samples
+from .model_bench import (
+    BENCH, ERRORS, Environment, cpu_note, deck, finite, level_figures, model_figures, report, run_loop,
+    sampling_delays, simulate, transient,
+)
+from .post import Record
+from .spectrum import SpectrumError, coherent_frequency, sine, spur_dbc
+
+LEVELS_AFTER = 3.4e-6
+LEVELS_SAMPLES = 4
+LEVELS_STOP = 7.6e-6
+
+# 29/64 of fs, full scale, in a record of 16 times 64 samples
+CYCLES = 29
+POINTS = 64
+REPEATS = 16
+AMPLITUDE = 0.5
+
+# The model starts from 0 V, so its first samples are dropped before the record.
+DROPPED = 64
+
+
+def run_levels(environment):
+    simulate("spur", deck(BENCH / "spur.sp", environment), environment)
+    record = Record(transient(environment.folder, "spur", LEVELS_STOP))
+    levels = level_figures(record, LEVELS_AFTER, LEVELS_SAMPLES, memory_fit=False)
+    delays = sampling_delays(record.t, record["clk_src"], record["p1e"], record["p2e"], record.threshold,
+                             LEVELS_AFTER)
+    return levels, delays
+
+
+def spur(parameters):
+    rate = 2 / parameters.period_s
+    frequency = coherent_frequency(rate, CYCLES, POINTS)
+    samples = held_samples(parameters, sine(frequency, AMPLITUDE), DROPPED + POINTS * REPEATS)
+    return spur_dbc(samples.held[DROPPED:], CYCLES * REPEATS, (POINTS // 2 - CYCLES) * REPEATS)
+
+
+def main():
+    try:
+        environment = Environment.from_os()
+
+        # The loop deck's two ac runs take a second or two and give the shared OTA's terms of this seed.
+        loop = run_loop(environment)
+        levels, delays = run_levels(environment)
+        figures = model_figures(loop, levels, delays)
+
+        # Four samples a path fit no memory term, and a memory shared by both paths adds no spur here.
+        del figures["memory_pct"]
+        results = {"spur_dbc": spur(from_figures(figures)), **figures}
+        finite(results)
+    except (*ERRORS, SpectrumError) as error:
+        print(f"crest_hold.spur_bench: {error}", file=sys.stderr)
+        return 1
+    finally:
+        cpu_note(f"crest_hold.spur_bench, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+    report(results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
