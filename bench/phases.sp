@@ -194,6 +194,37 @@ else
   let power_uw = power * 1e6
   echo "power_uw = $&power_uw"
 end
+
+* clock duty-cycle cases
+* Each path samples on its own clock edge, so the clock's high time less T/2 goes straight into the
+* interval between the two sampling instants. 498 ns and 500 ns of pulse width give 49.9 % and 50.1 %.
+* Every tran starts a plot of its own, so the levels are set again in each. The generator is periodic
+* from its second clock edge, so a short run will do.
+let supply_v = v(vdd)[0]
+set high = $&supply_v
+set duty_skews = ( )
+foreach width 498n 500n
+  alter @vclock[pulse] = [ 0 $high 249.5n 1n 1n $width 1u ]
+  tran 10p 1.9u 0 50p
+  let level = 0.5 * v(vdd)[0]
+  let begin = 1.2u
+  let interval = -1
+  meas tran interval trig v(p2e) val=$&level td=$&begin fall=1 targ v(p1e) val=$&level td=$&begin fall=1
+  if interval < 0
+    echo "error: no sampling interval at a pulse width of $width"
+  else
+    let skew = (interval - 500n) * 1e12
+    set duty_skews = ( $duty_skews $&skew )
+  end
+end
+if $#duty_skews = 2
+  let skew_duty_low_ps = $duty_skews[1]
+  let skew_duty_high_ps = $duty_skews[2]
+  let skew_per_duty_ps = (skew_duty_high_ps - skew_duty_low_ps) / 2
+  echo "skew_duty_low_ps = $&skew_duty_low_ps"
+  echo "skew_duty_high_ps = $&skew_duty_high_ps"
+  echo "skew_per_duty_ps = $&skew_per_duty_ps"
+end
 .endc
 
 .end

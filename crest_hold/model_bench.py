@@ -382,8 +382,9 @@ def run_gain(environment):
 
 
 def run_phases(environment):
+    # The deck's duty-cycle cases run after its main transient, which is plot tran1.
     text = deck(BENCH / "phases.sp", environment, first=["save v(clock)"],
-                last=["write model_phases.raw v(clock) v(p1e) v(p2e) v(vdd)"])
+                last=["setplot tran1", "write model_phases.raw v(clock) v(p1e) v(p2e) v(vdd)"])
     simulate("phases", text, environment)
     plot = transient(environment.folder, "model_phases", 4e-6)
     level = 0.5 * float(np.mean(plot["vdd"]))
