@@ -116,3 +116,16 @@ by about -0.003 x^3 at ss_hot, with residuals of 120 uV from a straight line, an
 a fit of input and previous sample alone gave part of that bend to the previous sample. The memory
 fit now carries x^2 and x^3 terms as well (the previous sample stays nearly independent of them,
 with a variance inflation of 1.4). Both paths then read 0.013 to 0.014 % at ss_hot.
+
+Skew servo read its own switches
+--------------------------------
+
+The two paths sample on opposite clock edges, and the phase generator's input inverter trips away
+from vdd/2 at the ss corners and the skewed crossings, so skew_ps reads 40.2 ps at ss_hot and 138 ps
+at the sf crossing against 20 ps. A servo was tried on copies of the phase generator. It sampled a
+slowed copy of the clock (a poly resistor into a MIM capacitor) at each path's sampling instant and
+trimmed the input inverter's threshold until the two samples lay symmetric about vdd/2. The samples
+are caught on a falling slope for one path and a rising slope for the other, at different levels, so
+the sampling switches' lag and charge differ between the two. That offset was about 160 ps of skew
+with the loop opened at tt, larger than the error it was meant to remove. No fix was found in this
+stage, and the generator was left as it was. The three attempts are in doc/attempts/.
