@@ -59,3 +59,10 @@ layout:
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/plots/core_layout.png
+
+# SNDR, ENOB and SFDR of the behavioural model from the model bench logs of the last run, outside CI
+SPECTRUM_RUN := build/signoff/crest_hold-extracted
+
+.PHONY: spectrum
+spectrum:
+	$(PYTHON) -m crest_hold.spectrum_report $(SPECTRUM_RUN)
