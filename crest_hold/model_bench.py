@@ -364,6 +364,35 @@ def compare(record, parameters, signal, after=RAMP_AFTER, count=RAMP_SAMPLES):
 
 # Runs
 
+def echoed(log, name):
+    """The value that a deck echoed as 'name = value' in its log, which must appear exactly once."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", Path(log).read_text(errors="replace"),
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{log} echoes {name} {len(found)} times, need once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]} in {log} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {found[0]} in {log} is not finite")
+    return value
+
+
+def run_core_gain(environment):
+    # The OTA's gain comes from the core's own DC deck, because the loop deck's 10 Mohm fixtures
+    # load the outputs and read its DC loop gain about 8 dB low at tt.
+    simulate("core_gain", deck(BENCH / "core_gain.sp", environment), environment)
+    return 10 ** (echoed(environment.folder / "core_gain.log", "gain_db") / 20)
+
+
+def run_ota(environment):
+    loop = run_loop(environment)
+    loop["loop_dc_gain"] = loop["dc_gain"]
+    loop["dc_gain"] = run_core_gain(environment)
+    return loop
+
+
 def run_loop(environment):
     # The loop deck as the loop rows run it, with the feedback factor written beside its loop gain.
     # ac1 is the deck's voltage-injection run.
@@ -420,7 +449,7 @@ def cpu_note(program):
 def main():
     try:
         environment = Environment.from_os()
-        loop = run_loop(environment)
+        loop = run_ota(environment)
         levels = run_gain(environment)
         delays = run_phases(environment)
         figures = model_figures(loop, levels, delays)
@@ -428,6 +457,7 @@ def main():
         results = run_ramp(environment, parameters)
         results.update(figures)
         results["unity_mhz"] = loop["unity_mhz"]
+        results["loop_dc_gain"] = loop["loop_dc_gain"]
         for path in PATHS:
             results[f"memory_{path}_pct"] = 100 * levels[f"memory_{path}"]
         finite(results)

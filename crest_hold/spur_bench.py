@@ -5,7 +5,7 @@ import sys
 
 from .model import from_figures, held_samples
 from .model_bench import (
-    BENCH, ERRORS, Environment, cpu_note, deck, finite, level_figures, model_figures, report, run_loop,
+    BENCH, ERRORS, Environment, cpu_note, deck, finite, level_figures, model_figures, report, run_ota,
     sampling_delays, simulate, transient,
 )
 from .post import Record
@@ -45,8 +45,9 @@ def main():
     try:
         environment = Environment.from_os()
 
-        # The loop deck's two ac runs take a second or two and give the shared OTA's terms of this seed.
-        loop = run_loop(environment)
+        # The loop deck's two ac runs and the core's DC deck take a few seconds and give the shared
+        # OTA's terms of this seed.
+        loop = run_ota(environment)
         levels, delays = run_levels(environment)
         figures = model_figures(loop, levels, delays)
 

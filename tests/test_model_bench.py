@@ -7,7 +7,7 @@ from crest_hold.measure import MeasureError
 from crest_hold.model import Path, Parameters
 from crest_hold.measure import least_squares
 from crest_hold.model_bench import (
-    BENCH, SPICE, BenchError, Environment, compare, deck, differential_source, level_figures, loop_figures,
+    BENCH, SPICE, BenchError, Environment, compare, deck, differential_source, echoed, level_figures, loop_figures,
     number, pwl, sampling_delays,
 )
 from crest_hold.post import Record
@@ -250,3 +250,18 @@ def test_model_comparison_refuses_short_or_mismatched_records(tmp_path):
         compare(record, parameters(), signal, after=0.4e-6, count=64)
     with pytest.raises(MeasureError, match="pwl"):
         compare(record, parameters(), lambda t: signal(t) + 1e-3, after=0.4e-6, count=16)
+
+
+def test_echoed_value_read_once(tmp_path):
+    log = tmp_path / "core_gain.log"
+    log.write_text("cm_error_mv = 0.02\ngain_db = 70.1\n")
+    assert echoed(log, "gain_db") == pytest.approx(70.1)
+
+
+@pytest.mark.parametrize("text", ["cm_error_mv = 0.02\n", "gain_db = 70\ngain_db = 71\n", "gain_db = nan\n",
+                                  "gain_db = seventy\n"])
+def test_echoed_value_refuses_missing_repeated_or_garbled(tmp_path, text):
+    log = tmp_path / "core_gain.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError):
+        echoed(log, "gain_db")
