@@ -66,3 +66,8 @@ SPECTRUM_RUN := build/signoff/crest_hold-extracted
 .PHONY: spectrum
 spectrum:
 	$(PYTHON) -m crest_hold.spectrum_report $(SPECTRUM_RUN)
+
+# The datasheet's table of electrical characteristics and its corner plots, from the last signoff runs
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet.py

@@ -32,7 +32,7 @@ We chose a standalone file over one that includes ``signoff/crest_hold.toml`` an
 Included rows cannot be changed, so every bench of the sign-off configuration would run at all
 eleven corners, including sf and fs, and the rows without a bench yet would fail there too. At the
 per-bench CPU times at tt in CI time, that is about 2,400 CPU-seconds for the corners alone, before
-the 30-sample offset bench, against the 816 of this run.
+the 30-sample offset bench, against the 1,401 of this run.
 
 .. list-table::
    :header-rows: 1
@@ -99,9 +99,10 @@ then runs::
 
    signoff run crossings/crest_hold_crossings.toml
 
-The run behind every figure below took 111 s of wall time and 816 CPU-seconds (779 s user, 37 s
-system), timed by ``/usr/bin/time`` around ``make crossings`` on the shared 8-core machine, with
-ngspice at one thread. In the same run signoff extracted the core with Magic (capacitance only) and
+The run behind every figure below took 204 s of wall time and 1,401 CPU-seconds (1,352 s user,
+49 s system), timed by ``/usr/bin/time`` around ``make crossings`` on the shared 8-core machine, with
+ngspice at one thread. It is longer than the first run of this file (111 s and 816 CPU-seconds)
+because the phases bench now adds its two duty-cycle cases. In the same run signoff extracted the core with Magic (capacitance only) and
 netgen matched it to spice/core.spice. The run ends with SIGNOFF FAIL, because ``skew_ps`` is missed
 and no pending entry covers this configuration's name.
 
@@ -490,4 +491,61 @@ the kit's sf models the narrow NMOS is the stronger device (at 1.62 V and -40 C 
 its tt current at mid-supply, and the PMOS 0.14 times), so the threshold falls at sf. The later
 stages pass the two edges through opposite devices too (the split's PMOS against its pass gate, and
 the NOR pull-downs), and their difference spreads from -31 to +31 ps over the crossings, against
-+9 ps at tt. The miss stands until the phase generator is changed or the case is listed.
++9 ps at tt. Three servos that trim the input inverter's threshold were tried and not kept
+(doc/attempts/skew_ps-1 to 3), so the miss stands and skew_ps is on the pending list.
+
+Clock duty cycle
+----------------
+
+The phases bench also runs the clock at 49.9 % and 50.1 % (pulse widths of 498 ns and 500 ns with
+1 ns edges) and prints the interval from path B's sampling instant to path A's less T/2 in each
+case. The table is from the same ``make crossings`` run (phase generator schematic with wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - At 50 % (skew_ps)
+     - At 49.9 % (ps)
+     - At 50.1 % (ps)
+     - Skew per 0.1 % of duty (ps)
+   * - ss_cold_1v98
+     - 44.0
+     - -956.0
+     - +1044.0
+     - 1000
+   * - ff_hot_1v62
+     - 42.8
+     - -1042.8
+     - +957.2
+     - 1000
+   * - ff_cold_1v62
+     - 25.3
+     - -974.7
+     - +1025.3
+     - 1000
+   * - ss_hot_rc_low
+     - 39.5
+     - -1039.5
+     - +960.5
+     - 1000
+   * - ff_hot_rc_high
+     - 5.8
+     - -1005.8
+     - +994.2
+     - 1000
+   * - sf_cold
+     - 138.2
+     - -861.8
+     - +1138.2
+     - 1000
+   * - fs_cold
+     - 74.2
+     - -1071.2
+     - +927.3
+     - 999
+
+The skew moves by exactly the change of the clock's high time at every crossing, and the generator's
+own skew adds to it unchanged. Nothing in the generator corrects the incoming clock's duty cycle, so
+its tolerance is what the spur row leaves after the generator and mismatch. The datasheet works it
+out (about 0.008 % of duty at the sf crossing).
