@@ -1,42 +1,44 @@
 CI time
 =======
 
-One ``.ci/run`` on a clean clone of this revision, beside a write-protected copy of the shared
-folder, with an empty HOME and CI=true, took 7 min 13 s of wall time and 2,858 CPU-seconds
-(2,813 s user, 46 s system) on the 8-core machine, timed by ``/usr/bin/time -v``. It ended with
-exit 0: 77 tests passed, signoff/core.toml gave SIGNOFF PASS and both passes of
-signoff/crest_hold.toml gave SIGNOFF OPEN. ngspice runs at one thread, so CPU time is what a
-slower machine pays in proportion to its cores.
+One ``.ci/run`` on a clean clone of commit f987874, beside a write-protected copy of the shared
+folder, with an empty HOME, took 21 min 36 s of wall time and 7,473 CPU-seconds (7,365 s user, 108 s
+system) on the 8-core machine, timed by ``/usr/bin/time -v``. Nothing else ran on the machine at the
+time. It ended with exit 0: 188 tests passed, signoff/core.toml gave SIGNOFF PASS and both passes of
+signoff/crest_hold.toml gave SIGNOFF OPEN, with only skew_ps failing, which is on the pending list.
+ngspice runs at one thread, so CPU time is what a slower machine pays in proportion to its cores.
 
-Each configuration and pass was then run once more, alone, in the same clone, timed by
-``/usr/bin/time``:
+The wall time of each check, as signoff's own report.json of that run gives it:
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Wall s
-     - CPU s
-     - Of which faults, wall s
-   * - ``signoff run signoff/core.toml`` (DRC, LVS, extraction, core_gain_db, layout fault)
-     - 5.6
-     - 11.5
-     - 2
+     - Rows, wall s
+     - Faults, wall s
+   * - ``signoff run signoff/core.toml`` (DRC 6.2 s, LVS and extraction 2.2 s)
+     - 2.3
+     - 3.0
    * - ``signoff run signoff/crest_hold.toml`` (extracted core)
-     - 223.4
-     - 1,543
-     - 40
+     - 484.3
+     - 172.7
    * - the same with ``-D pass=schematic`` and the core's layout blanked
-     - 203.0
-     - 1,416
-     - 38
+     - 408.5
+     - 191.6
 
-The rest of the 7 min 13 s is the virtual environment, pytest and the layout script. A fault reruns
-only its own row at every corner, here the switches and phases benches, which cost about 200
-CPU-seconds a pass (an estimate from the phases bench's 46 CPU-seconds and the switches bench's 3 at
-tt, not timed apart). ``signoff run ... --only faults`` cannot time the faults alone, because it
-runs the clean rows first as the faults' baseline (350 s wall, 1,532 CPU-seconds).
+The rest is the virtual environment, pytest and the layout script, under half a minute. The first
+stage-2 run took 7 min 13 s and 2,858 CPU-seconds. What this stage added, in CPU time a pass as
+measured on single benches while working:
 
-At 2,858 CPU-seconds the whole CI run would take about 24 minutes on two cores if both stay busy,
-inside the 30 minutes that CI aims at and well inside the 120-minute limit. The crossings run (``make
-crossings``, 816 CPU-seconds, doc/crossings.rst) is not part of CI.
+- the model bench, about 230 CPU-seconds a corner (its ramp 79 s, the gain deck 30 s, the phases deck
+  37 s, the loop and core decks a few seconds), so about 920 a pass;
+- the spur bench, 22 to 38 CPU-seconds for each of its 30 samples, about 750 a pass;
+- the phases bench's two duty-cycle cases, which made it about 85 CPU-seconds a corner instead of 36
+  in this run, in the rows and again in the phase generator's planted fault. A 200 ps step limit in
+  those cases, set after this run, brings it to about 55;
+- the new planted fault, which reruns the gain bench at four corners.
+
+At 7,473 CPU-seconds the whole CI run would take about 62 minutes on two cores if both stay busy. That
+is over the 30 minutes that CI aims at on such a machine, and inside the 120-minute limit. On this
+8-core machine it takes 22 minutes. The crossings run (``make crossings``, 1,060 CPU-seconds,
+doc/crossings.rst) is not part of CI.

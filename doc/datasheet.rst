@@ -216,10 +216,19 @@ schematic passes of the last CI run, each against its limit (dashed).
 .. image:: plots/corners_noise_power.png
 
 The output common mode after power-up reads 2.2 mV at tt in the extracted pass against 0.37 mV on
-the schematic. The extraction couples vcmfb more to p2b (0.29 fF) than to p2 (0.13 fF), so the
-complementary edges of a phase do not cancel on vcmfb. This is read from the extracted netlist and
-not yet confirmed by a run. The model_match_mv and spur_dbc rows get corner plots of their own
-(corners_model.png and corners_spur.png) once they have figures.
+the schematic. The extraction couples vcmfb more to p2b (0.29 fF) than to p2 (0.13 fF), but that is
+not the main cause. The startup deck of the last CI run, rerun with ngspice on a copy of its extracted
+netlist, gave 2.04 mV with those couplings made equal and 2.03 mV with all four clock couplings to
+vcmfb removed, against 2.23 mV as extracted. Removing the 7.8 fF from vbcm to vcmfb, or the large
+junction of one vcmfb dummy, changed nothing. The rest of the difference is not explained.
+
+.. image:: plots/corners_model.png
+
+.. image:: plots/corners_spur.png
+
+The model's agreement with the transistors over the 64-point ramp at each corner, and the spur at
+fs/2 - fin in each of the 30 mismatch samples at tt, both from the model bench and the spur bench of
+the last CI run (see Behavioural model).
 
 .. image:: plots/held_tt.png
 
@@ -236,7 +245,119 @@ The drawn core, 91.7 um by 67.2 um, pictured by layout/plot.py from build/gds/co
 
 .. image:: plots/spectrum.png
 
-The spectrum of a coherent record of held samples, made by ``make spectrum``.
+The spectrum of 4096 held samples of a full-scale 908.7 kHz sine at tt, after an ideal 10-bit
+quantiser, from the behavioural model with the parameters that the model bench fitted on the
+extracted core in the last CI run (``make spectrum``, doc/spectrum.rst). It is a model figure with no
+noise in it.
+
+Behavioural model
+-----------------
+
+crest_hold/model.py models both paths in a few lines of equations. Held sample k comes from path A
+for even k and path B for odd k. It is the input at that path's sampling instant, k T/2 after the
+first plus the path's own delay from its clock edge, times the closed-loop gain 1/(1 + 1/(A beta))
+and the path's gain mismatch, plus the path's offset. Each hold starts from the previous held sample,
+slews at the measured rate while the step is larger than its linear range, and then settles with the
+loop's time constant, and what is left at the end of the hold is the settling error. The outputs sit
+at vcmref plus the common-mode error. We add two terms that the specification's list lacks: a memory
+term (the share of the previous held sample that the summing nodes carry, which the memory_pct row
+also judges) and the slew rate, because a full-scale step is slew limited for its first 85 ns or so.
+
+The model bench (crest_hold/model_bench.py, a command bench of signoff/crest_hold.toml) takes every
+parameter from block simulations at the same corner, through the netlists that signoff supplies, so
+the extracted pass fits the model on the extracted core. It never looks at the ramp that it is
+judged on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - From
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - OTA gain A
+     - the core's DC deck (core_gain.sp)
+     - 3215
+     - 2624
+     - 2326
+     - 3511
+   * - Feedback factor beta
+     - loop deck, a decade below unity gain
+     - 0.908
+     - 0.916
+     - 0.918
+     - 0.898
+   * - Loop time constant (ns)
+     - loop deck, 1/(2 pi f_unity)
+     - 8.69
+     - 8.29
+     - 10.96
+     - 8.61
+   * - Slew rate (V/us)
+     - gain deck, full-scale steps
+     - 11.7
+     - 10.6
+     - 10.4
+     - 13.3
+   * - Path gain mismatch A, B (%)
+     - gain deck, eight levels, against 1/(1 + 1/(A beta))
+     - -0.009, -0.010
+     - -0.009, -0.009
+     - -0.043, -0.044
+     - -0.014, -0.021
+   * - Path offset A, B (mV)
+     - gain deck
+     - -0.007, -0.006
+     - -0.023, -0.022
+     - -0.024, -0.025
+     - +0.002, -0.012
+   * - Sampling delay A, B (ns)
+     - phases deck, early phase falling after its clock edge
+     - 0.579, 0.574
+     - 1.033, 1.006
+     - 0.866, 0.906
+     - 0.406, 0.412
+   * - Memory (%)
+     - gain deck, fitted with the input, x^2 and x^3
+     - 0.0030
+     - 0.0073
+     - 0.0138
+     - 0.0078
+   * - Common-mode error (mV)
+     - gain deck, end of each hold
+     - 1.96
+     - 1.59
+     - 1.44
+     - 1.36
+
+The OTA's gain is read from the core's DC deck, because the loop deck's 10 Mohm DC fixtures load the
+outputs and read its DC loop gain about 8 dB low (1260 against 3215 at tt). With the loaded figure the
+path gain mismatch read +0.044 %, which was the loading and not the paths.
+
+The bench then runs the whole circuit on a continuous ramp from -0.5 V to +0.5 V differential over
+32 periods, from ``.ic`` after four periods at -0.5 V, and compares its 64 held samples with the
+model's. model_match_mv is the worst difference: 0.042 mV at tt, 0.156 mV at ss_cold, 0.139 mV at
+ss_hot and 0.033 mV at ff_hot, against 1 mV (extracted pass of the last CI run). A straight line
+through the input would miss by 0.24 to 0.53 mV, so the model explains most of what the paths do.
+What is left has two parts. Both paths lag the ramp by about 1.3 ns at tt and 2.5 ns at ss_cold
+through the input network, which the model does not have, and at 31 uV/ns that is a common offset
+of 0.04 to 0.08 mV. At the ss corners the held samples also bend by about -0.003 x^3, up to 0.12 mV
+at ss_hot, which the model's straight transfer leaves out.
+
+The spur bench runs one 7.6 us whole-circuit deck for each of 30 mismatch samples at tt, which gives
+each path's gain and offset and both sampling instants, and then lets the model compute a coherent
+full-scale sine at 29/64 of fs. The spur at fs/2 - fin is -74.8 dBc in the worst sample against the
+-62 dBc stretch row (extracted pass of the last CI run). In every sample it is the skew that sets it:
+with mismatch the skew at tt spreads by 20.7 ps rms around -14.5 ps, and the worst sample, -64.0 ps,
+is the one at -74.8 dBc.
+
+``make spectrum`` uses each corner's parameters from the last run for long records at three input
+frequencies, with and without an ideal 10-bit quantiser. Its tables are in doc/spectrum.rst. With
+the quantiser every corner gives 62.0 dB of SNDR (10.0 bits) at all three frequencies, and without
+it the model alone gives 78.8 dB of SFDR at ss_hot near fs/2, where the 40.2 ps skew sets the image.
+These are model figures with no noise in them.
 
 Design and sizing
 -----------------
@@ -439,27 +560,24 @@ come from the schematic CMFB.
 Known limits
 ------------
 
-The open items of the project's pending list, as they stand:
+The open item of the project's pending list, as it stands:
 
-- ``model_match_mv`` is not run. The behavioural model of both paths and its 64-point ramp bench are
-  not built yet.
 - ``skew_ps`` is missed. It is 40.2 ps at ss_hot and 26.3 ps at ss_cold against 20 ps, 5.1 ps at
   tt, and up to 138 ps at the sf crossing. The two paths sample on opposite clock edges, and the input
   inverter's threshold away from vdd/2 and the unlike devices on the rising and falling paths of the
-  split and the NOR pull-downs turn into skew. The clock path is to be redesigned.
-- The spur bench (the model with each seed's path gain, offset and skew) is not built yet, so the
-  stretch row ``spur_dbc`` prints as not measured.
-- The Python behavioural model of both paths, fed from block simulations at each corner, is not built
-  yet.
-- The planted circuit fault that must move a figure of the model waits for the model.
+  split and the NOR pull-downs turn into skew. Three servo attempts did not remove it (see Phase
+  generator). With mismatch the skew at tt also spreads by 20.7 ps rms. The spur row is met
+  nevertheless, and the clock duty-cycle tolerance above is what it leaves.
 
 Also not run or not covered:
 
-- The clock's duty-cycle tolerance is not characterized (DUTY_TOLERANCE above).
 - The clock-to-phase delay of the phase generator is not measured by any row.
 - The summing nodes' own kT/C is a design estimate (about 24 uV at 85 C) and is not simulated.
-- The cause of the larger output CM error in the extracted pass is read from the netlist and not
-  confirmed by a run.
+- The cause of most of the larger output CM error in the extracted pass (2.2 mV against 0.37 mV) is
+  not found. The clock couplings onto vcmfb account for 0.2 mV of it.
 - Antenna and density rules are not run on the core, no LEF is written, and the core's gain row is
   not run with mismatch.
-- The gain, startup, sine, offset and noise benches were not run at the corner crossings.
+- The gain, startup, sine, offset, noise, model and spur benches were not run at the corner
+  crossings.
+- The model has no input tracking lag and no static bend, which leave up to 0.16 mV between it and
+  the transistors at ss_cold, and no noise, so its spectra show only mismatch, settling and memory.

@@ -87,9 +87,12 @@ core) and its schematic pass with ``-D pass=schematic``, at tt unless a corner i
      - Path skew is matched only at tt: 40.3 ps at ss_hot, because rising and falling clock edges
        pass unlike devices on their way to the two sampling instants.
      - serious
-     - Not fixed yet. The clock path is to be redesigned so that both sampling instants come from
-       the same kind of transition through identical devices.
-     - skew_ps row, pending
+     - Not fixed. Three servos that trim the input inverter's threshold from samples of a slowed
+       clock were tried and not kept, because their sampling switches lag a falling and a rising
+       slope differently (about 160 ps of offset at tt, doc/attempts/skew_ps-1 to 3). The phases
+       bench now runs 49.9 % and 50.1 % clocks, and the datasheet states the clock duty-cycle
+       tolerance that the spur row leaves.
+     - skew_ps row, pending (40.2 ps at ss_hot); spur_dbc; skew_per_duty_ps in the phases bench
    * - 11
      - A full-scale step lifts a summing node above the supply (1.866 V at tt, 1.99 V at ff_hot in
        the review), which could forward-bias the PMOS switch junctions at another crossing.
@@ -115,7 +118,9 @@ core) and its schematic pass with ``-D pass=schematic``, at tt unless a corner i
      - A differential clock receiver with identical legs needs a 25 uA tail for 20 ps of skew,
        which breaks the power limit.
      - serious
-     - Not used. The redesign of the clock path is to weigh a low-power duty-cycle servo instead.
+     - Not used. A duty-cycle servo comparing the averages of the clock and its complement was
+       weighed and not built, because at 1 MHz each millivolt of its amplifier's offset is about
+       280 ps of skew.
      - skew_ps row, pending; power_uw
    * - 15
      - The phases bench loaded p1eb and p2eb with 12 um of PMOS gate, against 17 um at the top

@@ -31,7 +31,8 @@ takes the CMFB gate, so that mismatch meets the gm of all the sinks.
 ## Results
 
 The two tables below come from the two runs of the same configuration that `make check` makes, in
-one `.ci/run` of this revision on a clean clone:
+one `.ci/run` on a clean clone of commit f987874. Only documents and the datasheet's generator changed
+after it, no circuit or bench:
 
 - extracted: `signoff run signoff/crest_hold.toml`, with the drawn core extracted (capacitance
   only) and the other blocks as schematics with estimated wire loads;
@@ -56,8 +57,8 @@ from their SPICE netlists, so the core is the extracted one. "Worst" is over the
 | power_uw at 1.8 V, 27 C | at most 150 uW | 126.4 | | 126.7 | | met |
 | function_tt, held sample error, full-scale sine | at most 5 mV | 0.63 | | 0.64 | | met |
 | function, at every corner | at most 5 mV | 0.63 | 1.83 (ss_cold) | 0.64 | 1.80 (ss_cold) | met |
-| model_match_mv | at most 1 mV | | | | | pending, no model yet |
-| spur_dbc (stretch) | at most -62 dBc | | | | | not built |
+| model_match_mv, model against the transistors on a 64-point ramp | at most 1 mV | 0.043 | 0.157 (ss_cold) | 0.042 | 0.156 (ss_cold) | met |
+| spur_dbc (stretch), from the model, 30 mismatch samples at tt | at most -62 dBc | | -74.8 | | -74.8 | met |
 
 The noise row is the specification's estimate: hold-phase `.noise` at the output plus the sampled
 2kT/Cs of the track phase, with each Cs read from its simulated capacitor (1.017 pF at tt). The
@@ -84,11 +85,16 @@ The project's own rows, from the same runs:
 | gap_ns and gap_max_ns, non-overlap of p1 and p2 | 2 to 6 ns | 3.16 | 2.35 (ff_hot), 4.97 (ss_hot) | same | same | met |
 | lead_ns and lead_max_ns, early phase ahead of its main phase | 1 to 3 ns | 1.61 | 1.27 (ff_hot), 2.56 (ss_hot) | same | same | met |
 | early_margin_ns, main phase falling to the other early phase rising | at least 0.5 ns | 1.14 | 0.82 (ff_hot) | same | same | met |
-| skew_ps, sampling instants from T/2 | at most 20 ps | 5.1 | 40.2 (ss_hot), 26.3 (ss_cold) | same | same | missed at ss, pending |
+| skew_ps, sampling instants from T/2 | at most 20 ps | 5.1 | 40.2 (ss_hot), 26.3 (ss_cold) | same | same | missed at ss, pending after three attempts |
 | loop_dc_cm_mv, loop_dc_sum_mv and the cmloop and noise twins | at most 20 mV | 0.010, 0.009 | 0.054 (ss_hot) | 0.021, 0.040 | 0.100 (ss_hot) | met |
 
 The switches and phases benches simulate the sampler, the CMFB's schematic and the phase generator
-alone, so both runs give them the same figures. The last row checks that the frozen small-signal
+alone, so both runs give them the same figures. The phases bench also runs the clock at 49.9 % and
+50.1 % and reads 1000 ps of skew per 0.1 % of duty cycle at every corner, so the incoming clock's
+duty error goes straight into skew. After the phase generator's own skew (up to 40.2 ps at the
+corners and 138 ps at the sf crossing) and mismatch (up to 64 ps in the spur bench's 30 samples),
+the -62 dBc spur row leaves the clock a duty-cycle tolerance of 50 % within 0.017 % at the four
+corners and within 0.008 % at the sf crossing, as worked out in the datasheet. The last row checks that the frozen small-signal
 decks stand at the switched circuit's operating point: output common mode at vcmref and summing
 nodes at vbot.
 
@@ -106,10 +112,33 @@ The shortest bench of each block was also run at the corner crossings that the s
 temperature ranges allow, outside CI, with `make crossings`. Every row is met there except
 skew_ps, as recorded with its figures in doc/crossings.rst.
 
-Everything still open is listed in `signoff/pending`, which CI prints. Three planted faults prove
+skew_ps stays open. Three servos that trim the input inverter's threshold from samples of a slowed
+clock were tried and not kept, because the sampling switches of the servo lag a falling and a rising
+slope differently, an offset of about 160 ps at tt. They are recorded in doc/attempts/skew_ps-1 to 3
+and doc/failures.rst.
+
+The behavioural model of both paths is crest_hold/model.py. The model bench fits its parameters at
+each corner from block simulations (the core's DC gain, the loop's feedback factor and time constant,
+each path's gain, offset, memory and slew rate from the gain deck, each path's sampling instant from
+the phases deck) and compares it with the whole circuit on a 64-point ramp, which it never uses for
+the fit. The spur bench takes each mismatch sample's path gains, offsets and sampling instants from
+one short transistor deck and lets the model compute the spur at fs/2 - fin of a sine at 29/64 of
+fs. `make spectrum` (outside CI) computes SNDR, ENOB and SFDR from the model with each corner's
+parameters (doc/spectrum.rst). The parameters, the agreement and the spectra are in the datasheet,
+doc/datasheet.rst, together with the reasoning behind every size.
+
+Everything still open is listed in `signoff/pending`, which CI prints. Four planted faults prove
 that the rows catch what they guard: a CMFB refresh pair on one phase (caught by switch_phases_mv),
-the gap feedback at minimum length (gap_ns) and an input-pair unit strapped to the other half's
-folding node in the layout (LVS).
+the gap feedback at minimum length (gap_ns), an input-pair unit strapped to the other half's
+folding node in the layout (LVS), and the vbnc diode drawn as a plain bias unit (W = 1 um, L = 2 um
+instead of W = 0.42 um, L = 4 um). The last leaves the OTA's sinks with about 50 mV across them, in
+triode, and moves the model's OTA gain from 3215 to about 309 at tt (70.1 to 49.8 dB, core_gain deck
+on a patched copy, extracted core). gain_error_pct catches it at all four corners, from 0.37 % at tt
+to 1.17 % at ss_cold against 0.3 %. model_match_mv does not, because the model is fitted to the same
+circuit and still follows it (0.044 mV at tt).
+
+crest-hold has no synthesizable logic: the phase generator is a transistor-level circuit, as the
+specification asks, so no OpenROAD flow applies.
 
 ![Held output at tt](doc/plots/held_tt.png)
 
@@ -145,6 +174,8 @@ make setup sim   # Python packages into build/venv, the drawn core, then the who
 make check       # the test command: pytest, then signoff run on each configuration in signoff/
                  # and the schematic pass of crest_hold.toml
 make crossings   # outside CI: the shortest benches at the corner crossings
+make spectrum    # outside CI: SNDR, ENOB and SFDR of the model from the last run (doc/spectrum.rst)
+make datasheet   # the datasheet's table and corner plots from the last runs
 ``
 
 CI runs `bash .ci/run`, which installs make and patch if they are missing, checks that the tools are
@@ -157,9 +188,9 @@ on PATH, and runs `make setup` and `make check`. Its time is in doc/ci_time.rst.
 | spice/ | one hand-written subcircuit a block: ota, cmfb, core, sampler, phases, bias, and the top level |
 | bench/ | ngspice decks, one a row group |
 | layout/ | the klayout.db script that draws the core, and the script that pictures it |
-| crest_hold/ | Python that reads ngspice raw files and reduces them to figures |
-| scripts/ | the wire-load script and the held-sample printer |
+| crest_hold/ | Python that reads ngspice raw files and reduces them to figures, the behavioural model, and the model and spur benches |
+| scripts/ | the wire-load script, the held-sample printer and the datasheet's generator |
 | signoff/ | the configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings, run by hand |
 | tests/ | pytest tests of the measurement code, their cases, and the planted faults |
-| doc/ | design review, design failures, layout, crossings, CI time |
+| doc/ | datasheet, design review, design failures and attempts, layout, crossings, spectrum, CI time |
