@@ -38,6 +38,10 @@ measured on single benches while working:
   those cases, set after this run, brings it to about 55;
 - the new planted fault, which reruns the gain bench at four corners.
 
+A second ``.ci/run`` on a clean clone of commit 2f59ae3, with that step limit and only documents
+changed besides, took 19 min 6 s of wall time and 7,104 CPU-seconds (6,996 s user, 108 s system),
+with the same verdicts and every figure in spec/values.csv of the three runs unchanged.
+
 At 7,473 CPU-seconds the whole CI run would take about 62 minutes on two cores if both stay busy. That
 is over the 30 minutes that CI aims at on such a machine, and inside the 120-minute limit. On this
 8-core machine it takes 22 minutes. The crossings run (``make crossings``, 1,060 CPU-seconds,
