@@ -166,7 +166,7 @@ def differential_source(text, positive="vinp", negative="vinn"):
 # Measurements
 
 def loop_figures(plot):
-    """OTA gain, feedback factor and time constant from the loop deck's ac plot."""
+    """Feedback factor, time constant and the fixtures' loaded OTA gain from the loop deck's ac plot."""
     if not plot.is_complex:
         raise MeasureError(f"plot '{plot.plotname}' is not complex, so it holds no ac loop gain")
     f = plot.scale
@@ -183,7 +183,7 @@ def loop_figures(plot):
     if not dc_gain > 1:
         raise MeasureError(f"OTA gain {dc_gain:.6g} is not above 1")
     return {
-        "dc_gain": dc_gain,
+        "loop_dc_gain": dc_gain,
         "beta": beta,
         "tau_ns": 1e9 / (2 * math.pi * unity),
         "unity_mhz": unity / 1e6,
@@ -387,10 +387,7 @@ def run_core_gain(environment):
 
 
 def run_ota(environment):
-    loop = run_loop(environment)
-    loop["loop_dc_gain"] = loop["dc_gain"]
-    loop["dc_gain"] = run_core_gain(environment)
-    return loop
+    return {**run_loop(environment), "dc_gain": run_core_gain(environment)}
 
 
 def run_loop(environment):

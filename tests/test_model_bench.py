@@ -112,7 +112,7 @@ def test_loop_figures_of_a_single_pole(tmp_path):
     figures = loop_figures(plot_of(tmp_path, loop_columns(), plotname="AC Analysis"))
     unity = 2000 * 0.9 * 100e3
     assert figures["beta"] == pytest.approx(0.9, rel=1e-4)
-    assert figures["dc_gain"] == pytest.approx(2000, rel=1e-4)
+    assert figures["loop_dc_gain"] == pytest.approx(2000, rel=1e-4)
     assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=1e-3)
     assert figures["tau_ns"] == pytest.approx(1e9 / (2 * math.pi * unity), rel=1e-3)
 
