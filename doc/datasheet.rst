@@ -92,11 +92,13 @@ Operating conditions
 Path A samples on the falling clock edge and path B on the rising one, so a duty-cycle error of the
 incoming clock lengthens one half period at the expense of the other and adds directly to the path
 skew. The phases bench runs the clock at 49.9 % and 50.1 % and reads 1000 ps of skew per 0.1 % at
-every corner (skew_per_duty_ps), so nothing in the phase generator corrects it. The tolerance
+every corner (skew_per_duty_ps, phase generator schematic with wire loads, last CI run), so nothing in
+the phase generator corrects it. The tolerance
 follows from the spur row. A skew dt puts a tone at fs/2 - fin of 20 log10(pi fin dt) below the
 signal, so -62 dBc at fin = 906.25 kHz allows 279 ps in all. The phase generator itself uses up to
-40.2 ps of that at the four corners (ss_hot) and 138 ps at the sf crossing, and mismatch up to 64 ps
-in the worst of the spur bench's 30 samples at tt. What is left, 175 ps at the corners and 77 ps at
+40.2 ps of that at the four corners (ss_hot, phases bench of the last CI run) and 138 ps at the sf
+crossing (Corner crossings), and mismatch up to 64 ps in the worst of the spur bench's 30 samples at
+tt (extracted pass of the last CI run). What is left, 175 ps at the corners and 77 ps at
 the sf crossing, is the clock's share: 0.017 % and 0.008 % of duty cycle. A clock divided by two
 from twice its rate has both edges on the same edge of its source, so its duty error is only the
 difference between the divider's rising and falling output delays.
@@ -266,7 +268,7 @@ also judges) and the slew rate, because a full-scale step is slew limited for it
 The model bench (crest_hold/model_bench.py, a command bench of signoff/crest_hold.toml) takes every
 parameter from block simulations at the same corner, through the netlists that signoff supplies, so
 the extracted pass fits the model on the extracted core. It never looks at the ramp that it is
-judged on.
+judged on. The parameters below are from the model bench of the extracted pass of the last CI run.
 
 .. list-table::
    :header-rows: 1
@@ -503,8 +505,8 @@ cross-coupled NOR pair with delay chains, early taps, and tapered drivers for ev
 The skew between the two sampling instants is matched only at tt. It reaches 26.3 ps at ss_cold and
 40.2 ps at ss_hot against 20 ps, and up to 138 ps at the sf crossing, because the input buffer's
 threshold moves with process, supply and temperature and the split and the NOR pull-downs pass the
-two edges through unlike devices. Read stage by stage at sf_cold, the input buffer alone makes
-170 ps of it (it trips about 140 mV below vdd/2 on a clock edge of 1.6 V/ns), and the rest of the
+two edges through unlike devices. Read stage by stage at sf_cold (plain schematic on a copy, run
+with ngspice directly), the input buffer alone makes 170 ps of it (it trips about 140 mV below vdd/2 on a clock edge of 1.6 V/ns), and the rest of the
 chain -24 ps. A differential receiver with identical legs would need a 25 uA tail for 20 ps, which
 the power limit does not allow. We tried three servos that sample a slowed copy of the clock at each
 path's sampling instant and trim the input buffer's threshold (doc/attempts/skew_ps-1 to 3). One path

@@ -129,3 +129,13 @@ are caught on a falling slope for one path and a rising slope for the other, at 
 the sampling switches' lag and charge differ between the two. That offset was about 160 ps of skew
 with the loop opened at tt, larger than the error it was meant to remove. No fix was found in this
 stage, and the generator was left as it was. The three attempts are in doc/attempts/.
+
+Model read the loop deck's loaded gain
+--------------------------------------
+
+The model bench first took the OTA's gain from the loop deck's loop gain at 1 kHz. The deck's
+10 Mohm DC fixtures load the outputs there, so it read 1260 (62 dB) at tt against 3215 (70.1 dB) on
+the core's own DC deck. The closed-loop gain of the model came out 0.05 % low, and each path's gain
+mismatch read +0.044 % to make up for it, although the paths differ by less than 0.001 %.
+model_match_mv was not affected. The bench now runs the core's DC deck for the gain and keeps the
+loop deck for the feedback factor and the time constant, and the path mismatch reads -0.009 % at tt.
