@@ -13,6 +13,7 @@ from .measure import (
     MeasureError, average_power, crossings, least_squares, linear_fit, phase_margin,
     settle_error, value_at, worst,
 )
+from . import stress
 from .rawfile import RawFileError, read
 
 SETTLE_DELAY = 400e-9
@@ -182,6 +183,10 @@ def sine(record, options):
     require(rises.size, 2, f"rising edges of p1 after {options.after:g} s (one whole period)")
     power = average_power(record.t, record["vdd"], record["ivdd"], rises[0], rises[-1])
     figures["power_uw"] = 1e6 * power
+
+    # from the supply's first step, because power-up is where a bootstrap is least controlled
+    if options.bootstrap:
+        figures.update(stress.figures(record))
     return figures
 
 
@@ -224,12 +229,16 @@ def parse(argv):
     parser.add_argument("bench", choices=[*TRANSIENT, *LOOPS])
     parser.add_argument("--after", type=float, default=None, metavar="SECONDS")
     parser.add_argument("--samples", type=int, default=None, metavar="N")
+    parser.add_argument("--bootstrap", action="store_true",
+                        help="also the bootstrap devices' worst terminal voltage and forward bias (sine)")
     options = parser.parse_args(argv)
 
     if options.bench in LOOPS and options.after is not None:
         parser.error(f"--after does not apply to {options.bench}")
     if options.samples is not None and options.bench not in DEFAULT_SAMPLES:
         parser.error(f"--samples does not apply to {options.bench}")
+    if options.bootstrap and options.bench != "sine":
+        parser.error("--bootstrap applies to sine only")
     if options.samples is None:
         options.samples = DEFAULT_SAMPLES.get(options.bench)
     if options.samples is not None and options.samples < 1:

@@ -292,8 +292,12 @@ def cmfb_groups(pair):
     """Switch units of one refresh pair on the p side: the NMOS group and the PMOS group."""
     charge, share = ("p1", "p2") if pair == "a" else ("p2", "p1")
     out, gate = f"refresh_{pair}_out_p", f"refresh_{pair}_gate_p"
+    # The vcmfb switch keeps the plate on its inner strip, away from the dummy's poly on the share
+    # phase's complement. With the plate outside, each plate took 0.09 to 0.12 fF more from that
+    # complement than from the true share line, and the output CM read 2.2 mV after power-up at tt
+    # against 0.4 mV on the schematic. Inside, the excess is 0.04 to 0.05 fF and the CM reads 1.5 mV.
     nmos = [unit(5, 0.15, out, charge, "vcmref"), unit(5, 0.15, out, share, "outp"),
-            unit(0.84, 0.15, gate, charge, "vbcm", nf=2), unit(0.84, 0.15, "vcmfb", share, gate, nf=2),
+            unit(0.84, 0.15, gate, charge, "vbcm", nf=2), unit(0.84, 0.15, gate, share, "vcmfb", nf=2),
             unit(0.42, 0.15, "vcmfb", share + "b", "vcmfb")]
     pmos = [unit(2.2, 0.15, out, charge + "b", "vcmref", nf=4), unit(2.2, 0.15, out, share + "b", "outp", nf=4)]
     return nmos, pmos

@@ -24,8 +24,8 @@ Xa_output_nmos_p refresh_a_out_p p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0
 Xa_output_pmos_p refresh_a_out_p p2b outp vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=4 ad=0.319 as=0.4785 pd=3.36 ps=5.04
 * 37 kohm at 0.8 V at ss_cold. Two minimum fingers, so that one finger is an exact half-size dummy
 Xa_vbcm_p refresh_a_gate_p p1 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-* as the vbcm switch, inner strip on vcmfb
-Xa_vcmfb_p vcmfb p2 refresh_a_gate_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+* as the vbcm switch, but inner strip on the plate and outer strips on vcmfb
+Xa_vcmfb_p vcmfb p2 refresh_a_gate_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
 * one finger of the switch, gated by the complement
 Xa_vcmfb_dummy_p vcmfb p2b vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -41,7 +41,7 @@ Xb_output_pmos_p refresh_b_out_p p1b outp vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.
 * as pair A
 Xb_vbcm_p refresh_b_gate_p p2 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 * as pair A
-Xb_vcmfb_p vcmfb p1 refresh_b_gate_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xb_vcmfb_p vcmfb p1 refresh_b_gate_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
 * as pair A
 Xb_vcmfb_dummy_p vcmfb p1b vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -57,7 +57,7 @@ Xb_output_pmos_n refresh_b_out_n p1b outn vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.
 * as the p side
 Xb_vbcm_n refresh_b_gate_n p2 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 * as the p side
-Xb_vcmfb_n vcmfb p1 refresh_b_gate_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xb_vcmfb_n vcmfb p1 refresh_b_gate_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
 * as the p side
 Xb_vcmfb_dummy_n vcmfb p1b vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -73,7 +73,7 @@ Xa_output_pmos_n refresh_a_out_n p2b outn vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.
 * as the p side
 Xa_vbcm_n refresh_a_gate_n p1 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 * as the p side
-Xa_vcmfb_n vcmfb p2 refresh_a_gate_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+Xa_vcmfb_n vcmfb p2 refresh_a_gate_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.2436 as=0.1218 pd=2.84 ps=1.42
 * as the p side
 Xa_vcmfb_dummy_n vcmfb p2b vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
