@@ -70,11 +70,10 @@ class Record:
                 found.append(hold)
         return sorted(found, key=lambda hold: hold.start)
 
-    def inputs(self, holds):
-        source = self.differential("inp_src", "inn_src")
+    def instants(self, holds):
         sampled = {path: self.edges(early, "fall") for path, (_, early) in PATHS.items()}
         ends = {path: self.edges(phase, "fall") for path, (phase, _) in PATHS.items()}
-        values = []
+        found = []
         for hold in holds:
             before = sampled[hold.path][sampled[hold.path] < hold.start]
             previous_end = ends[hold.path][ends[hold.path] < hold.start]
@@ -84,8 +83,12 @@ class Record:
                 raise MeasureError(
                     f"no sampling instant of path {hold.path} before its hold phase at {hold.start:.6g} s"
                 )
-            values.append(float(value_at(self.t, source, before[-1])))
-        return values
+            found.append(float(before[-1]))
+        return found
+
+    def inputs(self, holds):
+        source = self.differential("inp_src", "inn_src")
+        return [float(value) for value in value_at(self.t, source, self.instants(holds))]
 
 
 def of_path(holds, path):
