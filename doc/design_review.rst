@@ -138,3 +138,81 @@ Checked and found sound in the review: the power arithmetic, sampled noise (99 u
 error at 60 dB (0.12 %), loop bandwidth (about 16 MHz), the folding-node pole (about 250 MHz), the
 skew spur (-77 dBc at 50 ps), the phase sequence, the CM loop's sign from a discharged start, and
 hold leakage.
+
+Review of stages 2 and 3
+------------------------
+
+With every row of the specification met, the landed circuit was run as a user of a 10-bit SAR front
+end would run it: held samples of full-scale sines through the whole circuit with the drawn core
+extracted, read at the end of each hold phase and put through a 64-point FFT. The plan was then read
+again with the specification and the netlists. The findings are numbered as in the plan review
+(crest-hold plan review, Review of stages 2 and 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - At ss_cold a full-scale 906.25 kHz sine gave a third harmonic of -51.0 dBc (SNDR 49.2 dB),
+       because the tracking switch's Ron moved from 37 ohm to 1.79 kohm over the input range, so
+       the sampling instant moved by about 2 ns with the level. Its budget bounded the worst Ron,
+       not the spread.
+     - serious
+     - The NMOS half of the tracking switch is bootstrapped, in a p-well of its own, and the PMOS
+       half is cut to 2.2 um. Rows hold the lag spread and the SFDR near fs/2 at every corner.
+     - lag_spread_ps (switches bench) and sfdr_db (nyquist bench), every corner, both passes; the
+       design failures
+   * - 16
+     - The model had no tracking lag and no static bend, so it predicted no harmonic where the
+       transistors showed -51 dBc, and the spur bench took each path's sampling instant from the
+       early phases alone.
+     - moderate
+     - The model carries a level-dependent tracking lag per path and side from the switches bench
+       and the static bend fitted to the gain deck. The model bench prints its SFDR at 29/64 of fs,
+       and the spur bench takes each seed's lags.
+     - model bench (model_sfdr_db beside sfdr_db at every corner), model_match_mv, the model's
+       known-answer tests
+   * - 17
+     - The extracted core's output CM error after power-up was 2.23 mV at tt against 0.37 mV on the
+       schematic, and unexplained.
+     - moderate
+     - Located by reruns of the startup deck with groups of extracted capacitors removed: the
+       gate-side C1 plates took more charge from the share phase's complement line than from its
+       true line. The drawn vcmfb switch now keeps the plate on its inner strip (1.47 mV in the same
+       rerun). The rest is recorded in the design failures.
+     - cm_error_mv on the extracted pass; loop_dc_cm_mismatch_mv
+   * - 18
+     - The switches bench read Ron from a DC point with every phase on, which a bootstrapped gate
+       does not have: its boosted node floats where leakages balance.
+     - serious
+     - The tracking switch is measured in a transient with its bootstrap clocked: a hold of 150 ns,
+       then a track phase with the far side 1 mV from the input, and Ron from that source's
+       current. The bench prints the boosted gate's level above the input.
+     - ron_input_kohm and lag_spread_ps at every corner; the planted bootstrap fault
+   * - 19
+     - A boosted gate over an NMOS whose body is on vss stands 2.5 to 2.9 V above its body at full
+       scale, over the rating of any 1.8 V device, at every corner.
+     - serious
+     - The switch and the bootstrap's NMOS devices sit in an isolated p-well in a deep n-well at
+       vdd, on the capacitor's lower plate, and the pull-down is cascoded.
+     - boot_overstress_mv and boot_forward_mv from the sine deck (from power-up), every corner,
+       both passes
+   * - 20
+     - 32 held samples at 29/64 of fs hold 14.5 cycles, so an FFT of them reads leakage and not
+       distortion.
+     - moderate
+     - The nyquist bench takes exactly 64 held samples (29 cycles) with a rectangular window, and its
+       post script refuses a record that is not coherent.
+     - the nyquist post script's tests (a known -75 dBc third harmonic, non-coherent records, a
+       truncated raw file)
+   * - 21
+     - Cutting the replica's units to save power would push the CM mismatch row over its limit.
+     - moderate
+     - The power cut, a later stage, halves the current per unit and keeps the units.
+     - loop_dc_cm_mismatch_mv in both passes at that stage; not yet run, since the power has not
+       been cut

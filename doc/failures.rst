@@ -139,3 +139,39 @@ the core's own DC deck. The closed-loop gain of the model came out 0.05 % low, a
 mismatch read +0.044 % to make up for it, although the paths differ by less than 0.001 %.
 model_match_mv was not affected. The bench now runs the core's DC deck for the gain and keeps the
 loop deck for the feedback factor and the time constant, and the path mismatch reads -0.009 % at tt.
+
+Tracking switch budgeted by its worst Ron
+-----------------------------------------
+
+The input switch was sized so that its worst Ron over 0.65 to 1.15 V met 2 kohm at ss_cold, and the
+switches bench read 1.79 kohm there. Its Ron still moved from 37 ohm at 0.65 V to 1.79 kohm at
+0.925 V, because the NMOS half's gate drive falls with the level and the PMOS half only takes over
+near the top. The bottom plate opens first, so the top plate holds the input as it was one tracking
+time constant earlier, and that time constant moved by about 2 ns with the level. Held samples of a
+full-scale sine at 906.25 kHz (the nyquist bench, extracted core) read an SFDR of 51.0 dB at ss_cold
+and 71.1 dB at ss_hot, with the third harmonic on top, while every row of the specification was met,
+since no bench drove the sampler faster than 5/64 of fs. A budget on the worst value bounds the
+settling of the track phase and not the linearity of the sampling instant. The NMOS half is now
+bootstrapped in a p-well of its own (see the datasheet's bootstrap section), and the lag_spread_ps
+row holds Cs (Ron max - Ron min) over the range to 50 ps at every corner.
+
+Clock coupling onto the CMFB capacitors in the drawn core
+---------------------------------------------------------
+
+The extracted pass read 2.23 mV of output CM error after power-up at tt, against 0.37 mV on the
+schematic, while the frozen loop deck put the DC point within 0.02 mV of vcmref, so the difference
+was charge that the phase edges left on the switched capacitors. The startup deck of that run was
+rerun with ngspice on copies of its netlist with groups of the core's 243 extracted capacitors removed
+or changed. Without any of them it read 0.36 mV, without the 79 clock couplings 0.56 mV, and without
+the 32 couplings from the clock lines to the four C1 plates 0.76 mV. The plates on the vcmfb side
+decide it. Making the true and complement couplings of each gate-side plate to its share phase equal
+(eight capacitors) gave 0.41 mV, while the same change on the charge phase, or on the output-side
+plates, changed nothing. Each gate-side plate took 0.09 to 0.12 fF more from the share phase's
+complement (p2b for pair A, p1b for pair B) than from its true line. Part of it was the half-size
+dummy on vcmfb, which is gated by that complement and sat next to the plate's outer strip of the vcmfb
+switch. The vcmfb switch now has the plate on its inner strip and vcmfb on both outer strips (the
+schematic's junction areas follow), which halves the excess and brings the error to 1.47 mV in the
+same rerun. Running p1 and p2 tracks through the PMOS switch band as well, so that the capacitor
+straps cross true and complement lines alike, gave 1.53 mV and was not kept. The rest, about 0.04 fF
+a plate, is in the straps' crossings of the complement tracks and is left as it is, inside the 20 mV
+limit.
