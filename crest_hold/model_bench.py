@@ -12,9 +12,11 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasureError, crossings, least_squares, linear_fit, phase_margin, value_at
-from .model import ModelError, from_figures, held_samples
+from .model import TRACK, ModelError, from_figures, held_samples, path_lag, side_tables
 from .post import FULL_SCALE, PATHS, PERIOD, Record, of_path, require
 from .rawfile import RawFileError, read
+from .spectrum import SpectrumError, alias, coherent_frequency, sine, spur_dbc
+from .spectrum import figures as spectrum_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
@@ -34,6 +36,15 @@ PHASES_AFTER = 2e-6
 RAMP_AFTER = 4.4e-6
 RAMP_SAMPLES = 64
 
+# full-scale sine at 29/64 of fs in 64 held samples, as the nyquist bench records it
+NYQUIST_CYCLES = 29
+NYQUIST_POINTS = 64
+
+# The model starts from 0 V, so its first samples are dropped before a record.
+DROPPED = 64
+
+CAPACITOR = re.compile(r"cs_[ab][pn]_pf")
+
 # share of a full-scale step between which its slope is read
 SLEW_BAND = (0.3, 0.7)
 
@@ -42,7 +53,7 @@ class BenchError(Exception):
     pass
 
 
-ERRORS = (BenchError, MeasureError, ModelError, RawFileError, OSError)
+ERRORS = (BenchError, MeasureError, ModelError, RawFileError, SpectrumError, OSError)
 
 
 @dataclass
@@ -75,12 +86,16 @@ def top_level():
     return lines
 
 
-def deck(source, environment, first=(), last=()):
-    """Deck text of source with the run's header and netlist, and lines added inside its .control block."""
+def deck(source, environment, first=(), last=(), allowed=()):
+    """Deck text of source with the run's header and netlist, and lines added inside its .control block.
+
+    allowed names the unlisted files under spice/ that this deck may include as they stand.
+    """
     lines = Path(source).read_text().splitlines()
     if not lines:
         raise BenchError(f"{source} is empty")
-    text = [lines[0], f".include {environment.header}", f".include {environment.netlist}"]
+    plain = []
+    text = []
     for line in lines[1:]:
         match = INCLUDE.match(line)
         if not match:
@@ -91,10 +106,16 @@ def deck(source, environment, first=(), last=()):
             text += top_level()
         elif target.parent == SPICE and target.stem in CELLS:
             continue
+        elif target.parent == SPICE and target.stem in allowed:
+            plain.append(f".include {target}")
         elif target.parent == SPICE:
             raise BenchError(f"{source} includes {target.name}, which is neither the top level nor a listed cell")
         else:
             text.append(f".include {target}")
+
+    # An allowed file goes ahead of the netlist, because ngspice keeps the first definition of a
+    # subcircuit and the netlist's core can carry its own copy.
+    text = [lines[0], f".include {environment.header}", *plain, f".include {environment.netlist}", *text]
 
     starts = [index for index, line in enumerate(text) if line.strip().lower() == ".control"]
     ends = [index for index, line in enumerate(text) if line.strip().lower() == ".endc"]
@@ -204,11 +225,12 @@ def slew_rate(record, output, previous, hold):
     return (SLEW_BAND[1] - SLEW_BAND[0]) * abs(step) / duration / 1e6
 
 
-def level_figures(record, after, samples, memory_fit=True):
-    """Each path's gain and offset from held DC levels, with the memory, common-mode, slew and window.
+def level_figures(record, after, samples, memory_fit=True, bend_fit=True):
+    """Each path's gain, offset and bend from held DC levels, with the memory, common-mode, slew and window.
 
-    gain_p and offset_p are the fitted line of held - memory * previous against the input, so the model
-    with one memory term for both paths gives back the held levels.
+    slope_p, offset_p and bend2_p, bend3_p are the fitted cubic of held - memory * previous against the
+    input (a line without bend_fit), so the model with one memory term for both paths gives back the
+    held levels.
     """
     # One period before the window, so that its first held sample has a predecessor.
     holds = record.holds(after - PERIOD)
@@ -234,7 +256,12 @@ def level_figures(record, after, samples, memory_fit=True):
 
     figures = {"memory": memory}
     for path, (x, held, before) in columns.items():
-        slope, intercept = least_squares(x, held - memory * before)
+        if bend_fit:
+            slope, bend2, bend3, intercept = linear_fit([x, x ** 2, x ** 3], held - memory * before)
+            figures[f"bend2_{path}"] = bend2
+            figures[f"bend3_{path}"] = bend3
+        else:
+            slope, intercept = least_squares(x, held - memory * before)
         figures[f"slope_{path}"] = slope
         figures[f"offset_{path}"] = intercept
         if memory_fit:
@@ -279,7 +306,33 @@ def delay_figures(delays):
     }
 
 
-def model_figures(loop, levels, delays):
+def switch_figures(log):
+    """Each side's tracking Ron by level and its Cs, and the bottom-plate switch, from a switches bench log."""
+    text = Path(log).read_text(errors="replace")
+    figures = {}
+    for line in text.splitlines():
+        if not re.match(r"\s*(track|cs)_", line):
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match or not (TRACK.fullmatch(match.group(1)) or CAPACITOR.fullmatch(match.group(1))):
+            raise MeasureError(f"{log}: cannot read '{line.strip()}'")
+        name, value = match.groups()
+        if name in figures:
+            raise MeasureError(f"{log} echoes {name} more than once")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} = {value} in {log} is not a number") from None
+        if not (math.isfinite(figures[name]) and figures[name] > 0):
+            raise MeasureError(f"{name} = {value} in {log} is not above 0")
+    figures["ron_bottom_kohm"] = echoed(log, "ron_bottom_kohm")
+
+    # every side with the same levels and its own Cs
+    side_tables(figures)
+    return figures
+
+
+def model_figures(loop, levels, delays, switches):
     """Figures in the form that crest_hold.model.from_figures takes."""
     gain = 1 / (1 + 1 / (loop["dc_gain"] * loop["beta"]))
     figures = {
@@ -293,9 +346,45 @@ def model_figures(loop, levels, delays):
     for path in PATHS:
         figures[f"gain_{path}_pct"] = 100 * (levels[f"slope_{path}"] / gain - 1)
         figures[f"offset_{path}_mv"] = 1e3 * levels[f"offset_{path}"]
+        if f"bend2_{path}" in levels:
+            figures[f"bend2_{path}_per_v"] = levels[f"bend2_{path}"]
+            figures[f"bend3_{path}_per_v2"] = levels[f"bend3_{path}"]
     figures.update(delay_figures(delays))
     figures["memory_pct"] = 100 * levels["memory"]
+    figures.update(switches)
     return figures
+
+
+def lag_figures(parameters):
+    """Each path's tracking lag at mid scale and its rise to full scale, and the skew of what the paths sample.
+
+    The rise is the mean of the lags at both ends of full scale less the lag at mid scale, the even
+    part that gives a sine its third harmonic. It is negative where Ron peaks near mid scale.
+    """
+    figures = {}
+    instants = {}
+    for path in PATHS:
+        own = getattr(parameters, f"path_{path}")
+        if own.positive is None:
+            raise ModelError(f"path {path} of the model has no tracking lag")
+        middle = float(path_lag(parameters, own, 0.0))
+        full = float(np.mean(path_lag(parameters, own, np.array([-FULL_SCALE / 2, FULL_SCALE / 2]))))
+        figures[f"lag_{path}_ns"] = 1e9 * middle
+        figures[f"lag_rise_{path}_ps"] = 1e12 * (full - middle)
+        instants[path] = own.delay_s + middle
+    figures["sampling_skew_ps"] = 1e12 * (instants["b"] - instants["a"])
+    return figures
+
+
+def nyquist_figures(parameters):
+    """SFDR and third harmonic of the model's held samples of a full-scale sine at 29/64 of fs."""
+    frequency = coherent_frequency(2 / parameters.period_s, NYQUIST_CYCLES, NYQUIST_POINTS)
+    samples = held_samples(parameters, sine(frequency, FULL_SCALE / 2), DROPPED + NYQUIST_POINTS)
+    held = samples.held[DROPPED:]
+    return {
+        "model_sfdr_db": spectrum_figures(held, NYQUIST_CYCLES).sfdr_db,
+        "model_h3_dbc": spur_dbc(held, NYQUIST_CYCLES, alias(3 * NYQUIST_CYCLES, NYQUIST_POINTS)),
+    }
 
 
 def ramp_holds(record, after, count):
@@ -417,6 +506,12 @@ def run_phases(environment):
     return sampling_delays(plot.scale, plot["clock"], plot["p1e"], plot["p2e"], level, PHASES_AFTER)
 
 
+def run_switches(environment):
+    # switches.sp includes the CMFB's plain schematic beside the sampler, exactly as signoff runs it.
+    simulate("switches", deck(BENCH / "switches.sp", environment, allowed=("cmfb",)), environment)
+    return switch_figures(environment.folder / "switches.log")
+
+
 def run_ramp(environment, parameters):
     source = BENCH / "ramp.sp"
     simulate("ramp", deck(source, environment), environment)
@@ -449,9 +544,12 @@ def main():
         loop = run_ota(environment)
         levels = run_gain(environment)
         delays = run_phases(environment)
-        figures = model_figures(loop, levels, delays)
+        switches = run_switches(environment)
+        figures = model_figures(loop, levels, delays, switches)
         parameters = from_figures(figures)
         results = run_ramp(environment, parameters)
+        results.update(nyquist_figures(parameters))
+        results.update(lag_figures(parameters))
         results.update(figures)
         results["unity_mhz"] = loop["unity_mhz"]
         results["loop_dc_gain"] = loop["loop_dc_gain"]

@@ -47,10 +47,22 @@ SHOWN = (
     ("tau_ns", "tau (ns)", "{:.2f}"),
     ("slew_v_per_us", "Slew (V/us)", "{:.1f}"),
     ("skew_ps", "Skew (ps)", "{:.1f}"),
+    ("sampling_skew_ps", "Skew with lag (ps)", "{:.1f}"),
+    ("lag_ns", "Lag (ns)", "{:.3f}"),
+    ("lag_rise_ps", "Lag rise (ps)", "{:.1f}"),
+    ("bend3_per_v2", "a3 (1/V^2)", "{:.2e}"),
     ("gain_mismatch_pct", "Gain A - B (%)", "{:.4f}"),
     ("memory_pct", "Memory (%)", "{:.4f}"),
     ("match_mv", "Ramp match (mV)", "{:.3f}"),
 )
+
+# figures of the table that come from both paths' own
+DERIVED = {
+    "gain_mismatch_pct": (("gain_a_pct", "gain_b_pct"), lambda a, b: a - b),
+    "lag_ns": (("lag_a_ns", "lag_b_ns"), lambda a, b: (a + b) / 2),
+    "lag_rise_ps": (("lag_rise_a_ps", "lag_rise_b_ps"), lambda a, b: max(a, b, key=abs)),
+    "bend3_per_v2": (("bend3_a_per_v2", "bend3_b_per_v2"), lambda a, b: (a + b) / 2),
+}
 
 
 class ReportError(Exception):
@@ -124,10 +136,13 @@ def read_run(folder, corners):
             parameters = from_figures(values)
         except ModelError as error:
             raise ReportError(f"{log}: {error}") from None
-        missing = [figure for figure, _, _ in SHOWN if figure not in values and figure != "gain_mismatch_pct"]
+        needed = [figure for figure, _, _ in SHOWN if figure not in DERIVED]
+        needed += [source for sources, _ in DERIVED.values() for source in sources]
+        missing = [figure for figure in needed if figure not in values]
         if missing:
             raise ReportError(f"{log}: missing figures: {', '.join(missing)}")
-        values["gain_mismatch_pct"] = values["gain_a_pct"] - values["gain_b_pct"]
+        for figure, (sources, combine) in DERIVED.items():
+            values[figure] = combine(*(values[source] for source in sources))
         read.append(Corner(name, log, values, parameters))
     return read
 
@@ -238,16 +253,21 @@ def image_dbc(ratio):
 
 
 def worst_image(corners, rows):
-    """The lowest model-alone SFDR, with the images that the skew and the gain mismatch alone would give."""
+    """The lowest model-alone SFDR, with the spurs that the skew, the gain mismatch and the lag alone would give."""
     worst = min(rows, key=lambda row: row.model.sfdr_db)
-    parameters = next(corner.parameters for corner in corners if corner.name == worst.corner)
-    a, b = parameters.path_a, parameters.path_b
-    skew = b.delay_s - a.delay_s
+    corner = next(corner for corner in corners if corner.name == worst.corner)
+    a, b = corner.parameters.path_a, corner.parameters.path_b
+    skew = 1e-12 * corner.figures["sampling_skew_ps"]
+    rise = 1e-12 * corner.figures["lag_rise_ps"]
     return paragraph(f"""The lowest SFDR of the model alone is {worst.model.sfdr_db:.1f} dB, at {worst.corner}
-        and {worst.frequency / 1e3:.1f} kHz. There the skew of {skew * 1e12:.1f} ps between the paths
-        would on its own put the image at fs/2 - fin at {image_dbc(math.pi * worst.frequency * abs(skew))},
-        and their gain mismatch on its own at
-        {image_dbc(abs(a.gain_mismatch - b.gain_mismatch) / (2 + a.gain_mismatch + b.gain_mismatch))}.""")
+        and {worst.frequency / 1e3:.1f} kHz. There the skew of {skew * 1e12:.1f} ps between what the
+        paths sample at mid scale (their early edges and their tracking lags) would on its own put the
+        image at fs/2 - fin at {image_dbc(math.pi * worst.frequency * abs(skew))}, and their gain
+        mismatch on its own at
+        {image_dbc(abs(a.gain_mismatch - b.gain_mismatch) / (2 + a.gain_mismatch + b.gain_mismatch))}.
+        The tracking lag {"rises" if rise >= 0 else "falls"} by {abs(rise) * 1e12:.1f} ps from mid scale
+        to full scale, which on its own puts the third harmonic near 2 pi fin dtau / 4,
+        {image_dbc(math.pi * worst.frequency * abs(rise) / 2)}.""")
 
 
 def paragraph(text):
@@ -279,9 +299,9 @@ def document(folder, corners, rows, source, spur):
             the held samples of a sine. A record long enough for a spectrum ({COUNT} held samples, about
             {COUNT / 2e3:.0f} ms) is far longer than any transient bench of the whole circuit, so the
             figures below come from the behavioural model (crest_hold.model). Its parameters at each
-            corner are the ones that the model bench fitted from block simulations (the loop, gain and
-            phases decks), checked against the transistors on a 64-point ramp. They are model figures,
-            not a transistor spectrum."""),
+            corner are the ones that the model bench fitted from block simulations (the loop, gain,
+            phases and switches decks), checked against the transistors on a 64-point ramp. They are
+            model figures, not a transistor spectrum."""),
         paragraph(f"""The parameters were read from {relative(folder)}, a {run} with {core} and the
             sampler, phase generator and bias network as schematics with estimated wire loads. Its model
             bench logs of {names} were written {log_times(corners)}."""),
@@ -293,8 +313,9 @@ def document(folder, corners, rows, source, spur):
             a 1 V full scale (crest_hold.spectrum.quantise). SNDR counts every bin except DC and the
             signal, and SFDR is read against the largest of those bins."""),
         paragraph("""Note that the model carries no noise, so the model-alone figures hold only its
-            settling, its memory and the two paths' gain, offset and timing mismatch. The sampled noise
-            that the noise_uvrms row judges is not in them."""),
+            settling, its memory, its static bend, the tracking lag of each side and the two paths' gain,
+            offset and timing mismatch. The sampled noise that the noise_uvrms row judges is not in
+            them."""),
         heading("Results", "-"),
         results_table(rows),
         worst_image(corners, rows),
@@ -302,9 +323,13 @@ def document(folder, corners, rows, source, spur):
             gives {alone.sndr_db:.1f} dB SNDR, {alone.enob:.2f} bits and {alone.sfdr_db:.1f} dB SFDR.
             Its error moves with the sine's amplitude and phase, so a tenth or two of a dB either way is
             the quantiser's own scatter."""),
-        paragraph("""The model's parameters as the model bench printed them are listed below. Gain A - B
-            is gain_a_pct - gain_b_pct, and the ramp match is the worst difference between the model
-            and the transistors over the ramp."""),
+        paragraph("""The model's parameters as the model bench printed them are listed below. Skew is
+            that of the paths' early edges, and skew with lag adds the difference of their tracking lags
+            at mid scale. Lag is the mean of both paths' lags at mid scale, lag rise the change of a path's
+            lag from mid scale to full scale (the path whose change is larger), and a3 the mean of the
+            paths' cubic bends. Gain A - B is
+            gain_a_pct - gain_b_pct, and the ramp match is the worst difference between the model and the
+            transistors over the ramp."""),
         parameter_table(corners),
         heading(f"Spectrum at {shown.frequency / 1e3:.1f} kHz", "-"),
         ".. image:: plots/spectrum.png",

@@ -1,4 +1,4 @@
-"""Command bench of the interleaving spur, from each seed's path gains, offsets and sampling instants."""
+"""Command bench of the interleaving spur, from each seed's path gains, offsets, sampling instants and lags."""
 
 import os
 import sys
@@ -6,10 +6,10 @@ import sys
 from .model import from_figures, held_samples
 from .model_bench import (
     BENCH, ERRORS, Environment, cpu_note, deck, finite, level_figures, model_figures, report, run_ota,
-    sampling_delays, simulate, transient,
+    run_switches, sampling_delays, simulate, transient,
 )
 from .post import Record
-from .spectrum import SpectrumError, coherent_frequency, sine, spur_dbc
+from .spectrum import coherent_frequency, sine, spur_dbc
 
 LEVELS_AFTER = 3.4e-6
 LEVELS_SAMPLES = 4
@@ -28,7 +28,7 @@ DROPPED = 64
 def run_levels(environment):
     simulate("spur", deck(BENCH / "spur.sp", environment), environment)
     record = Record(transient(environment.folder, "spur", LEVELS_STOP))
-    levels = level_figures(record, LEVELS_AFTER, LEVELS_SAMPLES, memory_fit=False)
+    levels = level_figures(record, LEVELS_AFTER, LEVELS_SAMPLES, memory_fit=False, bend_fit=False)
     delays = sampling_delays(record.t, record["clk_src"], record["p1e"], record["p2e"], record.threshold,
                              LEVELS_AFTER)
     return levels, delays
@@ -46,16 +46,19 @@ def main():
         environment = Environment.from_os()
 
         # The loop deck's two ac runs and the core's DC deck take a few seconds and give the shared
-        # OTA's terms of this seed.
+        # OTA's terms of this seed. The switches deck gives each path's tracking lag with this seed's
+        # mismatch, so a difference in Ron between the paths reaches the spur as skew.
         loop = run_ota(environment)
         levels, delays = run_levels(environment)
-        figures = model_figures(loop, levels, delays)
+        switches = run_switches(environment)
+        figures = model_figures(loop, levels, delays, switches)
 
-        # Four samples a path fit no memory term, and a memory shared by both paths adds no spur here.
+        # Four samples a path at three levels fit no memory term and no bend, and neither adds a
+        # spur at fs/2 - fin when both paths share it.
         del figures["memory_pct"]
         results = {"spur_dbc": spur(from_figures(figures)), **figures}
         finite(results)
-    except (*ERRORS, SpectrumError) as error:
+    except ERRORS as error:
         print(f"crest_hold.spur_bench: {error}", file=sys.stderr)
         return 1
     finally:

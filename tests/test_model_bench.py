@@ -1,14 +1,16 @@
 import math
+import pathlib
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from crest_hold.measure import MeasureError
-from crest_hold.model import Path, Parameters
+from crest_hold.model import ModelError, Path, Parameters, from_figures
 from crest_hold.measure import least_squares
 from crest_hold.model_bench import (
-    BENCH, SPICE, BenchError, Environment, compare, deck, differential_source, echoed, level_figures, loop_figures,
-    number, pwl, sampling_delays,
+    BENCH, SPICE, BenchError, Environment, compare, deck, differential_source, echoed, lag_figures, level_figures,
+    loop_figures, model_figures, number, nyquist_figures, pwl, sampling_delays, switch_figures,
 )
 from crest_hold.post import Record
 from crest_hold.rawfile import RawFileError, read
@@ -48,6 +50,16 @@ def test_every_deck_of_the_benches_rewrites(tmp_path, name):
     text = deck(BENCH / name, environment(tmp_path), first=["save v(clock)"])
     assert "../spice" not in text
     assert text.splitlines()[text.splitlines().index(".control") + 1] == "save v(clock)"
+
+
+def test_switches_deck_takes_the_plain_cmfb_ahead_of_the_netlist(tmp_path):
+    with pytest.raises(BenchError, match="cmfb.spice"):
+        deck(BENCH / "switches.sp", environment(tmp_path))
+
+    lines = deck(BENCH / "switches.sp", environment(tmp_path), allowed=("cmfb",)).splitlines()
+    assert lines[1:4] == [f".include {tmp_path / 'header.spice'}", f".include {SPICE / 'cmfb.spice'}",
+                          f".include {tmp_path / 'cells.spice'}"]
+    assert not any("sampler.spice" in line or "../spice" in line for line in lines)
 
 
 def test_deck_needs_a_control_block_and_known_includes(tmp_path):
@@ -135,19 +147,26 @@ def gain_record(tmp_path, **options):
     return Record(plot_of(tmp_path, columns)), holds
 
 
-def test_levels_give_gain_offset_and_memory(tmp_path):
+def test_levels_give_gain_offset_memory_and_bend(tmp_path):
     record, holds = gain_record(tmp_path, gain={"a": 0.999, "b": 1.0015}, offset={"a": 2e-3, "b": -1e-3},
-                            memory={"a": 3e-4, "b": 3e-4}, bend=-0.003)
+                                memory={"a": 3e-4, "b": 3e-4}, bend=-0.003, bend2=4e-4)
     figures = level_figures(record, 1.4e-6, 8)
     assert figures["memory"] == pytest.approx(3e-4, rel=1e-4)
+    for path, gain, offset in (("a", 0.999, 2e-3), ("b", 1.0015, -1e-3)):
+        assert figures[f"slope_{path}"] == pytest.approx(gain, abs=1e-8)
+        assert figures[f"offset_{path}"] == pytest.approx(offset, abs=1e-8)
+        assert figures[f"bend2_{path}"] == pytest.approx(4e-4, abs=1e-8)
+        assert figures[f"bend3_{path}"] == pytest.approx(-0.003, abs=1e-8)
+    assert figures["cm_error"] == pytest.approx(0, abs=1e-9)
 
-    # The bend leaves the best line through the levels that each path held.
+    # Without the bend terms the bend leaves the best line through the levels that each path held.
+    straight = level_figures(record, 1.4e-6, 8, bend_fit=False)
+    assert "bend3_a" not in straight
     for path, gain, offset in (("a", 0.999, 2e-3), ("b", 1.0015, -1e-3)):
         x = np.array([hold.source for hold in holds if hold.path == path and hold.start > 1.4e-6])
-        slope, intercept = least_squares(x, gain * x - 0.003 * x ** 3 + offset)
-        assert figures[f"slope_{path}"] == pytest.approx(slope, abs=1e-8)
-        assert figures[f"offset_{path}"] == pytest.approx(intercept, abs=1e-8)
-    assert figures["cm_error"] == pytest.approx(0, abs=1e-9)
+        slope, intercept = least_squares(x, gain * x + 4e-4 * x ** 2 - 0.003 * x ** 3 + offset)
+        assert straight[f"slope_{path}"] == pytest.approx(slope, abs=1e-8)
+        assert straight[f"offset_{path}"] == pytest.approx(intercept, abs=1e-8)
 
 
 def test_levels_give_slew_window_and_common_mode(tmp_path):
@@ -172,7 +191,7 @@ def test_levels_need_enough_samples_and_a_full_scale_step(tmp_path):
 
     columns, _ = bench(5, staircase([0.0, 0.0, 0.1, -0.1, 0.2, -0.2, 0.1, 0.0]))
     with pytest.raises(MeasureError, match="full-scale"):
-        level_figures(Record(plot_of(tmp_path, columns)), 1.4e-6, 3, memory_fit=False)
+        level_figures(Record(plot_of(tmp_path, columns)), 1.4e-6, 3, memory_fit=False, bend_fit=False)
 
 
 # sampling instants
@@ -265,3 +284,84 @@ def test_echoed_value_refuses_missing_repeated_or_garbled(tmp_path, text):
     log.write_text(text)
     with pytest.raises(MeasureError):
         echoed(log, "gain_db")
+
+
+# tracking switch
+
+STAND_IN = pathlib.Path(__file__).resolve().parent / "cases" / "switches" / "plain_tt.log"
+
+
+def test_switch_figures_of_the_stand_in_log():
+    figures = switch_figures(STAND_IN)
+    assert len([name for name in figures if name.startswith("track_")]) == 84
+    assert figures["track_ap_0650_ohm"] == pytest.approx(20.8494)
+    assert figures["track_bn_1100_ohm"] == pytest.approx(85.0157)
+    assert figures["cs_bp_pf"] == pytest.approx(1.01701)
+    assert figures["ron_bottom_kohm"] == pytest.approx(0.794485)
+    assert not any(name.startswith(("boost_", "lag_spread", "ron_input")) for name in figures)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("track_ap_0900_ohm = 43.3035", "track_ap_0900_ohm = -1"), "not above 0"),
+    (lambda text: text.replace("track_ap_0900_ohm = 43.3035", "track_ap_0900_ohm = nan"), "not above 0"),
+    (lambda text: text.replace("track_ap_0900_ohm = 43.3035", "track_ap_0900_ohm = x"), "not a number"),
+    (lambda text: text.replace("track_ap_0900_ohm = 43.3035", "track_ap_900_ohm = 43.3035"), "cannot read"),
+    (lambda text: text.replace("track_ap_0900_ohm = 43.3035", "track_ap_0900_ohm ="), "cannot read"),
+    (lambda text: text.replace("track_ap_0900_ohm = 43.3035\n", ""), "levels"),
+    (lambda text: text + "track_ap_0900_ohm = 43.3035\n", "more than once"),
+    (lambda text: text.replace("cs_an_pf = 1.01701\n", ""), "cs_an_pf"),
+    (lambda text: text.replace("ron_bottom_kohm = 0.794485\n", ""), "ron_bottom_kohm"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("track_b")), "track_bp"),
+])
+def test_switch_figures_refuse_a_garbled_or_short_log(tmp_path, change, message):
+    log = tmp_path / "switches.log"
+    log.write_text(change(STAND_IN.read_text()))
+    with pytest.raises((MeasureError, ModelError), match=message):
+        switch_figures(log)
+
+
+def model_inputs(bend3=0.0):
+    loop = {"dc_gain": 1e12, "beta": 1.0, "tau_ns": 1e-3, "loop_dc_gain": 1e12, "unity_mhz": 1e5, "pm_deg": 90}
+    levels = {"slope_a": 1.0, "slope_b": 1.0, "offset_a": 0.0, "offset_b": 0.0, "bend2_a": 0.0, "bend2_b": 0.0,
+              "bend3_a": bend3, "bend3_b": bend3, "memory": 0.0, "cm_error": 0.0, "settle": 495e-9,
+              "slew_v_per_us": 1e6}
+    return loop, levels, {"a": 1e-9, "b": 1e-9}
+
+
+def test_model_figures_carry_the_bend_and_the_switches():
+    switches = switch_figures(STAND_IN)
+    figures = model_figures(*model_inputs(-0.003), switches)
+    assert figures["bend3_a_per_v2"] == -0.003 and figures["bend2_b_per_v"] == 0.0
+    assert figures["track_an_1150_ohm"] == switches["track_an_1150_ohm"]
+    parameters = from_figures(figures)
+    assert parameters.path_b.bend3_per_v2 == -0.003
+    assert parameters.ron_bottom_ohm == pytest.approx(794.485)
+
+
+def test_lag_figures_of_the_stand_in_log():
+    parameters = from_figures(model_figures(*model_inputs(), switch_figures(STAND_IN)))
+    figures = lag_figures(parameters)
+
+    # (200 + 43.3035 + 794.485) ohm times 1.01701 pF on each side at 0.9 V
+    assert figures["lag_a_ns"] == pytest.approx((200 + 43.3035 + 794.485) * 1.01701e-3, rel=1e-9)
+    assert figures["lag_b_ns"] == pytest.approx(figures["lag_a_ns"], rel=1e-12)
+    assert figures["sampling_skew_ps"] == pytest.approx(0, abs=1e-9)
+
+    # full scale puts one side at 1.15 V (80.1859 ohm) and the other at 0.65 V (20.8494 ohm)
+    rise = ((80.1859 + 20.8494) / 2 - 43.3035) * 1.01701
+    assert figures["lag_rise_a_ps"] == pytest.approx(rise, rel=1e-6)
+
+    with pytest.raises(ModelError, match="no tracking lag"):
+        lag_figures(replace(parameters, path_a=Path(0.0, 0.0, 1e-9), path_b=Path(0.0, 0.0, 1e-9)))
+
+
+def test_nyquist_figures_read_a_known_bend():
+    # a3 A^2 / 4 with A = 0.5: -0.004 gives -66.0 dBc
+    parameters = from_figures(model_figures(*model_inputs(-0.004), switch_figures(STAND_IN)))
+    figures = nyquist_figures(parameters)
+    assert figures["model_h3_dbc"] == pytest.approx(20 * math.log10(0.004 / 16), abs=0.5)
+    assert figures["model_sfdr_db"] == pytest.approx(-figures["model_h3_dbc"], abs=1e-9)
+
+    # The plain gate's lag alone, which rises by about 7 ps at tt, stays far below.
+    plain = nyquist_figures(from_figures(model_figures(*model_inputs(), switch_figures(STAND_IN))))
+    assert plain["model_h3_dbc"] < -90

@@ -37,8 +37,9 @@ def still(**changes):
 
 def test_reads_the_model_bench_log():
     figures = read_log(CASE)
-    assert figures["dc_gain"] == pytest.approx(1259.55698)
+    assert figures["dc_gain"] == pytest.approx(3214.99277)
     assert figures["skew_ps"] == pytest.approx(-5.13968635)
+    assert figures["track_bn_0925_ohm"] == pytest.approx(48.1103)
     assert "crest_hold.model_bench" not in " ".join(figures)
 
 
@@ -46,7 +47,10 @@ def test_run_gives_each_corner_its_parameters(tmp_path):
     corners = read_run(run_folder(tmp_path), CORNERS)
     assert [corner.name for corner in corners] == CORNERS
     assert corners[0].parameters.tau_s == pytest.approx(8.69153158e-9)
-    assert corners[0].figures["gain_mismatch_pct"] == pytest.approx(0.0440870771 - 0.043617536)
+    assert corners[0].figures["gain_mismatch_pct"] == pytest.approx(-0.00868652606 + 0.00724157698)
+    assert corners[0].figures["lag_ns"] == pytest.approx(1.05544128, rel=1e-9)
+    assert corners[0].parameters.path_a.positive.ron_ohm[0] == pytest.approx(20.8494)
+    assert corners[0].parameters.path_b.bend3_per_v2 == pytest.approx(-1.21248e-4, rel=1e-4)
 
 
 def test_missing_log_or_folder_fails(tmp_path):
@@ -72,9 +76,10 @@ def test_garbled_line_fails(tmp_path, line, message):
         read_log(log)
 
 
-def test_missing_figure_fails(tmp_path):
-    text = "".join(line for line in CASE.read_text().splitlines(keepends=True) if not line.startswith("beta "))
-    with pytest.raises(ReportError, match="beta"):
+@pytest.mark.parametrize("start", ["beta ", "lag_rise_b_ps ", "bend3_a_per_v2 ", "track_an_"])
+def test_missing_figure_fails(tmp_path, start):
+    text = "".join(line for line in CASE.read_text().splitlines(keepends=True) if not line.startswith(start))
+    with pytest.raises(ReportError, match=start.strip().rstrip("_")):
         read_run(run_folder(tmp_path, ["tt"], text), ["tt"])
 
 
@@ -110,6 +115,7 @@ def test_main_writes_the_document_and_plot(tmp_path, capsys):
     assert "drawn core extracted" in text
     assert str(folder) in text
     assert text.count("\nff_hot ") == 4
+    assert "tracking lag rises by 7.3 ps" in text
     assert 0 < plot.stat().st_size < 60_000
 
     assert spectrum_report.main([str(tmp_path / "none"), "--doc", str(document), "--plot", str(plot)]) == 1

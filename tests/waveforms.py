@@ -70,12 +70,12 @@ class Hold:
 
 
 def bench(cycles, source, gain=None, offset=None, tau=None, common=None, supply_current=None, memory=None,
-          bend=0.0):
+          bend=0.0, bend2=0.0):
     """Return the raw columns of a sample-and-hold run and its hold phases.
 
     source maps a time array to the ideal differential input. Path A holds
-    gain["a"] * input + bend * input ** 3 + offset["a"] + memory["a"] * (the
-    previous held value) with time constant tau["a"], as does B.
+    gain["a"] * input + bend2 * input ** 2 + bend * input ** 3 + offset["a"]
+    + memory["a"] * (the previous held value) with time constant tau["a"], as does B.
     """
     gain = gain or {"a": 1.0, "b": 1.0}
     offset = offset or {"a": 0.0, "b": 0.0}
@@ -95,7 +95,7 @@ def bench(cycles, source, gain=None, offset=None, tau=None, common=None, supply_
             ("a", base + P2_RISE, base + P2_FALL, base + P1E_FALL),
         ):
             value = float(vin[sample]) if sample >= 0 else 0.0
-            target = gain[path] * value + bend * value ** 3 + offset[path]
+            target = gain[path] * value + bend2 * value ** 2 + bend * value ** 3 + offset[path]
             holds.append(Hold(path, rise * STEP, fall * STEP, sample * STEP, value, 0.0, target, tau[path]))
 
     differential = np.zeros_like(t)
