@@ -9,13 +9,21 @@ rclock clock clk 100
 xphases clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss phases
 
 * Loads as at the top level: the gates of both samplers' and the CMFB's switches on each line,
-* plus wiring. p1 and p2 carry about 200 um of lvt NMOS gate, p1b and p2b about 350 um of PMOS,
-* p1e and p2e the 6 um bottom-plate dummies, p1eb and p2eb the 12 um bottom-plate switches of one
-* path and the 5 um summing-node switches of the other.
-xp1_gate vss p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=206 ps=226.6
-xp2_gate vss p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=206 ps=226.6
-xp1b_gate vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=350 l=0.15 nf=35 ad=50.75 as=53.65 pd=360.3 ps=380.88
-xp2b_gate vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=350 l=0.15 nf=35 ad=50.75 as=53.65 pd=360.3 ps=380.88
+* plus wiring. p1 and p2 carry about 75 um of lvt NMOS gate (the hold switches to the outputs and
+* the CMFB) and the bootstraps' 1.2 um of NMOS and 0.84 um of PMOS on s. p1b and p2b carry about
+* 112 um of PMOS (the hold switches, the input switches' PMOS halves and the CMFB) and the
+* bootstraps' 0.84 um of long NMOS on sb. p1e and p2e carry the 6 um bottom-plate dummies, p1eb and
+* p2eb the 12 um bottom-plate switches of one path and the 5 um summing-node switches of the other.
+xp1_gate vss p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xp2_gate vss p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xp1_boot_n vss p1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
+xp2_boot_n vss p2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
+xp1_boot_p vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xp2_boot_p vdd p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xp1b_gate vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xp2b_gate vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xp1b_boot_n vss p1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xp2b_boot_n vss p2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 xp1e_gate vdd p1e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xp2e_gate vdd p2e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xp1eb_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.32 ps=18.48

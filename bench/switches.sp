@@ -7,8 +7,8 @@ vdd vdd 0 {vdd}
 * sampler with every switch on
 * Every phase is held on, so inp reaches outp and vbot reaches sump through two switches and no
 * capacitor. At 1 kHz the capacitors and junctions draw nothing, so each port source carries exactly
-* the switch current. A drive through Cs at 10 MHz would also count the gate and junction currents
-* of the input switch, about a tenth of the current in Cs.
+* the current of the switch next to it. The input switch is measured in the transient below,
+* because its boosted gate has no DC state. Here it only carries the drive to the top plate.
 vinp inp 0 dc 0.9 ac 1
 vinn inn 0 dc 0.9 ac 1
 voutp outp 0 dc 0.9
@@ -17,6 +17,39 @@ vvbot vbot 0 dc {vdd-0.3} ac 1
 vsump sump 0 dc {vdd-0.3}
 vsumn sumn 0 dc {vdd-0.3}
 xsampler inp inn outp outn sump sumn vbot vdd 0 vdd 0 vdd 0 0 vdd 0 sampler
+
+* tracking switch, bootstrap clocked
+* Two samplers, so that under mismatch each path has its own draw. Every 600 ns the input steps to
+* the next level in the middle of a 100 ns hold, and a 492 ns track follows, with the early phase
+* falling 1.5 ns before s and h rising 2.4 ns after it. A source holds each top plate 1 mV below
+* its input. Every other element on the top plate is a capacitor or an off switch (the hold switch
+* sits across zero volts), and near the end of the track nothing moves, so that source carries the
+* switch's channel current alone.
+vtrack_h track_h 0 pulse(0 {vdd} 0 0.4n 0.4n 100n 600n)
+vtrack_hb track_hb 0 pulse({vdd} 0 0 0.4n 0.4n 100n 600n)
+vtrack_heb track_heb 0 pulse({vdd} 0 0 0.4n 0.4n 98.5n 600n)
+vtrack_s track_s 0 pulse(0 {vdd} 104.9n 0.4n 0.4n 491.9n 600n)
+vtrack_sb track_sb 0 pulse({vdd} 0 104.9n 0.4n 0.4n 491.9n 600n)
+vtrack_se track_se 0 pulse(0 {vdd} 103.4n 0.4n 0.4n 491.9n 600n)
+vtrack_seb track_seb 0 pulse({vdd} 0 103.4n 0.4n 0.4n 491.9n 600n)
+vtrack_in track_in 0 pwl(0 0.65 650n 0.65 651n 0.675 1250n 0.675 1251n 0.7 1850n 0.7 1851n 0.725
++ 2450n 0.725 2451n 0.75 3050n 0.75 3051n 0.775 3650n 0.775 3651n 0.8 4250n 0.8 4251n 0.825
++ 4850n 0.825 4851n 0.85 5450n 0.85 5451n 0.875 6050n 0.875 6051n 0.9 6650n 0.9 6651n 0.925
++ 7250n 0.925 7251n 0.95 7850n 0.95 7851n 0.975 8450n 0.975 8451n 1.0 9050n 1.0 9051n 1.025
++ 9650n 1.025 9651n 1.05 10250n 1.05 10251n 1.075 10850n 1.075 10851n 1.1 11450n 1.1 11451n 1.125
++ 12050n 1.125 12051n 1.15)
+etrack_out track_out 0 track_in 0 1
+vtrack_out_offset track_out track_far dc 1m
+vtrack_vbot track_vbot 0 {vdd-0.3}
+xtrack_a track_in track_in track_far track_far track_vbot track_vbot track_vbot
++ track_s track_sb track_se track_seb track_h track_hb track_heb vdd 0 sampler
+xtrack_b track_in track_in track_far track_far track_vbot track_vbot track_vbot
++ track_s track_sb track_se track_seb track_h track_hb track_heb vdd 0 sampler
+* ngspice flattens the samplers' nodes to names such as xtrack_a.top_p, so these reach the top plates.
+vfar_ap track_in xtrack_a.top_p dc 1m
+vfar_an track_in xtrack_a.top_n dc 1m
+vfar_bp track_in xtrack_b.top_p dc 1m
+vfar_bn track_in xtrack_b.top_n dc 1m
 
 * cmfb with both phases on
 * Each output then reaches vcmref through pair A and pair B, two output-side gates in series for
@@ -67,13 +100,11 @@ xcmfb_check check_coutp check_coutn check_vcmfb check_vcmref check_vbcm
 .control
 define bigger(a, b) ((a gt b) * a + (a le b) * b)
 let bottom_level = @vdd[dc] - 0.3
-let worst_input = 0
 let worst_hold_top = 0
 let worst_bottom = 0
 let worst_hold_bottom = 0
 let worst_cmfb_out = 0
 let worst_cmfb_gate = 0
-let failed_input = 0
 let failed_hold_top = 0
 let failed_bottom = 0
 let failed_hold_bottom = 0
@@ -81,11 +112,15 @@ let failed_cmfb_out = 0
 let failed_cmfb_gate = 0
 let failed_phase = 0
 let phase_check_mv = -1
+let failed_track = 1
+let ron_track_ohm = -1
+let lag_spread_ps = -1
+let boost_min_v = -1
 
 * Every result is preset to -1 in the plot of its own run, so a run or a probe that fails
 * counts as a failure and never reuses the figure of the previous level.
 
-* input, hold to output and bottom-plate switches
+* hold to output and bottom-plate switches
 foreach level 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9 0.925 0.95 0.975 1.0 1.025 1.05 1.075 1.1 1.125 1.15
   destroy all
   alter vinp dc = $level
@@ -93,28 +128,21 @@ foreach level 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9 0.925 0.9
   alter voutp dc = $level
   alter voutn dc = $level
   ac lin 1 1k 1k
-  let input_p = -1
-  let input_n = -1
   let hold_top_p = -1
   let hold_top_n = -1
   let bottom_p = -1
   let bottom_n = -1
-  let input_p = abs(v(inp) - v(xsampler.top_p)) / abs(i(vinp))
-  let input_n = abs(v(inn) - v(xsampler.top_n)) / abs(i(vinn))
   let hold_top_p = abs(v(xsampler.top_p) - v(outp)) / abs(i(voutp))
   let hold_top_n = abs(v(xsampler.top_n) - v(outn)) / abs(i(voutn))
   let bottom_p = abs(v(vbot) - v(xsampler.bottom_p)) / abs(i(vsump))
   let bottom_n = abs(v(vbot) - v(xsampler.bottom_n)) / abs(i(vsumn))
-  let input = bigger(input_p, input_n)
   let hold_top = bigger(hold_top_p, hold_top_n)
   let bottom = bigger(bottom_p, bottom_n)
-  let const.failed_input = const.failed_input + (input_p lt 0) + (input_n lt 0)
   let const.failed_hold_top = const.failed_hold_top + (hold_top_p lt 0) + (hold_top_n lt 0)
   let const.failed_bottom = const.failed_bottom + (bottom_p lt 0) + (bottom_n lt 0)
-  let const.worst_input = bigger(const.worst_input, input)
   let const.worst_hold_top = bigger(const.worst_hold_top, hold_top)
   let const.worst_bottom = bigger(const.worst_bottom, bottom)
-  echo "level $level V: input $&input, hold top $&hold_top, bottom $&bottom ohm"
+  echo "level $level V: hold top $&hold_top, bottom $&bottom ohm"
 end
 alter vinp dc = 0.9
 alter vinn dc = 0.9
@@ -216,18 +244,107 @@ let phase_check = bigger(vecmax(phase1 * late_phase1), vecmax(phase2 * late_phas
 let const.failed_phase = (phase_check lt 0)
 let const.phase_check_mv = phase_check * 1e3
 
+* tracking switch
+* Ron and the boosted gate's level above the input are read 580 ns into each 600 ns period, 15 ns
+* before the early phase falls, from the waveforms resampled every nanosecond.
+destroy all
+save i(vfar_ap) i(vfar_an) i(vfar_bp) i(vfar_bn) v(xtrack_a.boot_gate_p) v(xtrack_a.boot_gate_n) v(xtrack_b.boot_gate_p) v(xtrack_b.boot_gate_n)
+tran 1n 12.65u 0 2n
+linearize
+let failed_track = 0
+let ron_high = vector(4)
+let ron_low = vector(4)
+let ron_high[0] = -1
+let ron_high[1] = -1
+let ron_high[2] = -1
+let ron_high[3] = -1
+let ron_low[0] = 1e12
+let ron_low[1] = 1e12
+let ron_low[2] = 1e12
+let ron_low[3] = 1e12
+let boost_least = 1e3
+let period = 0
+foreach code 0650 0675 0700 0725 0750 0775 0800 0825 0850 0875 0900 0925 0950 0975 1000 1025 1050 1075 1100 1125 1150
+  let index = period * 600 + 580
+  let level = $code / 1000
+  let side = 0
+  * An index past the end of a cut-short run reads the last sample, so the time is checked too.
+  let stamp = -1
+  let stamp = time[index]
+  let in_run = abs(stamp - index * 1n) lt 0.1n
+  foreach path a b
+    foreach half p n
+      let current = 0
+      let gate = -100
+      if in_run
+        let current = i(vfar_{$path}{$half})[index]
+        let gate = v(xtrack_{$path}.boot_gate_{$half})[index]
+      end
+      if abs(current) gt 0
+        let ron = 1m / abs(current)
+        echo "track_{$path}{$half}_{$code}_ohm = $&ron"
+        let ron_high[side] = bigger(ron_high[side], ron)
+        let ron_low[side] = ron_low[side] - bigger(ron_low[side] - ron, 0)
+      else
+        echo "error: no switch current on side {$path}{$half} at $&level V"
+        let failed_track = failed_track + 1
+      end
+      if gate gt -50
+        let boost = gate - level
+        echo "boost_{$path}{$half}_{$code}_v = $&boost"
+        let boost_least = boost_least - bigger(boost_least - boost, 0)
+      else
+        echo "error: no boosted gate on side {$path}{$half} at $&level V"
+        let failed_track = failed_track + 1
+      end
+      let side = side + 1
+    end
+  end
+  let period = period + 1
+end
+
+* sampling capacitors, as simulated at the corner
+let cs = vector(4)
+let cs[0] = -1
+let cs[1] = -1
+let cs[2] = -1
+let cs[3] = -1
+let cs[0] = @c.xtrack_a.xcap_p.c1[capacitance]
+let cs[1] = @c.xtrack_a.xcap_n.c1[capacitance]
+let cs[2] = @c.xtrack_b.xcap_p.c1[capacitance]
+let cs[3] = @c.xtrack_b.xcap_n.c1[capacitance]
+let side = 0
+foreach path a b
+  foreach half p n
+    if cs[side] gt 0
+      let cs_pf = cs[side] * 1e12
+      echo "cs_{$path}{$half}_pf = $&cs_pf"
+    else
+      echo "error: no sampling capacitance on side {$path}{$half}"
+      let failed_track = failed_track + 1
+    end
+    let side = side + 1
+  end
+end
+let const.failed_track = failed_track + (vecmin(ron_high) lt 0)
+let const.ron_track_ohm = vecmax(ron_high)
+let const.lag_spread_ps = vecmax(cs * (ron_high - ron_low)) * 1e12
+let const.boost_min_v = boost_least
+
 * figures
 setplot const
-let ron_input_kohm = worst_input / 1e3
+let ron_input_kohm = ron_track_ohm / 1e3
 let ron_hold_top_kohm = worst_hold_top / 1e3
 let ron_hold_bottom_kohm = worst_hold_bottom / 1e3
 let ron_bottom_kohm = worst_bottom / 1e3
 let ron_cmfb_out_kohm = worst_cmfb_out / 1e3
 let ron_cmfb_gate_kohm = worst_cmfb_gate / 1e3
-if failed_input = 0
+if failed_track = 0
   echo "ron_input_kohm = $&ron_input_kohm"
+  echo "lag_spread_ps = $&lag_spread_ps"
+  echo "boost_min_v = $&boost_min_v"
 else
-  echo "input switch measurement failed"
+  echo "tracking switch measurement failed"
 end
 if failed_hold_top = 0
   echo "ron_hold_top_kohm = $&ron_hold_top_kohm"

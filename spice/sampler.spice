@@ -10,14 +10,69 @@ Xcap_p bottom_p top_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 Xcap_n bottom_n top_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * input switches
-* 1.8 kohm at ss_cold, worst near 0.93 V where both halves are weak. 5 um lvt fingers conduct best per um
-Xinput_nmos_p top_p s inp vss sky130_fd_pr__nfet_01v8_lvt w=65 l=0.15 nf=13 ad=10.15 as=10.15 pd=74.06 ps=74.06
-* 0.55 um fingers have the lowest PMOS threshold
-Xinput_pmos_p top_p sb inp vdd sky130_fd_pr__pfet_01v8 w=121 l=0.15 nf=220 ad=17.55 as=17.7 pd=184.8 ps=186.5
-* as the p side
-Xinput_nmos_n top_n s inn vss sky130_fd_pr__nfet_01v8_lvt w=65 l=0.15 nf=13 ad=10.15 as=10.15 pd=74.06 ps=74.06
-* as the p side
-Xinput_pmos_n top_n sb inn vdd sky130_fd_pr__pfet_01v8 w=121 l=0.15 nf=220 ad=17.55 as=17.7 pd=184.8 ps=186.5
+* The NMOS half is bootstrapped, so its Ron barely moves with the level and the tracking lag stays
+* put (0.3 to 1.5 ps of Cs times the Ron spread over 0.65 to 1.15 V in the switches bench). It and
+* every NMOS on the lower plate sit in an isolated p-well inside a deep n-well at vdd, with the
+* well tied to the lower plate: vss in hold, the input while tracking. The well to deep n-well
+* junction is left out of the netlist, because the kit's parasitic diode for it
+* (sky130_fd_pr__model__parasitic__diode_pw2dn) stopped a copy of the switches bench with
+* "timestep too small" at tt and ss_cold. The junction is reverse biased by vdd less the input, at
+* least 0.47 V, so it only adds capacitance. The cascode's own well is left out for the same reason.
+* 10 um in 5 um lvt fingers: 73 to 109 ohm at the corners, far inside 2 kohm, and a small gate to boost
+Xinput_nmos_p top_p boot_gate_p inp boot_lower_p sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Conducts only near the top of the range, so it adds to the spread. 2.2 um keeps its share near 0.3 ps
+Xinput_pmos_p top_p sb inp vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=4 ad=0.319 as=0.4785 pd=3.36 ps=5.04
+
+* bootstrap, p side
+* 0.52 pF against about 45 fF on the gate and upper plate (switch 18, charge device 10, cascode 5,
+* join 4, wiring and the rest 8), so the gate sits 0.92 vdd above the input at tt
+Xboot_cap_p boot_upper_p boot_lower_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Refills the capacitor in hold. Wide, so the upper plate stays within 0.15 V of vdd while the lower
+* plate drops at the start of the hold, and its drain junction is forward-biased by no more than that
+Xboot_charge_p vdd boot_gate_p boot_upper_p boot_upper_p sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* Narrow, so the gate charges over about 1 ns. A faster rush pulled the lower plate below vss.
+Xboot_transfer_p boot_gate_p boot_enable_p boot_upper_p boot_upper_p sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* transfer off in hold, minimum to keep the kick from s small
+Xboot_enable_up_p boot_enable_p s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds the transfer on while tracking, minimum
+Xboot_enable_down_p boot_enable_p boot_gate_p boot_lower_p boot_lower_p sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Starts the transfer before the gate is up. Narrow, because s kicked the enable node above vdd
+* through the overlap of wider ones
+Xboot_enable_start_p boot_enable_p s boot_lower_p boot_lower_p sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Joins the lower plate to the input. 2 um settles the plate and the well in well under 1 ns
+Xboot_join_p inp boot_gate_p boot_lower_p boot_lower_p sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Lower plate to vss. Its gate comes from the cascode's source through an inverter, so it lets go
+* only once the gate has risen, and takes hold only once the gate has fallen. 1.5 um holds the plate
+* within 10 mV of vss against the gate's charge, and is still slow against the charge device.
+Xboot_reset_p boot_lower_p boot_clear_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Inverter from the cascode's source. 1 um, stiff enough that the lower plate's swing does not
+* kick its output past the rails through the reset device's overlap
+Xboot_clear_up_p boot_clear_p boot_mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboot_clear_down_p boot_clear_p boot_mid_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cascode of the gate's pull-down, in a p-well of its own tied to its source. lvt and wide, so its
+* source falls slowly enough at the start of the hold that its drain never sits more than vdd above it
+Xboot_cascode_p boot_gate_p vdd boot_mid_p boot_mid_p sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Pulls the gate below the input within 0.5 ns of s falling. Long, for the same reason as the cascode
+Xboot_pulldown_p boot_mid_p sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Keeps the cascode's source at vdd while tracking. Long and weak, so the pull-down wins at once
+Xboot_keep_p boot_mid_p boot_clear_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* n side, as the p side
+Xinput_nmos_n top_n boot_gate_n inn boot_lower_n sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xinput_pmos_n top_n sb inn vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=4 ad=0.319 as=0.4785 pd=3.36 ps=5.04
+Xboot_cap_n boot_upper_n boot_lower_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xboot_charge_n vdd boot_gate_n boot_upper_n boot_upper_n sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xboot_transfer_n boot_gate_n boot_enable_n boot_upper_n boot_upper_n sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xboot_enable_up_n boot_enable_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xboot_enable_down_n boot_enable_n boot_gate_n boot_lower_n boot_lower_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xboot_enable_start_n boot_enable_n s boot_lower_n boot_lower_n sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xboot_join_n inn boot_gate_n boot_lower_n boot_lower_n sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xboot_reset_n boot_lower_n boot_clear_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xboot_clear_up_n boot_clear_n boot_mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboot_clear_down_n boot_clear_n boot_mid_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboot_cascode_n boot_gate_n vdd boot_mid_n boot_mid_n sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xboot_pulldown_n boot_mid_n sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xboot_keep_n boot_mid_n boot_clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bottom-plate switches
 * An NMOS half would see 0.3 V of gate drive at vbot and conduct nothing, so these are PMOS alone.
