@@ -28,6 +28,6 @@ let p2 = v(xdut.p2)
 let p1e = v(xdut.p1e)
 let p2e = v(xdut.p2e)
 let ivdd = -i(vsup)
-write sine.raw v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) p1 p2 p1e p2e ivdd v(inp) v(inn) v(xdut.p1b) v(xdut.p2b) v(xdut.xsa.boot_gate_p) v(xdut.xsa.boot_upper_p) v(xdut.xsa.boot_lower_p) v(xdut.xsa.boot_enable_p) v(xdut.xsa.boot_mid_p) v(xdut.xsa.boot_clear_p) v(xdut.xsa.top_p) v(xdut.xsa.boot_gate_n) v(xdut.xsa.boot_upper_n) v(xdut.xsa.boot_lower_n) v(xdut.xsa.boot_enable_n) v(xdut.xsa.boot_mid_n) v(xdut.xsa.boot_clear_n) v(xdut.xsa.top_n) v(xdut.xsb.boot_gate_p) v(xdut.xsb.boot_upper_p) v(xdut.xsb.boot_lower_p) v(xdut.xsb.boot_enable_p) v(xdut.xsb.boot_mid_p) v(xdut.xsb.boot_clear_p) v(xdut.xsb.top_p) v(xdut.xsb.boot_gate_n) v(xdut.xsb.boot_upper_n) v(xdut.xsb.boot_lower_n) v(xdut.xsb.boot_enable_n) v(xdut.xsb.boot_mid_n) v(xdut.xsb.boot_clear_n) v(xdut.xsb.top_n)
+write sine.raw v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) p1 p2 p1e p2e ivdd v(inp) v(inn) v(xdut.p1) v(xdut.p2) v(xdut.p1b) v(xdut.p2b) v(xdut.xsa.boot_gate_p) v(xdut.xsa.boot_upper_p) v(xdut.xsa.boot_lower_p) v(xdut.xsa.boot_enable_p) v(xdut.xsa.boot_mid_p) v(xdut.xsa.boot_clear_p) v(xdut.xsa.top_p) v(xdut.xsa.boot_gate_n) v(xdut.xsa.boot_upper_n) v(xdut.xsa.boot_lower_n) v(xdut.xsa.boot_enable_n) v(xdut.xsa.boot_mid_n) v(xdut.xsa.boot_clear_n) v(xdut.xsa.top_n) v(xdut.xsb.boot_gate_p) v(xdut.xsb.boot_upper_p) v(xdut.xsb.boot_lower_p) v(xdut.xsb.boot_enable_p) v(xdut.xsb.boot_mid_p) v(xdut.xsb.boot_clear_p) v(xdut.xsb.top_p) v(xdut.xsb.boot_gate_n) v(xdut.xsb.boot_upper_n) v(xdut.xsb.boot_lower_n) v(xdut.xsb.boot_enable_n) v(xdut.xsb.boot_mid_n) v(xdut.xsb.boot_clear_n) v(xdut.xsb.top_n)
 .endc
 .end

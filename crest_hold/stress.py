@@ -69,8 +69,8 @@ def instances(lines, cell):
 def device(line):
     words = [word.lower() for word in line.split() if "=" not in word]
     name, model = words[0], words[-1]
-    if name.startswith("d"):
-        # diode: anode, cathode, model
+    if name.startswith("d") or "diode" in model:
+        # diode, as an element or as one of the kit's diode subcircuits: anode, cathode, model
         if len(words) != 4:
             raise MeasureError(f"cannot read diode '{line}'")
         return Device(name, model, {"anode": words[1], "cathode": words[2]})
