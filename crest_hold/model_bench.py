@@ -311,7 +311,8 @@ def switch_figures(log):
     text = Path(log).read_text(errors="replace")
     figures = {}
     for line in text.splitlines():
-        if not re.match(r"\s*(track|cs)_", line):
+        # ngspice's table of initial node voltages also starts lines with track_ nets, without '='
+        if not re.match(r"\s*(track|cs)_\S*\s*=", line):
             continue
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
         if not match or not (TRACK.fullmatch(match.group(1)) or CAPACITOR.fullmatch(match.group(1))):

@@ -301,6 +301,12 @@ def test_switch_figures_of_the_stand_in_log():
     assert not any(name.startswith(("boost_", "lag_spread", "ron_input")) for name in figures)
 
 
+def test_switch_figures_pass_over_the_initial_node_table(tmp_path):
+    log = tmp_path / "switches.log"
+    log.write_text("track_h                                      0\ntrack_sb   1.8\n" + STAND_IN.read_text())
+    assert switch_figures(log) == switch_figures(STAND_IN)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("track_ap_0900_ohm = 43.3035", "track_ap_0900_ohm = -1"), "not above 0"),
     (lambda text: text.replace("track_ap_0900_ohm = 43.3035", "track_ap_0900_ohm = nan"), "not above 0"),
