@@ -27,7 +27,12 @@ PLOTS = (
     ("corners_noise_power.png", ("noise_uvrms", "power_uw")),
     ("corners_model.png", ("model_match_mv",)),
     ("corners_spur.png", ("spur_dbc",)),
+    ("corners_sfdr.png", ("sfdr_db",)),
 )
+
+# The model bench prints the model's SFDR near fs/2, which the SFDR plot shows beside the transistors'.
+MODEL_LOG = "crest_hold-extracted/spec/model/{corner}/command.log"
+MODEL_SFDR = re.compile(r"^model_sfdr_db\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class DatasheetError(Exception):
@@ -349,7 +354,21 @@ def table_row(cells):
 
 # plots
 
-def plot(lines, corners, folder):
+def model_sfdr(build, corners):
+    """The model bench's model_sfdr_db at each corner of the extracted pass that has a log."""
+    found = {}
+    for corner in corners:
+        log = Path(build) / MODEL_LOG.format(corner=corner)
+        if not log.is_file():
+            continue
+        match = MODEL_SFDR.search(log.read_text(errors="replace"))
+        if not match:
+            raise DatasheetError(f"{log} holds no model_sfdr_db")
+        found[corner] = float(match.group(1))
+    return found
+
+
+def plot(lines, corners, folder, build=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -368,6 +387,8 @@ def plot(lines, corners, folder):
         figure, axes = plt.subplots(1, len(present), figsize=(6, 3), dpi=100, squeeze=False)
         for axis, row in zip(axes[0], present):
             panel(axis, lines[row], corners)
+            if row == "sfdr_db" and build is not None:
+                model_panel(axis, model_sfdr(build, corners), corners)
         figure.tight_layout()
         figure.savefig(folder / filename, metadata={"Software": None})
         plt.close(figure)
@@ -412,6 +433,17 @@ def panel(axis, group, corners):
     axis.legend(fontsize=6, loc="best")
 
 
+def model_panel(axis, figures, corners):
+    if not figures:
+        print("datasheet: no model bench log gives model_sfdr_db, left out of the SFDR plot")
+        return
+    places = [label.get_text() for label in axis.get_xticklabels()]
+    points = [(places.index(corner), value) for corner, value in figures.items() if corner in places]
+    axis.plot([x + 0.25 for x, _ in points], [value for _, value in points], "x", ms=5, ls="none",
+              color="tab:green", label="model (extracted pass)")
+    axis.legend(fontsize=6, loc="best")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(ROOT / "build" / "signoff"),
@@ -436,7 +468,7 @@ def main(argv=None):
         table.parent.mkdir(parents=True, exist_ok=True)
         table.write_text(render(lines))
         print(f"datasheet: wrote {table}")
-        for path in plot(lines, corners, Path(args.doc) / "plots"):
+        for path in plot(lines, corners, Path(args.doc) / "plots", args.build):
             print(f"datasheet: wrote {path}")
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
