@@ -446,11 +446,11 @@ Sampler
   both halves near threshold, and a practical gate is tens of kohm, whose pole takes 20 to 45 deg from
   the loop and whose tracking lag costs 30 mV. Near vbot an NMOS half would see 0.3 V of gate drive
   and conduct nothing, so the switches on vbot and on the summing nodes are PMOS alone.
-- Input switches. Transmission gates of 65 um of lvt NMOS in 5 um fingers and 121 um of PMOS in
-  0.55 um fingers, for the same reasons as in the CMFB. They are worst near 0.93 V, where both halves
-  are weak, at 1.79 kohm at ss_cold against 2 kohm (schematic). The held samples of the sine lag the
-  input by about 1.3 ns at tt, and the function error is 1.80 mV at ss_cold against 5 mV (extracted
-  pass).
+- Input switches. A bootstrapped lvt NMOS of 10 um in two 5 um fingers beside a PMOS of 2.2 um in
+  four 0.55 um fingers, whose gate is on sb. The NMOS half carries the switch, 73 to 109 ohm at the
+  four corners, and the PMOS half is kept so that the switch is still a transmission gate. It
+  conducts only near the top of the range, so it adds to the spread of Ron, and 2.2 um keeps its
+  share near 0.3 ps. See Bootstrapped tracking switch below.
 - Bottom-plate switches. PMOS of 6 um in four fingers, 1.44 kohm at ss_cold (schematic). The budget is
   5 kohm, and we kept this switch well inside it because it is in series with the input switch while
   tracking and the two set the tracking lag together. Two of its four fingers (3 um), gated by the
@@ -467,6 +467,89 @@ Sampler
 
 A full-scale step lifts a summing node above vdd by up to 0.170 V at ss_cold (extracted pass). We
 hold it to 0.3 V with a row, to keep the PMOS switch junctions off.
+
+Bootstrapped tracking switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bottom plate opens first, so each top plate holds the input as it was one tracking time
+constant earlier, tau(v) = (200 ohm + Ron(v) + Ron_bottom) Cs. A plain transmission gate met its
+2 kohm budget at ss_cold but moved from 37 ohm at 0.65 V to 1.79 kohm at 0.925 V, so the sampling
+instant moved by about 2 ns with the level, and a full-scale 906.25 kHz sine came out with a third
+harmonic of -51.0 dBc at ss_cold (see the design failures). We now hold the NMOS half's gate about
+one vdd above the input while tracking, so its Vgs, and with it Ron, barely moves with the level.
+
+In hold (s low) the boosted gate is pulled to vss and the bootstrap capacitor charges to vdd between
+the charge device (upper plate to vdd) and the reset device (lower plate to vss). When s rises, the
+enable devices turn the transfer PMOS on, which joins the upper plate to the gate, and the gate turns
+on the join device, which lifts the lower plate onto the input. The gate then sits at the input plus
+the capacitor's voltage, shared with the gate's own load. When s falls, the cascoded pull-down
+discharges the gate, and an inverter from the cascode's source lets the reset take the lower plate
+back to vss only once the gate has fallen.
+
+The switch, the join device and the two enable NMOS sit in an isolated p-well in a deep n-well at
+vdd, and that p-well is the lower plate. Its body therefore follows the input while tracking, which
+removes about 95 mV of body effect from the spread of Ron, and no terminal pair of these devices
+sees much more than vdd. The PMOS devices on the upper plate have their n-wells on the upper plate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Device
+     - Size
+     - Reason
+   * - Bootstrap capacitor
+     - MIM 16 um x 16 um, 0.52 pF
+     - About 11 times the 45 fF that it drives (switch gate 18 fF, charge device 10, cascode 5, join
+       4, wiring 8), so the gate sits 0.92 vdd above the input at tt
+   * - Switch NMOS (lvt)
+     - 10 um, two 5 um fingers
+     - 73 to 109 ohm at the corners, far inside 2 kohm, with a small gate to boost. 5 um lvt fingers
+       avoid a model bin that fails at ff_hot
+   * - PMOS half (gate on sb)
+     - 2.2 um, four 0.55 um fingers
+     - Conducts only near the top of the range, so it is cut until its share of the spread is
+       near 0.3 ps
+   * - Charge device (PMOS, well on the upper plate)
+     - 6 um, three fingers
+     - Refills the capacitor in hold and keeps the upper plate within 0.15 V of vdd while the lower
+       plate drops at the start of the hold. A wider one forward-biases its drain junction
+   * - Transfer device (PMOS, well on the upper plate)
+     - 0.6 um
+     - Narrow, so the gate charges over about 1 ns. A faster rush pulled the lower plate below vss
+   * - Enable devices
+     - 0.42 um (up and down), 0.6 um (start)
+     - Minimum, so that the edge of s kicks the enable node little
+   * - Join device (NMOS, in the p-well)
+     - 2 um
+     - Settles the lower plate and the p-well onto the input in well under 1 ns
+   * - Reset device (NMOS)
+     - 1.5 um
+     - Holds the lower plate within 10 mV of vss against the gate's charge, and stays slow against
+       the charge device
+   * - Pull-down cascode (lvt NMOS, gate on vdd, own p-well on its source)
+     - 10 um, two fingers
+     - Wide and low-threshold, so its source falls slowly enough at the start of the hold that its
+       drain never sits more than vdd above it
+   * - Pull-down (NMOS, gate on sb)
+     - 0.42 um, L = 0.3 um
+     - Pulls the gate below the input within 0.5 ns of s falling; long for the same reason as the
+       cascode
+   * - Keeper (PMOS)
+     - 0.42 um, L = 1 um
+     - Holds the cascode's source at vdd while tracking, weak so that the pull-down wins at once
+
+The boosted gate starts to fall 1.3 to 2.6 ns after the early phase falls and is below the input
+1.8 to 4.3 ns before the hold phase rises, at the four corners (a transient of the phase generator and
+two samplers, schematic). The p-well to deep n-well junction is not in the netlist, because the kit's
+diode for it (sky130_fd_pr__model__parasitic__diode_pw2dn) stops the transient with "timestep too
+small" near zero bias. It is always reverse-biased by vdd less the input, at least 0.47 V, and the
+forward-bias row reads it from the lower plate's level against vdd.
+
+The switches bench measures the switch as it works: at each of 21 levels from 0.65 to 1.15 V a hold
+of 100 ns, then a track phase of 492 ns with the top plate held 1 mV below the input by a source,
+whose current near the end of the track phase is the switch's alone. Two samplers (paths A and B)
+give four sides, and lag_spread_ps is the worst side's Cs (Ron max - Ron min).
 
 Phase generator
 ~~~~~~~~~~~~~~~
