@@ -13,9 +13,9 @@ Configuration
 
 The crossings live in ``crossings/crest_hold_crossings.toml``. CI runs every configuration in
 signoff/, so this one sits outside it, and its own name (``crest_hold_crossings``) keeps its run in
-build/signoff/crest_hold_crossings/. It repeats five bench entries of the sign-off configuration
-(settle, loop, cmloop, switches and phases) and every row that those benches judge, with the same
-limits. The settle bench is the short whole-circuit run, started from ``.ic``. The core is given its
+build/signoff/crest_hold_crossings/. It repeats six bench entries of the sign-off configuration
+(settle, loop, cmloop, switches, phases and nyquist) and every row that those benches judge, with the
+same limits. The settle and nyquist benches are the whole-circuit runs, both started from ``.ic``. The core is given its
 layout as in the extracted pass of the sign-off configuration (build/gds/core.gds against
 spice/core.spice, capacitance only), so every whole-circuit bench simulates the extracted core. The
 sampler, the phase generator and the bias network are not drawn and stay schematics with estimated
@@ -48,47 +48,48 @@ the 30-sample offset bench, against the 1,060 of this run.
      - high
      - 1.98
      - -40
-     - all six
+     - all seven
    * - ff_hot_1v62
      - ff
      - low
      - 1.62
      - 85
-     - all six
+     - all seven
    * - ff_cold_1v62
      - ff
      - low
      - 1.62
      - -40
-     - all six
+     - all seven
    * - ss_hot_rc_low
      - ss
      - low
      - 1.62
      - 85
-     - all six
+     - all seven
    * - ff_hot_rc_high
      - ff
      - high
      - 1.98
      - 85
-     - all six
+     - all seven
    * - sf_cold
      - sf
      - nominal
      - 1.62
      - -40
-     - switches, phases
+     - switches, phases, nyquist
    * - fs_cold
      - fs
      - nominal
      - 1.62
      - -40
-     - switches, phases
+     - switches, phases, nyquist
 
 The skewed processes move NMOS against PMOS, which the switches and phases benches judge directly,
 so the rows of the settle, loop, cmloop and core_gain benches carry ``corners`` with the other
-five crossings. The mismatch row ``loop_dc_cm_mismatch_mv`` runs its 30 fixed-seed samples at each
+five crossings. The nyquist bench runs at all seven, because the tracking switch's PMOS half moves
+against its NMOS half there and the path skew is largest. The mismatch row ``loop_dc_cm_mismatch_mv`` runs its 30 fixed-seed samples at each
 of those five.
 
 Running
@@ -132,36 +133,36 @@ Whole circuit
      - Verdict
    * - ``settle_mv``
      - at most 0.5 mV
-     - 0.0433
-     - 0.0512
-     - 0.0432
-     - 0.0759
-     - 0.0303
+     - 0.0558
+     - 0.0516
+     - 0.0489
+     - 0.0826
+     - 0.0328
      - extracted core, other blocks schematic
      - met
    * - ``sum_overshoot_v``
      - at most 0.3 V
-     - 0.132
-     - 0.0540
-     - 0.152
-     - 0.0433
-     - 0.0445
+     - 0.148
+     - 0.0595
+     - 0.159
+     - 0.0481
+     - 0.0548
      - extracted core, other blocks schematic
      - met
    * - ``pm_deg``
      - at least 60 deg
-     - 85.2
      - 85.0
-     - 84.2
-     - 84.7
-     - 85.8
+     - 84.8
+     - 84.1
+     - 84.6
+     - 85.7
      - extracted core, other blocks schematic
      - met
    * - ``cm_pm_deg``
      - at least 60 deg
      - 90.0
      - 90.1
-     - 89.9
+     - 89.8
      - 89.7
      - 90.2
      - extracted core, other blocks schematic
@@ -178,37 +179,37 @@ Whole circuit
    * - ``loop_dc_cm_mv``
      - at most 20 mV
      - 0.0616
-     - 0.000205
+     - 0.0110
      - 0.00380
-     - 0.0499
-     - 0.0268
+     - 0.0607
+     - 0.0377
      - extracted core, other blocks schematic
      - met
    * - ``loop_dc_sum_mv``
      - at most 20 mV
      - 0.0781
-     - 0.0494
+     - 0.0602
      - 0.0184
-     - 0.100
-     - 0.0772
+     - 0.111
+     - 0.0881
      - extracted core, other blocks schematic
      - met
    * - ``cmloop_dc_cm_mv``
      - at most 20 mV
      - 0.0616
-     - 0.000205
+     - 0.0110
      - 0.00380
-     - 0.0499
-     - 0.0268
+     - 0.0607
+     - 0.0377
      - extracted core, other blocks schematic
      - met
    * - ``cmloop_dc_sum_mv``
      - at most 20 mV
      - 0.0781
-     - 0.0494
+     - 0.0602
      - 0.0184
-     - 0.100
-     - 0.0772
+     - 0.111
+     - 0.0881
      - extracted core, other blocks schematic
      - met
 
@@ -236,11 +237,11 @@ common mode that the deck also prints is given for reference.
      - Verdict
    * - ``core_gain_db``
      - at least 60 dB
-     - 71.53
-     - 67.49
-     - 68.32
-     - 67.33
-     - 70.91
+     - 71.5
+     - 67.5
+     - 68.3
+     - 67.3
+     - 70.9
      - extracted core, bias schematic
      - met
    * - ``cm_error_mv``, DC output common mode from vcmref
@@ -279,13 +280,24 @@ Switches and phase generator
      - Verdict
    * - ``ron_input_kohm``
      - at most 2 kohm
-     - 0.107
-     - 0.0689
-     - 0.206
-     - 0.165
-     - 0.0297
-     - 0.668
-     - 0.461
+     - 0.0625
+     - 0.0894
+     - 0.0610
+     - 0.110
+     - 0.0754
+     - 0.0633
+     - 0.0703
+     - sampler schematic, wire loads
+     - met
+   * - ``lag_spread_ps``
+     - at most 50 ps
+     - 0.263
+     - 0.441
+     - 0.414
+     - 1.01
+     - 0.676
+     - 0.320
+     - 0.592
      - sampler schematic, wire loads
      - met
    * - ``ron_hold_top_kohm``
@@ -346,82 +358,155 @@ Switches and phase generator
    * - ``switch_phases_mv``
      - at most 5 mV
      - 3.5e-6
-     - 1.5e-5
+     - 5.0e-5
      - 9.0e-6
-     - 4.3e-5
-     - 7.1e-6
+     - 3.7e-5
+     - 3.3e-5
      - 2.2e-5
      - 1.0e-4
      - sampler and CMFB schematics
      - met
    * - ``gap_ns``
      - at least 2 ns
-     - 2.70
-     - 3.47
-     - 3.64
-     - 4.96
-     - 2.35
-     - 4.69
-     - 3.86
+     - 2.64
+     - 3.40
+     - 3.59
+     - 4.89
+     - 2.29
+     - 4.62
+     - 3.80
      - phases schematic, wire loads
      - met
    * - ``gap_max_ns``
      - at most 6 ns
-     - 2.70
-     - 3.47
-     - 3.64
-     - 4.96
-     - 2.35
-     - 4.69
-     - 3.86
+     - 2.64
+     - 3.40
+     - 3.59
+     - 4.89
+     - 2.29
+     - 4.62
+     - 3.80
      - phases schematic, wire loads
      - met
    * - ``lead_ns``
      - at least 1 ns
-     - 1.33
-     - 1.83
-     - 1.75
-     - 2.58
-     - 1.26
-     - 2.17
-     - 1.93
+     - 1.28
+     - 1.77
+     - 1.70
+     - 2.50
+     - 1.20
+     - 2.12
+     - 1.87
      - phases schematic, wire loads
      - met
    * - ``lead_max_ns``
      - at most 3 ns
-     - 1.33
-     - 1.83
-     - 1.75
-     - 2.58
-     - 1.26
-     - 2.17
-     - 1.93
+     - 1.28
+     - 1.77
+     - 1.70
+     - 2.50
+     - 1.20
+     - 2.12
+     - 1.87
      - phases schematic, wire loads
      - met
    * - ``early_margin_ns``
      - at least 0.5 ns
-     - 1.06
-     - 1.20
+     - 1.05
+     - 1.18
      - 1.30
-     - 1.83
-     - 0.836
-     - 1.69
-     - 1.47
+     - 1.82
+     - 0.819
+     - 1.70
+     - 1.46
      - phases schematic, wire loads
      - met
    * - ``skew_ps``
      - at most 20 ps
      - 44.0
-     - 42.8
-     - 25.3
-     - 39.5
-     - 5.8
-     - 138.2
-     - 74.2
+     - 42.5
+     - 23.1
+     - 40.2
+     - 5.20
+     - 138
+     - 73.9
      - phases schematic, wire loads
      - missed at ss_cold_1v98, ff_hot_1v62, ff_cold_1v62, ss_hot_rc_low, sf_cold, fs_cold
 
 The tightest row that is met is ``ron_hold_bottom_kohm`` at sf_cold, 4.77 kohm against 5 kohm.
+
+Linearity near fs/2
+-------------------
+
+The nyquist bench runs the whole circuit (extracted core, other blocks schematic with wire loads) on
+a full-scale sine at 29/64 of fs and takes the spectrum of exactly 64 held samples. The table gives
+its row and the largest spurs that the post script prints, in dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``sfdr_db`` (at least 70 dB)
+     - Third harmonic
+     - Fifth harmonic
+     - Image at fs/2 - fin
+     - Verdict
+   * - ss_cold_1v98
+     - 77.8
+     - -98.0
+     - -116.2
+     - -77.8
+     - met
+   * - ff_hot_1v62
+     - 69.5
+     - -69.5
+     - -78.7
+     - -77.7
+     - missed
+   * - ff_cold_1v62
+     - 82.4
+     - -97.3
+     - -106.2
+     - -82.4
+     - met
+   * - ss_hot_rc_low
+     - 73.3
+     - -73.3
+     - -85.5
+     - -79.4
+     - met
+   * - ff_hot_rc_high
+     - 75.0
+     - -75.0
+     - -82.6
+     - -94.7
+     - met
+   * - sf_cold
+     - 68.1
+     - -98.7
+     - -100.5
+     - -68.1
+     - missed
+   * - fs_cold
+     - 74.0
+     - -90.1
+     - -96.3
+     - -74.0
+     - met
+
+The row is missed at two crossings. At sf_cold the image sets it, at -68.1 dBc. That is the path
+skew of 137.5 ps at this crossing, which the image's 20 log10(pi fin dt) puts at -68.1 dBc as
+well, so it is the open ``skew_ps`` item (see below) and not the sampler. At ff_hot_1v62 the third
+harmonic sets it, -69.5 dBc, 0.5 dB short, with the fifth 9 dB below it. The tracking lag cannot
+give that much there, because the lag spread at this crossing is 0.44 ps, which puts a third
+harmonic below -120 dBc. The same pattern, weaker, is at the other hot crossings (-73.3 dBc at
+ss_hot_rc_low and -75.0 dBc at ff_hot_rc_high) and at the locked hot corners (-74.0 dBc at ss_hot
+and -77.1 dBc at ff_hot in ``signoff sim signoff/crest_hold.toml nyquist``). At ss_hot the model
+bench's model, whose third-order terms there are the static bend fitted to the gain deck (a3 of
+-0.0028 per V^2) and a lag that moves by 0.5 ps, gives -74.6 dBc against the transistors' -74.0 dBc
+(``signoff sim signoff/crest_hold.toml model --corner ss_hot``). So we take it to be the held output's
+bend near the ends of its swing, which a low supply and a hot OTA make worse. The gain deck was not
+run at ff_hot_1v62 to confirm it there, and the miss is not mended in this stage.
 
 Skew at the crossings
 ---------------------
@@ -511,41 +596,41 @@ case. The table is from the same ``make crossings`` run (phase generator schemat
      - Skew per 0.1 % of duty (ps)
    * - ss_cold_1v98
      - 44.0
-     - -956.6
-     - +1043.4
-     - 1000
+     - -953.2
+     - +1043.6
+     - 998
    * - ff_hot_1v62
-     - 42.8
-     - -1042.8
-     - +957.2
+     - 42.5
+     - -1042.9
+     - +957.1
      - 1000
    * - ff_cold_1v62
-     - 25.3
-     - -973.9
-     - +1028.9
-     - 1001
+     - 23.1
+     - -974.1
+     - +1025.9
+     - 1000
    * - ss_hot_rc_low
-     - 39.5
-     - -1038.2
-     - +961.8
+     - 40.2
+     - -1040.1
+     - +959.9
      - 1000
    * - ff_hot_rc_high
-     - 5.8
+     - 5.2
      - -1006.3
      - +993.7
      - 1000
    * - sf_cold
-     - 138.2
-     - -867.3
-     - +1132.4
+     - 137.5
+     - -865.5
+     - +1134.0
      - 1000
    * - fs_cold
-     - 74.2
-     - -1070.8
-     - +928.8
+     - 73.9
+     - -1069.7
+     - +929.3
      - 1000
 
-The skew moves by the change of the clock's high time at every crossing, within 1.5 ps, and the
+The skew moves by the change of the clock's high time at every crossing, within 2 ps, and the
 generator's own skew adds to it unchanged. Nothing in the generator corrects the incoming clock's duty cycle, so
 its tolerance is what the spur row leaves after the generator and mismatch. The datasheet works it
 out (about 0.008 % of duty at the sf crossing).

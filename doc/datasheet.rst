@@ -217,12 +217,12 @@ schematic passes of the last CI run, each against its limit (dashed).
 
 .. image:: plots/corners_noise_power.png
 
-The output common mode after power-up reads 2.2 mV at tt in the extracted pass against 0.37 mV on
-the schematic. The extraction couples vcmfb more to p2b (0.29 fF) than to p2 (0.13 fF), but that is
-not the main cause. The startup deck of the last CI run, rerun with ngspice on a copy of its extracted
-netlist, gave 2.04 mV with those couplings made equal and 2.03 mV with all four clock couplings to
-vcmfb removed, against 2.23 mV as extracted. Removing the 7.8 fF from vbcm to vcmfb, or the large
-junction of one vcmfb dummy, changed nothing. The rest of the difference is not explained.
+The output common mode after power-up read 2.2 mV at tt in the extracted pass against 0.37 mV on
+the schematic before this stage. Reruns of the startup deck with groups of extracted capacitors
+removed traced it to the C1 plates on the vcmfb side, which took more charge from the share phase's
+complement line than from its true line. The vcmfb switch now keeps the plate on its inner strip,
+which brought the rerun to 1.47 mV (see Drawn core below, and Core layout, The drawn core in the
+whole circuit).
 
 .. image:: plots/corners_model.png
 
@@ -636,6 +636,11 @@ it is 2 aF and the memory term 0.0033 % at tt (gain bench, extracted core). The 
 within 3 fF of each other (outp 58.1 fF and outn 58.5 fF, foldp 38.1 fF and foldn 40.9 fF, in the
 core.toml run).
 
+The vcmfb switch of each refresh pair keeps the C1 plate on its inner strip and vcmfb on its outer
+strips, away from the poly of the half-size dummy beside it, which is gated by the share phase's
+complement. With the plate outside, the plates took up to 0.12 fF more from that complement than from
+the true line, and the output CM after power-up read 2.2 mV at tt against 0.37 mV on the schematic.
+
 The core is clean in Magic's full DRC rules and in the kit's KLayout deck, matches its schematic in
 netgen (90 devices and 18 ports), and extracts to 577.1 fF of wiring (capacitance only). The CMFB's
 fingered devices extract as separate narrow instances, which the kit shifts at the corners by their
@@ -645,7 +650,7 @@ come from the schematic CMFB.
 Known limits
 ------------
 
-The open item of the project's pending list, as it stands:
+The open items of the project's pending list, as they stand:
 
 - ``skew_ps`` is missed. It is 40.2 ps at ss_hot and 26.3 ps at ss_cold against 20 ps, 5.1 ps at
   tt, and up to 138 ps at the sf crossing. The two paths sample on opposite clock edges, and the input
@@ -653,16 +658,31 @@ The open item of the project's pending list, as it stands:
   split and the NOR pull-downs turn into skew. Three servo attempts did not remove it (see Phase
   generator). With mismatch the skew at tt also spreads by 20.7 ps rms. The spur row is met
   nevertheless, and the clock duty-cycle tolerance above is what it leaves.
+- ``boot_forward_mv`` and ``boot_overstress_mv`` are missed, both from power-up. While vdd ramps
+  the phase generator holds all four phases near 0.2 V, and below about 0.75 V of supply no device
+  of the bootstrap is above threshold, so the bootstrap has no state to start from. The upper plate
+  lags vdd by about a PMOS threshold, which forward-biases the charge device's drain by 406.8 mV at
+  tt, and at ss_cold the lower plate floats up through the capacitor and forward-biases the switch's
+  source by 748.9 mV. In the first cycles the outputs start near 1.7 V before the common mode
+  settles, so the top plate stands up to 201.3 mV more than vdd above the switch's gate and body at
+  ss_cold. After the first 3 us the worst pair is within 77 mV of vdd and the worst junction below
+  133 mV of forward bias. Three attempts at each row are recorded in doc/attempts. What they need is
+  a defined state at power-up, which belongs with the power-down mode's wake-up.
 
 Also not run or not covered:
 
 - The clock-to-phase delay of the phase generator is not measured by any row.
 - The summing nodes' own kT/C is a design estimate (about 24 uV at 85 C) and is not simulated.
-- The cause of most of the larger output CM error in the extracted pass (2.2 mV against 0.37 mV) is
-  not found. The clock couplings onto vcmfb account for 0.2 mV of it.
+- The extracted pass still reads more output CM error after power-up than the schematic (1.47 mV
+  against 0.37 mV at tt in the reruns described under Plots), from the capacitor straps' crossings of the
+  complement clock tracks in the PMOS switch band.
 - Antenna and density rules are not run on the core, no LEF is written, and the core's gain row is
   not run with mismatch.
 - The gain, startup, sine, offset, noise, model and spur benches were not run at the corner
-  crossings.
-- The model has no input tracking lag and no static bend, which leave up to 0.16 mV between it and
-  the transistors at ss_cold, and no noise, so its spectra show only mismatch, settling and memory.
+  crossings. The nyquist bench was, and misses sfdr_db at sf_cold (68.1 dB, the image from the
+  137.5 ps of skew there) and at ff_hot_1v62 (69.5 dB, a third harmonic that we take to be the
+  held output's bend at the low supply, as the model shows it at ss_hot; not confirmed there).
+- The p-well to deep n-well junction of the bootstraps is not in the netlist, because the kit's diode
+  for it stops the transient, and the sampler is not drawn yet, so its deep n-well is not extracted.
+- The model has no noise, so its spectra show only mismatch, settling, memory, the tracking lag and
+  the static bend.
