@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasureError, crossings, least_squares
-from .post import PATHS, Record, require
+from .post import PATHS, Record, check_finite, print_figures, require
 from .rawfile import RawFileError, read
 from .spectrum import SpectrumError, alias, bin_powers, coherent_frequency, figures, spur_dbc, tone
 
@@ -131,15 +131,12 @@ def main(argv=None):
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
         results = nyquist(Record(read(Path(folder) / "nyquist.raw")), options)
-        for name, value in results.items():
-            if value is None or not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
+        check_finite(results)
     except (RawFileError, MeasureError, SpectrumError) as error:
         print(f"crest_hold.nyquist: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results.items():
-        print(f"{name} = {value:.9g}")
+    print_figures(results)
     return 0
 
 

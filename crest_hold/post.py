@@ -261,19 +261,27 @@ def bench_figures(options):
     return TRANSIENT[options.bench](Record(plot), options)
 
 
+def check_finite(results):
+    for name, value in results.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} came out as {value}")
+
+
+def print_figures(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.9g}")
+
+
 def main(argv=None):
     options = parse(argv)
     try:
         results = bench_figures(options)
-        for name, value in results.items():
-            if value is None or not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
+        check_finite(results)
     except (RawFileError, MeasureError) as error:
         print(f"crest_hold.post {options.bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results.items():
-        print(f"{name} = {value:.9g}")
+    print_figures(results)
     return 0
 
 

@@ -190,7 +190,7 @@ again with the specification and the netlists. The findings are numbered as in t
      - The switches bench read Ron from a DC point with every phase on, which a bootstrapped gate
        does not have: its boosted node floats where leakages balance.
      - serious
-     - The tracking switch is measured in a transient with its bootstrap clocked: a hold of 150 ns,
+     - The tracking switch is measured in a transient with its bootstrap clocked: a hold of 100 ns,
        then a track phase with the far side 1 mV from the input, and Ron from that source's
        current. The bench prints the boosted gate's level above the input.
      - ron_input_kohm and lag_spread_ps at every corner; the planted bootstrap fault
@@ -198,10 +198,12 @@ again with the specification and the netlists. The findings are numbered as in t
      - A boosted gate over an NMOS whose body is on vss stands 2.5 to 2.9 V above its body at full
        scale, over the rating of any 1.8 V device, at every corner.
      - serious
-     - The switch and the bootstrap's NMOS devices sit in an isolated p-well in a deep n-well at
-       vdd, on the capacitor's lower plate, and the pull-down is cascoded.
+     - The switch, the join device and the enable NMOS sit in an isolated p-well in a deep n-well
+       at vdd, on the capacitor's lower plate, and the pull-down is cascoded, its cascode in a
+       p-well of its own.
      - boot_overstress_mv and boot_forward_mv from the sine deck (from power-up), every corner,
-       both passes
+       both passes. Both are pending: they are met after the first 3 us and missed during the
+       supply ramp and the first cycles (doc/attempts)
    * - 20
      - 32 held samples at 29/64 of fs hold 14.5 cycles, so an FFT of them reads leakage and not
        distortion.

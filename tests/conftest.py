@@ -24,16 +24,21 @@ def ngspice(tmp_path):
     return run
 
 
+def run_module(module, folder, *arguments):
+    """Run a post script as signoff runs it, in the project's root with the run folder in SIGNOFF_DIR."""
+    environment = dict(os.environ)
+    if folder is None:
+        environment.pop("SIGNOFF_DIR", None)
+    else:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run(
+        [sys.executable, "-m", module, *arguments],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
+    )
+
+
 @pytest.fixture
 def run_post():
     def run(folder, *arguments):
-        environment = dict(os.environ)
-        if folder is None:
-            environment.pop("SIGNOFF_DIR", None)
-        else:
-            environment["SIGNOFF_DIR"] = str(folder)
-        return subprocess.run(
-            [sys.executable, "-m", "crest_hold.post", *arguments],
-            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
-        )
+        return run_module("crest_hold.post", folder, *arguments)
     return run

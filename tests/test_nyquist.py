@@ -1,17 +1,13 @@
 import math
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from crest_hold.nyquist import main
+from conftest import run_module
 from waveforms import bench, write_raw
 
-ROOT = Path(__file__).resolve().parents[1]
 
 FREQUENCY = 906.25e3
 AMPLITUDE = 0.5
@@ -171,15 +167,7 @@ def test_missing_input_or_file_fails(post, tmp_path):
 # command line, run as the sign-off tool runs it
 
 def run_command(folder, *arguments):
-    environment = dict(os.environ)
-    if folder is None:
-        environment.pop("SIGNOFF_DIR", None)
-    else:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(
-        [sys.executable, "-m", "crest_hold.nyquist", *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
-    )
+    return run_module("crest_hold.nyquist", folder, *arguments)
 
 
 def test_command_line_prints_figures(tmp_path):
