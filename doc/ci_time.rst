@@ -1,12 +1,15 @@
 CI time
 =======
 
-One ``.ci/run`` on a clean clone of commit f987874, beside a write-protected copy of the shared
-folder, with an empty HOME, took 21 min 36 s of wall time and 7,473 CPU-seconds (7,365 s user, 108 s
-system) on the 8-core machine, timed by ``/usr/bin/time -v``. Nothing else ran on the machine at the
-time. It ended with exit 0: 188 tests passed, signoff/core.toml gave SIGNOFF PASS and both passes of
-signoff/crest_hold.toml gave SIGNOFF OPEN, with only skew_ps failing, which is on the pending list.
-ngspice runs at one thread, so CPU time is what a slower machine pays in proportion to its cores.
+One ``.ci/run`` on a clean clone of commit 651fbaa, beside a copy of the shared folder, with an empty
+HOME, took 30 min 32 s of wall time and 12,817 CPU-seconds (12,629 s user, 188 s system) on the
+8-core machine, timed by ``/usr/bin/time -v``. For its first ten minutes or so, four single-bench
+runs of ``signoff sim`` (the nyquist bench at ss_hot and ff_hot, the model bench at ss_cold and
+ss_hot) shared the machine with it, so its wall time is a little long. Its CPU time is its own. It
+ended with exit 0: 263 tests passed, signoff/core.toml gave SIGNOFF PASS and both passes of
+signoff/crest_hold.toml gave SIGNOFF OPEN, with only skew_ps, boot_forward_mv and
+boot_overstress_mv failing, which are on the pending list. ngspice runs at one thread, so CPU time is
+what a slower machine pays in proportion to its cores.
 
 The wall time of each check, as signoff's own report.json of that run gives it:
 
@@ -16,33 +19,30 @@ The wall time of each check, as signoff's own report.json of that run gives it:
    * - Run
      - Rows, wall s
      - Faults, wall s
-   * - ``signoff run signoff/core.toml`` (DRC 6.2 s, LVS and extraction 2.2 s)
-     - 2.3
-     - 3.0
+   * - ``signoff run signoff/core.toml`` (DRC 4.3 s, LVS and extraction 1.6 s)
+     - 2.0
+     - 2.4
    * - ``signoff run signoff/crest_hold.toml`` (extracted core)
-     - 484.3
-     - 172.7
+     - 793.4
+     - 110.9
    * - the same with ``-D pass=schematic`` and the core's layout blanked
-     - 408.5
-     - 191.6
+     - 764.8
+     - 127.1
 
-The rest is the virtual environment, pytest and the layout script, under half a minute. The first
-stage-2 run took 7 min 13 s and 2,858 CPU-seconds. What this stage added, in CPU time a pass as
+The rest is the virtual environment, pytest and the layout script, under half a minute. The last run
+of stage 3 took 19 min 6 s and 7,104 CPU-seconds. What this stage added, in CPU time a pass as
 measured on single benches while working:
 
-- the model bench, about 230 CPU-seconds a corner (its ramp 79 s, the gain deck 30 s, the phases deck
-  37 s, the loop and core decks a few seconds), so about 920 a pass;
-- the spur bench, 22 to 38 CPU-seconds for each of its 30 samples, about 750 a pass;
-- the phases bench's two duty-cycle cases, which made it about 85 CPU-seconds a corner instead of 36
-  in this run, in the rows and again in the phase generator's planted fault. A 200 ps step limit in
-  those cases, set after this run, brings it to about 55;
-- the new planted fault, which reruns the gain bench at four corners.
+- the nyquist bench, 93 to 101 CPU-seconds a corner, so about 400 a pass;
+- the switches bench's transient of the tracking switch, about 32 CPU-seconds a corner, in the rows,
+  in the model bench at each corner and in every one of the spur bench's 30 samples, so about 1,100
+  a pass, most of it in the spur bench;
+- the bootstrap devices in every whole-circuit run, 26 devices a sampler;
+- the new planted fault, which reruns the switches bench at four corners.
 
-A second ``.ci/run`` on a clean clone of commit 2f59ae3, with that step limit and only documents
-changed besides, took 19 min 6 s of wall time and 7,104 CPU-seconds (6,996 s user, 108 s system),
-with the same verdicts and every figure in spec/values.csv of the three runs unchanged.
-
-At 7,473 CPU-seconds the whole CI run would take about 62 minutes on two cores if both stay busy. That
-is over the 30 minutes that CI aims at on such a machine, and inside the 120-minute limit. On this
-8-core machine it takes 22 minutes. The crossings run (``make crossings``, 1,060 CPU-seconds,
+At 12,817 CPU-seconds the whole CI run would take about 107 minutes on two cores if both stay busy.
+That is well over the 30 minutes that CI aims at on such a machine, and inside the 120-minute limit
+with little room. On this 8-core machine it takes 30 minutes. The spur bench is the largest single
+cost. Its samples need each path's lag only at mid scale and full scale, so a switches deck of three
+levels instead of 21 would take most of its added time back. The crossings run (``make crossings``,
 doc/crossings.rst) is not part of CI.

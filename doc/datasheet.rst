@@ -7,7 +7,7 @@ converts at 2 MS/s. Two sampling paths share one fully differential folded-casco
 tracks the input, path B's capacitors are flipped around the OTA and hold its last sample, and on the
 next half period the roles swap. The output common mode is held at vcmref by a switched-capacitor
 CMFB with one pair of refresh capacitors per path, so the OTA sees the same load in both phases. The
-whole circuit draws 126.7 uW at 1.8 V and 27 C (extracted pass of the last CI run).
+whole circuit draws 125.9 uW at 1.8 V and 27 C (extracted pass of the last CI run).
 
 ::
 
@@ -35,7 +35,7 @@ Pins
    * - vdd
      - supply
      - 1.62 to 1.98 V
-     - 126.7 uW at 1.8 V and 27 C, the 10 uA into ibias included (extracted pass)
+     - 125.9 uW at 1.8 V and 27 C, the 10 uA into ibias included (extracted pass)
    * - vss
      - supply
      - 0 V
@@ -79,7 +79,7 @@ Operating conditions
    * - Clock
      - 1 MHz, 0 to vdd, 1 ns edges
    * - Clock duty cycle
-     - 50 % within 0.017 % (high time 500 ns within 175 ps), 0.008 % at the sf crossing
+     - 50 % within 0.017 % (high time 500 ns within 174 ps), 0.008 % at the sf crossing
    * - vcmref
      - 0.9 V
    * - ibias
@@ -96,9 +96,9 @@ every corner (skew_per_duty_ps, phase generator schematic with wire loads, last 
 the phase generator corrects it. The tolerance
 follows from the spur row. A skew dt puts a tone at fs/2 - fin of 20 log10(pi fin dt) below the
 signal, so -62 dBc at fin = 906.25 kHz allows 279 ps in all. The phase generator itself uses up to
-40.2 ps of that at the four corners (ss_hot, phases bench of the last CI run) and 138 ps at the sf
-crossing (Corner crossings), and mismatch up to 64 ps in the worst of the spur bench's 30 samples at
-tt (extracted pass of the last CI run). What is left, 175 ps at the corners and 77 ps at
+40.7 ps of that at the four corners (ss_hot, phases bench of the last CI run) and 137.5 ps at the sf
+crossing (Corner crossings), and mismatch up to 64.7 ps in the worst of the spur bench's 30 samples at
+tt (extracted pass of the last CI run). What is left, 174 ps at the corners and 77 ps at
 the sf crossing, is the clock's share: 0.017 % and 0.008 % of duty cycle. A clock divided by two
 from twice its rate has both edges on the same edge of its source, so its duty error is only the
 difference between the divider's rising and falling output delays.
@@ -150,20 +150,20 @@ paths exchanged.
 
 1. p1e falls. Path A's bottom plates leave vbot, which is its sampling instant, and path B's
    switches to the summing nodes open.
-2. p1 falls 1.27 to 2.56 ns later (lead_ns and lead_max_ns). Path A's input switches open and
+2. p1 falls 1.22 to 2.48 ns later (lead_ns and lead_max_ns). Path A's input switches open and
    path B's top plates leave the outputs.
-3. p2e rises at least 0.82 ns after p1 falls (early_margin_ns at ff_hot). Path B's bottom plates
+3. p2e rises at least 0.81 ns after p1 falls (early_margin_ns at ff_hot). Path B's bottom plates
    go to vbot and path A's bottom plates join the summing nodes.
-4. p2 rises 2.35 to 4.97 ns after p1 fell (gap_ns and gap_max_ns). Path A's top plates drive the
+4. p2 rises 2.29 to 4.89 ns after p1 fell (gap_ns and gap_max_ns). Path A's top plates drive the
    outputs and path B starts to track.
 
 These figures are from the schematic of the phase generator with estimated wire loads, loaded as at
-the top level, in the last CI run. The two sampling instants are 5.1 ps from T/2 at tt but 40.2 ps
+the top level, in the last CI run. The two sampling instants are 5.1 ps from T/2 at tt but 40.7 ps
 at ss_hot, which misses the 20 ps row (see Known limits).
 
 The SAR sees path B's sample on outp and outn while clk is high and path A's while it is low. A
 held sample is within 0.5 mV of its final value 400 ns after its hold phase rises (settle_mv, at
-most 0.061 mV in the extracted pass) and stays until its hold phase falls. Every figure of the gain,
+most 0.066 mV in the extracted pass) and stays until its hold phase falls. Every figure of the gain,
 function and offset rows takes the held value 1 ns before the hold phase falls. The hold phase falls
 one generator delay after the clock edge that ends the half period and rises one delay plus the gap
 after the edge that starts it, so the settled window is about the last 95 ns before each clock edge,
@@ -197,7 +197,7 @@ The noise row is an estimate, because ngspice has no periodic noise analysis. It
 ``.noise`` at the output and the sampled 2kT/Cs of the track phase in power. The summing nodes' own
 kT/C, frozen when the summing-node switch opens and carried into the next sample, is about 24 uV at
 85 C by a design estimate and is not in the row. Added in power it would move the extracted figure at
-85 C from 188.5 to 190.0 uV.
+85 C from 190.9 to 192.4 uV.
 
 Plots
 -----
@@ -235,8 +235,8 @@ the last CI run (see Behavioural model).
 .. image:: plots/held_tt.png
 
 Sixteen held samples of a full-scale 156.25 kHz sine, 20 cycles after power-up, at tt with the drawn
-core extracted. The plot is made by scripts/held_samples.py from the sine bench of ``make sim``. The
-largest error is 0.64 mV. It follows the input's slope and is largest near the zero crossings, as a
+core extracted. The plot is made by scripts/held_samples.py from the sine bench of the last CI run's
+extracted pass (``make sim`` makes the same plot). The largest error is 0.63 mV. It follows the input's slope and is largest near the zero crossings, as a
 lag of about 1.3 ns would be.
 
 .. image:: plots/core_layout.png
@@ -256,14 +256,18 @@ Behavioural model
 -----------------
 
 crest_hold/model.py models both paths in a few lines of equations. Held sample k comes from path A
-for even k and path B for odd k. It is the input at that path's sampling instant, k T/2 after the
-first plus the path's own delay from its clock edge, times the closed-loop gain 1/(1 + 1/(A beta))
-and the path's gain mismatch, plus the path's offset. Each hold starts from the previous held sample,
-slews at the measured rate while the step is larger than its linear range, and then settles with the
+for even k and path B for odd k. Each side of a path holds its input as it was one tracking time
+constant before the path's sampling instant, tau(v) = (200 ohm + Ron(v) + Ron_bottom) Cs, with Ron(v)
+interpolated from the switches bench at that corner and v the side's level, and the sampling instant
+is k T/2 after the first plus the path's own delay from its clock edge. The held value is that input
+times the closed-loop gain 1/(1 + 1/(A beta)) and the path's gain mismatch, plus the path's static
+bend (second and third order) and its offset. Each hold starts from the previous held sample, slews
+at the measured rate while the step is larger than its linear range, and then settles with the
 loop's time constant, and what is left at the end of the hold is the settling error. The outputs sit
-at vcmref plus the common-mode error. We add two terms that the specification's list lacks: a memory
-term (the share of the previous held sample that the summing nodes carry, which the memory_pct row
-also judges) and the slew rate, because a full-scale step is slew limited for its first 85 ns or so.
+at vcmref plus the common-mode error. We add four terms that the specification's list lacks: a
+memory term (the share of the previous held sample that the summing nodes carry, which the
+memory_pct row also judges), the slew rate, because a full-scale step is slew limited for its first
+85 ns or so, and the tracking lag and the static bend, which set the harmonics of a sine near fs/2.
 
 The model bench (crest_hold/model_bench.py, a command bench of signoff/crest_hold.toml) takes every
 parameter from block simulations at the same corner, through the netlists that signoff supplies, so
@@ -293,46 +297,64 @@ judged on. The parameters below are from the model bench of the extracted pass o
      - 0.898
    * - Loop time constant (ns)
      - loop deck, 1/(2 pi f_unity)
-     - 8.69
-     - 8.29
-     - 10.96
-     - 8.61
+     - 8.34
+     - 7.91
+     - 10.51
+     - 8.25
    * - Slew rate (V/us)
      - gain deck, full-scale steps
-     - 11.7
-     - 10.6
-     - 10.4
-     - 13.3
+     - 12.2
+     - 11.1
+     - 10.9
+     - 13.8
    * - Path gain mismatch A, B (%)
      - gain deck, eight levels, against 1/(1 + 1/(A beta))
-     - -0.009, -0.010
-     - -0.009, -0.009
-     - -0.043, -0.044
-     - -0.014, -0.021
+     - -0.018, -0.015
+     - -0.015, -0.014
+     - +0.008, +0.015
+     - -0.013, -0.003
    * - Path offset A, B (mV)
      - gain deck
-     - -0.007, -0.006
+     - -0.006, -0.004
      - -0.023, -0.022
-     - -0.024, -0.025
-     - +0.002, -0.012
+     - -0.025, -0.022
+     - +0.006, +0.022
+   * - Third-order bend A, B (1/V^2)
+     - gain deck, fitted with gain and offset
+     - +0.00018, +0.00002
+     - +0.00004, -0.00004
+     - -0.00275, -0.00321
+     - -0.00020, -0.00126
    * - Sampling delay A, B (ns)
      - phases deck, early phase falling after its clock edge
      - 0.579, 0.574
-     - 1.033, 1.006
-     - 0.866, 0.906
+     - 1.033, 1.004
+     - 0.866, 0.907
      - 0.406, 0.412
+   * - Tracking lag at mid scale, A and B (ns)
+     - switches bench, (200 ohm + Ron + Ron_bottom) Cs at 0.9 V
+     - 1.09, 1.09
+     - 1.95, 1.95
+     - 1.63, 1.63
+     - 0.77, 0.77
+   * - Lag change from mid to full scale, A and B (ps)
+     - switches bench
+     - -0.33, -0.33
+     - -0.31, -0.31
+     - -0.52, -0.52
+     - -0.06, -0.06
    * - Memory (%)
      - gain deck, fitted with the input, x^2 and x^3
-     - 0.0030
-     - 0.0073
-     - 0.0138
-     - 0.0078
+     - 0.0013
+     - 0.0038
+     - 0.0133
+     - 0.0092
    * - Common-mode error (mV)
      - gain deck, end of each hold
-     - 1.96
-     - 1.59
-     - 1.44
-     - 1.36
+     - 1.38
+     - 1.00
+     - 0.87
+     - 0.67
 
 The OTA's gain is read from the core's DC deck, because the loop deck's 10 Mohm DC fixtures load the
 outputs and read its DC loop gain about 8 dB low (1260 against 3215 at tt). With the loaded figure the
@@ -340,26 +362,60 @@ path gain mismatch read +0.044 %, which was the loading and not the paths.
 
 The bench then runs the whole circuit on a continuous ramp from -0.5 V to +0.5 V differential over
 32 periods, from ``.ic`` after four periods at -0.5 V, and compares its 64 held samples with the
-model's. model_match_mv is the worst difference: 0.042 mV at tt, 0.156 mV at ss_cold, 0.139 mV at
-ss_hot and 0.033 mV at ff_hot, against 1 mV (extracted pass of the last CI run). A straight line
-through the input would miss by 0.24 to 0.53 mV, so the model explains most of what the paths do.
-What is left has two parts. Both paths lag the ramp by about 1.3 ns at tt and 2.5 ns at ss_cold
-through the input network, which the model does not have, and at 31 uV/ns that is a common offset
-of 0.04 to 0.08 mV. At the ss corners the held samples also bend by about -0.003 x^3, up to 0.12 mV
-at ss_hot, which the model's straight transfer leaves out.
+model's. model_match_mv is the worst difference: 0.011 mV at tt, 0.010 mV at ss_cold, 0.046 mV at
+ss_hot and 0.152 mV at ff_hot, against 1 mV (extracted pass of the last CI run). A straight line
+through the input would miss by 0.22 to 0.53 mV. With the tracking lag and the bend in it, the model
+now follows the paths' common lag and the bend at ss_hot, which left up to 0.16 mV before.
 
-The spur bench runs one 7.6 us whole-circuit deck for each of 30 mismatch samples at tt, which gives
-each path's gain and offset and both sampling instants, and then lets the model compute a coherent
-full-scale sine at 29/64 of fs. The spur at fs/2 - fin is -74.8 dBc in the worst sample against the
--62 dBc stretch row (extracted pass of the last CI run). In every sample it is the skew that sets it:
-with mismatch the skew at tt spreads by 20.7 ps rms around -14.5 ps, and the worst sample, -64.0 ps,
-is the one at -74.8 dBc.
+The model bench also computes a full-scale sine at 29/64 of fs on the model, 64 held samples as
+the nyquist bench takes them, and prints the model's SFDR beside the transistors' sfdr_db:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SFDR at 906.25 kHz (dB)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - transistors, nyquist bench (sfdr_db)
+     - 96.1
+     - 82.6
+     - 74.0
+     - 77.1
+   * - model, model bench (model_sfdr_db)
+     - 96.5
+     - 81.8
+     - 74.6
+     - 85.3
+
+Both are from the extracted pass of the last CI run. At tt and ss_cold the image at fs/2 - fin sets
+both, from the paths' skew (-5.1 ps and -28.5 ps of what they sample). At ss_hot the third harmonic
+sets both, -74.0 dBc on the transistors and -74.6 dBc on the model, which has it from the static
+bend fitted to the gain deck (the lag moves by only 0.5 ps there). At ff_hot the transistors' third
+harmonic is -77.1 dBc and the model's -86.8 dBc, so 8 dB of what the transistors do there is in
+neither term. It is not located.
+
+.. image:: plots/corners_sfdr.png
+
+sfdr_db of the extracted and schematic passes at each corner against its 70 dB limit, and the model's
+SFDR beside them (generated by scripts/datasheet.py from the last CI run).
+
+The spur bench runs one 7.6 us whole-circuit deck and the switches deck for each of 30 mismatch
+samples at tt, which gives each path's gain, offset, bend, tracking lag and sampling instant, and then
+lets the model compute a coherent full-scale sine at 29/64 of fs. The spur at fs/2 - fin is
+-74.6 dBc in the worst sample against the -62 dBc stretch row (extracted pass of the last CI run).
+The skew sets it in every sample: with mismatch the edges' skew at tt spreads by 20.5 ps rms
+around -14.4 ps, and the worst sample, -64.7 ps, is the one at -74.6 dBc. The paths' tracking lags
+differ by at most 0.6 ps (0.28 ps rms) over the 30 samples, so the bootstrapped switches add little
+to it.
 
 ``make spectrum`` uses each corner's parameters from the last run for long records at three input
 frequencies, with and without an ideal 10-bit quantiser. Its tables are in doc/spectrum.rst. With
-the quantiser every corner gives 62.0 dB of SNDR (10.0 bits) at all three frequencies, and without
-it the model alone gives 78.8 dB of SFDR at ss_hot near fs/2, where the 40.2 ps skew sets the image.
-These are model figures with no noise in them.
+the quantiser every corner gives 61.7 to 62.0 dB of SNDR (9.96 to 10.01 bits) at all three
+frequencies. Without it the model alone gives its lowest SFDR, 74.6 dB, at ss_hot, where the static
+bend sets the third harmonic at every frequency, and 81.8 dB at ss_cold near fs/2, where the skew
+sets the image. These are model figures with no noise in them, from the CI run of the extracted pass.
 
 Design and sizing
 -----------------
@@ -371,8 +427,8 @@ We built every current source from one unit of 2.5 uA, an NMOS of W = 1 um and L
 W = 2 um and L = 1 um. The 10 uA at ibias flows into four NMOS units, so each mirror unit copies
 2.5 uA. The OTA draws 40 uA from vdd through its two folding sources of 20 uA. The bias network
 draws 30 uA: the 10 uA reference, four legs of 2.5 uA (vbp, vbn, vbnc, vbpc) and 10 uA in the
-replica of one OTA half. That is 70 uA, or 126 uW at 1.8 V, and the sine bench measured 126.7 uW
-with the clock running (extracted pass). About 23 uW remain under the 150 uW limit, which is why we
+replica of one OTA half. That is 70 uA, or 126 uW at 1.8 V, and the sine bench measured 125.9 uW
+with the clock running and the four bootstraps in (extracted pass). About 23 uW remain under the 150 uW limit, which is why we
 could not afford a larger CMFB replica (30 uA more, see below).
 
 Every ratioed device is a set of separate unit instances rather than one fingered device. The kit
@@ -393,13 +449,13 @@ nodes.
   we sized for a 20 MHz loop bandwidth. The loop crosses over at 19 MHz at tt on the schematic.
 - Tail. Eight bias units, 20 uA. When a full-scale step steers the pair fully, each output slews at
   10 uA into about 1.7 pF, so a 0.5 V step takes 85 ns. We budgeted the rest of the 400 ns for a loop
-  time constant of at most 33 ns at ss_hot. The settled error at 400 ns is 0.061 mV at ss_hot against
+  time constant of at most 33 ns at ss_hot. The settled error at 400 ns is 0.066 mV at ss_hot against
   0.5 mV (extracted pass).
 - Folding sources. Eight PMOS units a side, 20 uA. L = 1 um gives output resistance, and a Vdsat near
   0.18 V leaves headroom at ss_cold.
 - PMOS cascodes. Four units of W = 2 um and L = 0.5 um a side at 10 uA. They are wide for a low Vdsat
   and to keep the folding-node pole far above crossover. The design review put that pole near
-  250 MHz against a loop bandwidth of about 16 MHz, and the differential phase margin is 81.0 deg at
+  250 MHz against a loop bandwidth of about 16 MHz, and the differential phase margin is 82.1 deg at
   ss_cold (extracted pass, at least 60 deg).
 - NMOS cascodes. Four units of W = 1 um and L = 0.5 um a side at 10 uA, biased by vbnc for a wide
   output swing.
@@ -411,14 +467,14 @@ nodes.
 
 The design review showed that 60 dB of gain gives about 0.12 % of gain error. The drawn core reaches
 70.1 dB at tt and 67.3 dB at ss_hot (core.toml run, extracted core), and the gain error of the whole
-circuit is 0.044 % at tt and 0.091 % at ss_hot (extracted pass, at most 0.3 %).
+circuit is 0.049 % at tt and 0.093 % at ss_hot (extracted pass, at most 0.3 %).
 
 SC-CMFB
 ~~~~~~~
 
 The sense pair C2 and the refresh pairs C1A and C1B are six equal MIM units of 6.9 um by 6.9 um,
 99 fF each. With C1 equal to C2, each refresh takes half of the remaining error off vcmfb, and the
-output common mode 20 cycles after power-up is within 2.2 mV of vcmref at every corner (extracted
+output common mode 20 cycles after power-up is within 1.8 mV of vcmref at every corner (extracted
 pass, at most 20 mV). Pair A charges while path A tracks and lies across the outputs while path A
 holds, and pair B does the opposite, so the OTA sees one refresh pair in every phase. Every unit has
 its metal3 plate on the driven output side and its top plate on vbcm or vcmfb, which keeps substrate
@@ -438,7 +494,7 @@ Sampler
 
 - Sampling capacitors. One MIM of 22.4 um by 22.4 um a side, 1.02 pF at tt and 1.14 pF at high
   capacitance, above the specification's 1 pF floor. The sampled 2kT/Cs is 98.6 uV at 85 C, so the
-  noise row, 188.5 uV at 85 C in the extracted pass, is mostly hold-phase noise. The plate
+  noise row, 190.9 uV at 85 C in the extracted pass, is mostly hold-phase noise. The plate
   that becomes the summing node in hold takes the MIM top plate. The metal3 plate, with the larger
   parasitic to the substrate, goes on the signal side, which is always driven by the input or the OTA.
 - Bottom plates on vbot. The bottom plates sample onto vbot, about 0.3 V below vdd, so the summing
@@ -463,9 +519,9 @@ Sampler
   on the floating bottom plate, which is reset to vbot in the next track phase, and never on the
   summing node that the other path inherits. When both opened on the main edge, the summing nodes kept
   6.3 mV after a 500 mV output and each sample carried -0.1 % of the previous one at tt. Now the memory
-  row reads 0.0030 % at tt and 0.014 % at ss_hot (extracted pass, at most 0.02 %).
+  row reads 0.0014 % at tt and 0.014 % at ss_hot (extracted pass, at most 0.02 %).
 
-A full-scale step lifts a summing node above vdd by up to 0.170 V at ss_cold (extracted pass). We
+A full-scale step lifts a summing node above vdd by up to 0.178 V at ss_cold (extracted pass). We
 hold it to 0.3 V with a row, to keep the PMOS switch junctions off.
 
 Bootstrapped tracking switch
@@ -567,11 +623,11 @@ cross-coupled NOR pair with delay chains, early taps, and tapered drivers for ev
   is 5.1 ps at tt (schematic).
 - NOR pair. Minimum clock NMOS for a light load at the sampling edge, and 1 um series PMOS.
 - Lead. The main phases follow the early taps through two inverters of L = 1.25 um, which give most
-  of the lead. Long channels need no bias and draw almost no crossover current. The lead is 1.61 ns
-  at tt and 1.27 to 2.56 ns over the corners, against 1 to 3 ns (schematic).
+  of the lead. Long channels need no bias and draw almost no crossover current. The lead is 1.55 ns
+  at tt and 1.22 to 2.48 ns over the corners, against 1 to 3 ns (schematic).
 - Early rise. Each early phase rises about 2 ns ahead of its main phase, but only after the other
   main phase has fallen. A rise before that fall would tie the holding path's bottom plates to vbot
-  while its top plates still drive the output. The smallest delay is 0.82 ns at ff_hot against 0.5 ns
+  while its top plates still drive the output. The smallest delay is 0.81 ns at ff_hot against 0.5 ns
   (schematic).
 - Drivers. Three inverters a line, tapered about 3x a stage, with output stages of 6 um NMOS and
   15 um PMOS on p1 and p2 and 10 um and 25 um on p1b and p2b. The samplers and the CMFB put about
@@ -581,12 +637,12 @@ cross-coupled NOR pair with delay chains, early taps, and tapered drivers for ev
   summing-node fix above.
 - Gap. Each NOR takes its feedback from the other phase's loaded output, so a phase rises only after
   the other has fallen at its switch gates. The feedback inverter is 1 um long, which sets the gap
-  less the lead to about 1.5 ns at tt. The gap is 3.16 ns at tt and 2.35 to 4.97 ns over the corners,
+  less the lead to about 1.5 ns at tt. The gap is 3.10 ns at tt and 2.29 to 4.89 ns over the corners,
   against 2 to 6 ns (schematic). A planted fault that shortens this inverter to minimum length is
   caught by gap_ns.
 
-The skew between the two sampling instants is matched only at tt. It reaches 26.3 ps at ss_cold and
-40.2 ps at ss_hot against 20 ps, and up to 138 ps at the sf crossing, because the input buffer's
+The skew between the two sampling instants is matched only at tt. It reaches 28.5 ps at ss_cold and
+40.7 ps at ss_hot against 20 ps, and up to 138 ps at the sf crossing, because the input buffer's
 threshold moves with process, supply and temperature and the split and the NOR pull-downs pass the
 two edges through unlike devices. Read stage by stage at sf_cold (plain schematic on a copy, run
 with ngspice directly), the input buffer alone makes 170 ps of it (it trips about 140 mV below vdd/2 on a clock edge of 1.6 V/ns), and the rest of the
@@ -633,7 +689,7 @@ The summing-node strap is the innermost of each side channel. Any capacitance fr
 the output that it faces through Cs lies in parallel with Cs in hold and is never reset. The first
 drawing, with the output strap innermost, had 0.32 fF there and a memory term of 0.035 % at tt. Now
 it is 2 aF and the memory term 0.0033 % at tt (gain bench, extracted core). The matched nets are
-within 3 fF of each other (outp 58.1 fF and outn 58.5 fF, foldp 38.1 fF and foldn 40.9 fF, in the
+within 3 fF of each other (outp 58.2 fF and outn 58.5 fF, foldp 38.1 fF and foldn 40.9 fF, in the
 core.toml run).
 
 The vcmfb switch of each refresh pair keeps the C1 plate on its inner strip and vcmfb on its outer
@@ -642,7 +698,7 @@ complement. With the plate outside, the plates took up to 0.12 fF more from that
 the true line, and the output CM after power-up read 2.2 mV at tt against 0.37 mV on the schematic.
 
 The core is clean in Magic's full DRC rules and in the kit's KLayout deck, matches its schematic in
-netgen (90 devices and 18 ports), and extracts to 577.1 fF of wiring (capacitance only). The CMFB's
+netgen (90 devices and 18 ports), and extracts to 576.2 fF of wiring (capacitance only). The CMFB's
 fingered devices extract as separate narrow instances, which the kit shifts at the corners by their
 own width, so their on-resistance at ss and ff may differ from the schematic's. The switch rows above
 come from the schematic CMFB.
@@ -652,11 +708,11 @@ Known limits
 
 The open items of the project's pending list, as they stand:
 
-- ``skew_ps`` is missed. It is 40.2 ps at ss_hot and 26.3 ps at ss_cold against 20 ps, 5.1 ps at
+- ``skew_ps`` is missed. It is 40.7 ps at ss_hot and 28.5 ps at ss_cold against 20 ps, 5.1 ps at
   tt, and up to 138 ps at the sf crossing. The two paths sample on opposite clock edges, and the input
   inverter's threshold away from vdd/2 and the unlike devices on the rising and falling paths of the
   split and the NOR pull-downs turn into skew. Three servo attempts did not remove it (see Phase
-  generator). With mismatch the skew at tt also spreads by 20.7 ps rms. The spur row is met
+  generator). With mismatch the skew at tt also spreads by 20.5 ps rms. The spur row is met
   nevertheless, and the clock duty-cycle tolerance above is what it leaves.
 - ``boot_forward_mv`` and ``boot_overstress_mv`` are missed, both from power-up. While vdd ramps
   the phase generator holds all four phases near 0.2 V, and below about 0.75 V of supply no device
@@ -665,7 +721,7 @@ The open items of the project's pending list, as they stand:
   tt, and at ss_cold the lower plate floats up through the capacitor and forward-biases the switch's
   source by 748.9 mV. In the first cycles the outputs start near 1.7 V before the common mode
   settles, so the top plate stands up to 201.3 mV more than vdd above the switch's gate and body at
-  ss_cold. After the first 3 us the worst pair is within 77 mV of vdd and the worst junction below
+  ss_cold (231.5 mV on the schematic pass). After the first 3 us the worst pair is within 77 mV of vdd and the worst junction below
   133 mV of forward bias. Three attempts at each row are recorded in doc/attempts. What they need is
   a defined state at power-up, which belongs with the power-down mode's wake-up.
 

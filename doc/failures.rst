@@ -175,3 +175,31 @@ same rerun. Running p1 and p2 tracks through the PMOS switch band as well, so th
 straps cross true and complement lines alike, gave 1.53 mV and was not kept. The rest, about 0.04 fF
 a plate, is in the straps' crossings of the complement tracks and is left as it is, inside the 20 mV
 limit.
+
+First cuts of the bootstrap
+---------------------------
+
+The bootstrap went through several first cuts, each run on the switches bench and on short copies of
+the sine deck at the four corners.
+
+- The cascode's source, which floats while tracking, crept above vdd at ff_hot and forward-biased its
+  own p-well. A long, weak keeper now holds it at vdd while tracking.
+- Two of the kit's model bins fail at ff_hot: PMOS fingers of 1 um gave a negative saturation
+  velocity and lvt NMOS fingers of 2 um a negative channel-length modulation. The bootstrap uses
+  0.55 um PMOS fingers and 5 um lvt fingers, as the rest of the sampler does.
+- The floating lower plate dipped below vss while the gate charged. The reset now lets go only once
+  the gate has risen (its gate comes from the cascode's source through an inverter), and the transfer
+  device is narrow, so the gate charges over about 1 ns.
+- The cascode saw 1.74 V from drain to source at ss_cold when the hold began. It is now a wide lvt
+  device, and the pull-down below it is long, so its source falls more slowly than its drain.
+- The charge device's drain junction was forward-biased by 0.27 V at the start of each hold, when
+  the lower plate drops to vss and pulls the upper plate below vdd. A 16 um by 16 um capacitor with a
+  6 um charge device and a 1.5 um reset keeps the upper plate within 0.15 V of vdd.
+- The edge of s kicked the enable node above vdd until the devices on it were cut to minimum width.
+- The kit's p-well to deep n-well diode stopped every transient with "timestep too small" near zero
+  bias, so the junction is left out of the netlist and the forward-bias row reads it from the lower
+  plate's level against vdd.
+- The first transient switches bench read a false Ron from a run that had stopped early, because a
+  measurement past the end of the run returns the last sample. Each reading now checks its time.
+- The model bench refused the switches log, because ngspice's table of initial node voltages also
+  starts lines with track_ nets. Only lines with an equals sign are read now.

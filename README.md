@@ -23,7 +23,10 @@ in both phases.
 The bottom plates sample onto vbot, a replica of the OTA's folding node about 0.3 V below vdd, so the
 summing nodes sit there in hold and their switches are PMOS. Each path's summing-node switch opens
 on the early edge, before its top-plate gate, so no level-dependent charge is left on the summing
-node that the other path inherits. Signal switches are transmission gates with lvt NMOS halves.
+node that the other path inherits. Signal switches are transmission gates with lvt NMOS halves. The
+tracking switch's NMOS half is bootstrapped: while tracking, its gate sits about one vdd above the
+input on a capacitor charged in the hold, and its body, an isolated p-well in a deep n-well, follows
+the input, so its Ron and the tracking lag barely move with the level.
 vbcm, the CMFB reference, comes from a half-scale replica of one OTA half with its sinks
 diode-connected, so only random mismatch is left in the output common mode. Every sink of the OTA
 takes the CMFB gate, so that mismatch meets the gm of all the sinks.
@@ -31,15 +34,15 @@ takes the CMFB gate, so that mismatch meets the gm of all the sinks.
 ## Results
 
 The two tables below come from the two runs of the same configuration that `make check` makes, in
-one `.ci/run` on a clean clone of commit f987874. Only documents and the datasheet's generator changed
-after it, no circuit or bench:
+one `.ci/run` on a clean clone of commit 651fbaa. Only documents, the tests' and post scripts' shared
+helpers, and the datasheet's generated files changed after it, no circuit or bench:
 
 - extracted: `signoff run signoff/crest_hold.toml`, with the drawn core extracted (capacitance
   only) and the other blocks as schematics with estimated wire loads;
 - schematic: `signoff run signoff/crest_hold.toml -D pass=schematic -D core_layout= -D core_parasitics=
   -D core_schematic=build/wired/core.spice`, every block as a schematic with estimated wire loads.
 
-Both ended in SIGNOFF OPEN, with every row met but the two on the pending list. Note that signoff's
+Both ended in SIGNOFF OPEN, with every row met but the three on the pending list. Note that signoff's
 own tables (spec/table.md and spec/values.csv) label the rows of the extracted pass "schematic" too,
 because the sampler, phases and bias are never drawn. Its run notes name those three as simulated
 from their SPICE netlists, so the core is the extracted one. "Worst" is over the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V,
@@ -47,52 +50,72 @@ from their SPICE netlists, so the core is the extracted one. "Worst" is over the
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
-| settle_mv, 400 ns after a full-scale step | at most 0.5 mV | 0.040 | 0.041 (ff_hot) | 0.042 | 0.061 (ss_hot) | met |
-| gain_error_pct | at most 0.3 % | 0.044 | 0.088 (ss_hot) | 0.044 | 0.091 (ss_hot) | met |
-| cm_error_mv, 20 cycles after power-up | at most 20 mV | 0.37 | 0.90 (ff_hot) | 2.23 | 2.23 (tt) | met |
-| pm_deg, differential loop in hold | at least 60 deg | 86.4 | 82.7 (ss_cold) | 85.1 | 81.0 (ss_cold) | met |
-| cm_pm_deg, CM loop in hold | at least 60 deg | 89.4 | 86.9 (ss_cold) | 90.1 | 86.2 (ss_cold) | met |
-| noise_uvrms, .noise estimate plus 2kT/Cs | at most 250 uV | 172.0 (27 C) | 190.1 (85 C) | 170.6 (27 C) | 188.5 (85 C) | met |
-| path_offset_mv, 30 mismatch samples at tt | at most 2 mV | | 0.24 | | 0.25 | met |
-| power_uw at 1.8 V, 27 C | at most 150 uW | 126.4 | | 126.7 | | met |
-| function_tt, held sample error, full-scale sine | at most 5 mV | 0.63 | | 0.64 | | met |
-| function, at every corner | at most 5 mV | 0.63 | 1.83 (ss_cold) | 0.64 | 1.80 (ss_cold) | met |
-| model_match_mv, model against the transistors on a 64-point ramp | at most 1 mV | 0.043 | 0.157 (ss_cold) | 0.042 | 0.156 (ss_cold) | met |
-| spur_dbc (stretch), from the model, 30 mismatch samples at tt | at most -62 dBc | | -74.8 | | -74.8 | met |
+| settle_mv, 400 ns after a full-scale step | at most 0.5 mV | 0.048 | 0.048 (tt) | 0.047 | 0.066 (ss_hot) | met |
+| gain_error_pct | at most 0.3 % | 0.050 | 0.090 (ss_hot) | 0.049 | 0.093 (ss_hot) | met |
+| cm_error_mv, 20 cycles after power-up | at most 20 mV | 0.70 | 0.70 (tt) | 1.75 | 1.75 (tt) | met |
+| pm_deg, differential loop in hold | at least 60 deg | 86.3 | 83.8 (ss_cold) | 84.9 | 82.1 (ss_cold) | met |
+| cm_pm_deg, CM loop in hold | at least 60 deg | 89.3 | 86.6 (ss_cold) | 90.1 | 85.8 (ss_cold) | met |
+| noise_uvrms, .noise estimate plus 2kT/Cs | at most 250 uV | 174.3 (27 C) | 192.7 (85 C) | 172.7 (27 C) | 190.9 (85 C) | met |
+| path_offset_mv, 30 mismatch samples at tt | at most 2 mV | | 0.40 | | 0.23 | met |
+| power_uw at 1.8 V, 27 C | at most 150 uW | 125.6 | | 125.9 | | met |
+| function_tt, held sample error, full-scale sine | at most 5 mV | 0.62 | | 0.63 | | met |
+| function, at every corner | at most 5 mV | 0.62 | 0.95 (ss_hot) | 0.63 | 0.98 (ss_hot) | met |
+| model_match_mv, model against the transistors on a 64-point ramp | at most 1 mV | 0.011 | 0.150 (ff_hot) | 0.011 | 0.152 (ff_hot) | met |
+| spur_dbc (stretch), from the model, 30 mismatch samples at tt | at most -62 dBc | | -74.8 | | -74.6 | met |
 
 The noise row is the specification's estimate: hold-phase `.noise` at the output plus the sampled
 2kT/Cs of the track phase, with each Cs read from its simulated capacitor (1.017 pF at tt). The
-track-phase `.noise` figure across the capacitors is printed beside it (91.3 uV at 85 C, extracted pass)
+track-phase `.noise` figure across the capacitors is printed beside it (91.5 uV at 85 C, extracted pass)
 and reads about 7 % below 2kT/Cs (98.6 uV), because the kit's model gives an on-switch too little
 thermal noise. Not in the row: the summing nodes' own kT/C, frozen when heb opens and carried into
 the next sample, about 24 uV differential at 85 C by a design estimate (not simulated). Added in
-power it would move the extracted figure at 85 C from 188.5 to 190.0 uV.
+power it would move the extracted figure at 85 C from 190.9 to 192.4 uV.
 
 The project's own rows, from the same runs:
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
-| memory_pct, share of the previous held sample | at most 0.02 % | 0.0024 | 0.013 (ss_hot) | 0.0030 | 0.014 (ss_hot) | met |
-| sum_overshoot_v, summing node above vdd | at most 0.3 V | 0.082 | 0.170 (ss_cold) | 0.083 | 0.170 (ss_cold) | met |
+| memory_pct, share of the previous held sample | at most 0.02 % | 0.0007 | 0.012 (ss_hot) | 0.0014 | 0.014 (ss_hot) | met |
+| sum_overshoot_v, summing node above vdd | at most 0.3 V | 0.096 | 0.180 (ss_cold) | 0.093 | 0.178 (ss_cold) | met |
 | loop_dc_cm_mismatch_mv, 30 mismatch samples at tt | at most 20 mV | | 16.3 | | 12.9 | met |
-| ron_input_kohm, input switch over 0.65 to 1.15 V | at most 2 kohm | 0.085 | 1.79 (ss_cold) | same | same | met |
+| sfdr_db, 64 held samples of a full-scale 906.25 kHz sine | at least 70 dB | 96.4 | 74.7 (ss_hot) | 96.1 | 74.0 (ss_hot) | met |
+| boot_overstress_mv, bootstrap terminal pairs above vdd, from power-up | at most 100 mV | 151.9 | 231.5 (ss_cold) | 150.6 | 201.3 (ss_cold) | missed, pending after three attempts |
+| boot_forward_mv, bootstrap junctions, from power-up | at most 300 mV | 406.3 | 746.6 (ss_cold) | 406.8 | 748.9 (ss_cold) | missed, pending after three attempts |
+| ron_input_kohm, tracking switch over 0.65 to 1.15 V, bootstrap clocked | at most 2 kohm | 0.076 | 0.109 (ss_hot) | same | same | met |
+| lag_spread_ps, Cs (Ron max - Ron min) of the tracking switch | at most 50 ps | 0.75 | 1.54 (ss_hot) | same | same | met |
 | ron_hold_top_kohm, hold switch to output | at most 5 kohm | 0.21 | 4.49 (ss_cold) | same | same | met |
 | ron_hold_bottom_kohm, hold switch to summing node | at most 5 kohm | 2.07 | 4.21 (ss_cold) | same | same | met |
 | ron_bottom_kohm, bottom-plate switch to vbot | at most 5 kohm | 0.79 | 1.44 (ss_cold) | same | same | met |
 | ron_cmfb_out_kohm, CMFB output side and vcmref | at most 100 kohm | 3.8 | 62.7 (ss_cold) | same | same | met |
 | ron_cmfb_gate_kohm, CMFB vbcm and vcmfb side | at most 100 kohm | 3.2 | 37.3 (ss_cold) | same | same | met |
 | switch_phases_mv, plates at their ports in the real phase sequence | at most 5 mV | 5e-6 | 6e-5 (ss_cold) | same | same | met |
-| gap_ns and gap_max_ns, non-overlap of p1 and p2 | 2 to 6 ns | 3.16 | 2.35 (ff_hot), 4.97 (ss_hot) | same | same | met |
-| lead_ns and lead_max_ns, early phase ahead of its main phase | 1 to 3 ns | 1.61 | 1.27 (ff_hot), 2.56 (ss_hot) | same | same | met |
-| early_margin_ns, main phase falling to the other early phase rising | at least 0.5 ns | 1.14 | 0.82 (ff_hot) | same | same | met |
-| skew_ps, sampling instants from T/2 | at most 20 ps | 5.1 | 40.2 (ss_hot), 26.3 (ss_cold) | same | same | missed at ss, pending after three attempts |
-| loop_dc_cm_mv, loop_dc_sum_mv and the cmloop and noise twins | at most 20 mV | 0.010, 0.009 | 0.054 (ss_hot) | 0.021, 0.040 | 0.100 (ss_hot) | met |
+| gap_ns and gap_max_ns, non-overlap of p1 and p2 | 2 to 6 ns | 3.10 | 2.29 (ff_hot), 4.89 (ss_hot) | same | same | met |
+| lead_ns and lead_max_ns, early phase ahead of its main phase | 1 to 3 ns | 1.55 | 1.22 (ff_hot), 2.48 (ss_hot) | same | same | met |
+| early_margin_ns, main phase falling to the other early phase rising | at least 0.5 ns | 1.13 | 0.81 (ff_hot) | same | same | met |
+| skew_ps, sampling instants from T/2 | at most 20 ps | 5.1 | 40.7 (ss_hot), 28.5 (ss_cold) | same | same | missed at ss, pending after three attempts |
+| loop_dc_cm_mv, loop_dc_sum_mv and the cmloop and noise twins | at most 20 mV | 0.010, 0.009 | 0.057 (ss_hot) | 0.021, 0.040 | 0.111 (ss_hot) | met |
+
+The SFDR of the held samples near fs/2 at each corner, from the nyquist bench on the transistors and
+from the model bench's model of the extracted pass, in the same runs:
+
+| SFDR at 906.25 kHz (dB) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| transistors, extracted core (sfdr_db) | 96.1 | 82.6 | 74.0 | 77.1 |
+| transistors, schematic (sfdr_db) | 96.4 | 82.2 | 74.7 | 77.2 |
+| model, fitted on the extracted pass (model_sfdr_db) | 96.5 | 81.8 | 74.6 | 85.3 |
+
+The image at fs/2 - fin from the paths' skew sets it at tt and ss_cold, and a third harmonic at
+ss_hot and ff_hot. At ss_hot the model has that harmonic from the static bend that it fits to the
+gain deck. At ff_hot it gives 8 dB too little, and the cause is not located. The tracking switch's
+lag spread is 1.5 ps at most, so it adds no harmonic that these figures can see.
+
+![SFDR against corner](doc/plots/corners_sfdr.png)
 
 The switches and phases benches simulate the sampler, the CMFB's schematic and the phase generator
 alone, so both runs give them the same figures. The phases bench also runs the clock at 49.9 % and
 50.1 % and reads 1000 ps of skew per 0.1 % of duty cycle at every corner, so the incoming clock's
-duty error goes straight into skew. After the phase generator's own skew (up to 40.2 ps at the
-corners and 138 ps at the sf crossing) and mismatch (up to 64 ps in the spur bench's 30 samples),
+duty error goes straight into skew. After the phase generator's own skew (up to 40.7 ps at the
+corners and 137.5 ps at the sf crossing) and mismatch (up to 64.7 ps in the spur bench's 30 samples),
 the -62 dBc spur row leaves the clock a duty-cycle tolerance of 50 % within 0.017 % at the four
 corners and within 0.008 % at the sf crossing, as worked out in the datasheet. The last row checks that the frozen small-signal
 decks stand at the switched circuit's operating point: output common mode at vcmref and summing
@@ -108,29 +131,45 @@ How it is drawn is in doc/layout.rst.
 
 The picture is generated by layout/plot.py from build/gds/core.gds (`make layout-png`).
 
-The shortest bench of each block was also run at the corner crossings that the supply and
-temperature ranges allow, outside CI, with `make crossings`. Every row is met there except
-skew_ps, as recorded with its figures in doc/crossings.rst.
+The shortest bench of each block and the nyquist bench were also run at the corner crossings that
+the supply and temperature ranges allow, outside CI, with `make crossings`. Every row is met there
+except skew_ps, and sfdr_db at two crossings: 68.1 dB at sf_cold, where the 137.5 ps of skew sets
+the image, and 69.5 dB at ff_hot_1v62, where a third harmonic of -69.5 dBc sets it. Both are
+recorded with their figures in doc/crossings.rst.
 
 skew_ps stays open. Three servos that trim the input inverter's threshold from samples of a slowed
 clock were tried and not kept, because the sampling switches of the servo lag a falling and a rising
 slope differently, an offset of about 160 ps at tt. They are recorded in doc/attempts/skew_ps-1 to 3
 and doc/failures.rst.
 
+boot_forward_mv and boot_overstress_mv stay open too. Both are judged from power-up, and both are
+met once the circuit has run for 3 us. While vdd ramps, the phase generator holds all four phases
+near 0.2 V and no device of the bootstrap is above threshold, so the capacitor's plates drift: the
+upper plate lags vdd by about a PMOS threshold (406.8 mV of forward bias on the charge device's
+drain at tt) and at ss_cold the lower plate floats above the input (748.9 mV). In the first cycles
+the outputs start near 1.7 V, and the top plate stands up to 201.3 mV more than vdd above the
+switch's gate and body at ss_cold (231.5 mV on the schematic pass). Three attempts at each are in doc/attempts/boot_forward_mv-1 to 3
+and boot_overstress_mv-1 to 3. Both need a defined state at power-up, which belongs with the
+power-down mode's wake-up.
+
 The behavioural model of both paths is crest_hold/model.py. The model bench fits its parameters at
 each corner from block simulations (the core's DC gain, the loop's feedback factor and time constant,
-each path's gain, offset, memory and slew rate from the gain deck, each path's sampling instant from
-the phases deck) and compares it with the whole circuit on a 64-point ramp, which it never uses for
-the fit. The spur bench takes each mismatch sample's path gains, offsets and sampling instants from
-one short transistor deck and lets the model compute the spur at fs/2 - fin of a sine at 29/64 of
-fs. `make spectrum` (outside CI) computes SNDR, ENOB and SFDR from the model with each corner's
+each path's gain, offset, static bend, memory and slew rate from the gain deck, each path's sampling
+instant from the phases deck, and each side's tracking lag against its level from the switches
+bench) and compares it with the whole circuit on a 64-point ramp, which it never uses for the fit.
+It also prints the model's SFDR of a full-scale sine at 29/64 of fs, which the table above gives
+beside the transistors'. The spur bench takes each mismatch sample's path gains, offsets, sampling
+instants and tracking lags from two short transistor decks and lets the model compute the spur at
+fs/2 - fin of a sine at 29/64 of fs. `make spectrum` (outside CI) computes SNDR, ENOB and SFDR from the model with each corner's
 parameters (doc/spectrum.rst). The parameters, the agreement and the spectra are in the datasheet,
 doc/datasheet.rst, together with the reasoning behind every size.
 
-Everything still open is listed in `signoff/pending`, which CI prints. Four planted faults prove
+Everything still open is listed in `signoff/pending`, which CI prints. Five planted faults prove
 that the rows catch what they guard: a CMFB refresh pair on one phase (caught by switch_phases_mv),
 the gap feedback at minimum length (gap_ns), an input-pair unit strapped to the other half's
-folding node in the layout (LVS), and the vbnc diode drawn as a plain bias unit (W = 1 um, L = 2 um
+folding node in the layout (LVS), the bootstrap capacitor's lower plate tied to vss, which leaves the
+tracking switch's gate at a fixed level (lag_spread_ps, 2435 ps at tt against 50 ps on a patched
+copy), and the vbnc diode drawn as a plain bias unit (W = 1 um, L = 2 um
 instead of W = 0.42 um, L = 4 um). The last leaves the OTA's sinks with about 50 mV across them, in
 triode, and moves the model's OTA gain from 3215 to about 309 at tt (70.1 to 49.8 dB, core_gain deck
 on a patched copy, extracted core). gain_error_pct catches it at all four corners, from 0.37 % at tt
@@ -144,8 +183,8 @@ specification asks, so no OpenROAD flow applies.
 
 The plot shows sixteen held samples of the full-scale 156.25 kHz sine, 20 cycles after power-up, at
 tt with the drawn core extracted. It is generated by scripts/held_samples.py from the sine bench's
-raw file of `make sim`, which writes it to build/sim/held_tt.png. The largest error there is
-0.64 mV. It follows the input's slope and is largest near the zero crossings, as a lag of about
+raw file of the last CI run's extracted pass (`make sim` makes the same plot in build/sim/held_tt.png).
+The largest error there is 0.63 mV. It follows the input's slope and is largest near the zero crossings, as a lag of about
 1.3 ns would be.
 
 ## Ports
