@@ -31,8 +31,8 @@ gain does not change.
 We chose a standalone file over one that includes ``signoff/crest_hold.toml`` and adds corners.
 Included rows cannot be changed, so every bench of the sign-off configuration would run at all
 eleven corners, including sf and fs, and the rows without a bench yet would fail there too. At the
-per-bench CPU times at tt in CI time, that is about 2,400 CPU-seconds for the corners alone, before
-the 30-sample offset bench, against the 1,060 of this run.
+per-bench CPU times at tt of stage 3, that was about 2,400 CPU-seconds for the corners alone, before
+the 30-sample offset bench, against the 1,060 that this file took then.
 
 .. list-table::
    :header-rows: 1
@@ -100,12 +100,14 @@ then runs::
 
    signoff run crossings/crest_hold_crossings.toml
 
-The run behind every figure below took 160 s of wall time and 1,060 CPU-seconds (1,017 s user,
-42 s system), timed by ``/usr/bin/time`` around ``make crossings`` on the shared 8-core machine, with
-ngspice at one thread. It is longer than the first run of this file (111 s and 816 CPU-seconds)
-because the phases bench now adds its two duty-cycle cases. In the same run signoff extracted the core with Magic (capacitance only) and
-netgen matched it to spice/core.spice. The run ends with SIGNOFF FAIL, because ``skew_ps`` is missed
-and no pending entry covers this configuration's name.
+The run behind every figure below took 6 min 12 s of wall time and 2,590 CPU-seconds (2,530 s
+user, 60 s system), timed by ``/usr/bin/time`` around ``make crossings`` on the 8-core machine, with
+ngspice at one thread and nothing else running. The stage-3 run of this file took 160 s and 1,060
+CPU-seconds. Most of the difference is the nyquist bench at seven crossings, and the switches bench's
+transient of the tracking switch. In the same run signoff extracted the core with Magic
+(capacitance only) and netgen matched it to spice/core.spice. The run ends with SIGNOFF FAIL, because
+``skew_ps`` and ``sfdr_db`` are missed at some crossings and no pending entry covers this
+configuration's name. A run just before it, on the same circuit, gave the same figures in every row.
 
 The rows of the settle, loop and cmloop benches are from the extracted core with the other blocks as
 schematics, and ``core_gain_db`` is from the extracted core with the bias schematic. The switches

@@ -222,7 +222,8 @@ the schematic before this stage. Reruns of the startup deck with groups of extra
 removed traced it to the C1 plates on the vcmfb side, which took more charge from the share phase's
 complement line than from its true line. The vcmfb switch now keeps the plate on its inner strip,
 which brought the rerun to 1.47 mV (see Drawn core below, and Core layout, The drawn core in the
-whole circuit).
+whole circuit). With the bootstrapped sampler the last CI run reads 1.75 mV
+there, against 0.70 mV on the schematic pass.
 
 .. image:: plots/corners_model.png
 

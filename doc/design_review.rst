@@ -185,7 +185,8 @@ again with the specification and the netlists. The findings are numbered as in t
        gate-side C1 plates took more charge from the share phase's complement line than from its
        true line. The drawn vcmfb switch now keeps the plate on its inner strip (1.47 mV in the same
        rerun). The rest is recorded in the design failures.
-     - cm_error_mv on the extracted pass; loop_dc_cm_mismatch_mv
+     - cm_error_mv on the extracted pass (1.75 mV at tt in the last CI run, with the bootstrapped
+       sampler, against 0.70 mV on the schematic pass); loop_dc_cm_mismatch_mv
    * - 18
      - The switches bench read Ron from a DC point with every phase on, which a bootstrapped gate
        does not have: its boosted node floats where leakages balance.
