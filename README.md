@@ -212,7 +212,7 @@ make setup sim   # Python packages into build/venv, the drawn core, then the who
                  # at tt: prints the held samples and writes build/sim/held_tt.png
 make check       # the test command: pytest, then signoff run on each configuration in signoff/
                  # and the schematic pass of crest_hold.toml
-make crossings   # outside CI: the shortest benches at the corner crossings
+make crossings   # outside CI: the shortest benches and the nyquist bench at the corner crossings
 make spectrum    # outside CI: SNDR, ENOB and SFDR of the model from the last run (doc/spectrum.rst)
 make datasheet   # the datasheet's table and corner plots from the last runs
 ``
