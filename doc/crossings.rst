@@ -506,9 +506,12 @@ ss_hot_rc_low and -75.0 dBc at ff_hot_rc_high) and at the locked hot corners (-7
 and -77.1 dBc at ff_hot in ``signoff sim signoff/crest_hold.toml nyquist``). At ss_hot the model
 bench's model, whose third-order terms there are the static bend fitted to the gain deck (a3 of
 -0.0028 per V^2) and a lag that moves by 0.5 ps, gives -74.6 dBc against the transistors' -74.0 dBc
-(``signoff sim signoff/crest_hold.toml model --corner ss_hot``). So we take it to be the held output's
-bend near the ends of its swing, which a low supply and a hot OTA make worse. The gain deck was not
-run at ff_hot_1v62 to confirm it there, and the miss is not mended in this stage.
+(``signoff sim signoff/crest_hold.toml model --corner ss_hot``), and a copy of the nyquist bench
+with the tone at 156.25 kHz reads -75.4 dBc there, so at ss_hot it is the held output's static bend.
+At the locked ff_hot corner, though, the same copy reads -105.6 dBc against -77.1 dBc at 906.25 kHz,
+so there the third harmonic grows steeply with frequency and is not the bend. Neither was run at
+ff_hot_1v62, so which of the two sets its -69.5 dBc is not known, and the miss is not mended in
+this stage.
 
 Skew at the crossings
 ---------------------

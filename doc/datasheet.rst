@@ -395,7 +395,10 @@ both, from the paths' skew (-5.1 ps and -28.5 ps of what they sample). At ss_hot
 sets both, -74.0 dBc on the transistors and -74.6 dBc on the model, which has it from the static
 bend fitted to the gain deck (the lag moves by only 0.5 ps there). At ff_hot the transistors' third
 harmonic is -77.1 dBc and the model's -86.8 dBc, so 8 dB of what the transistors do there is in
-neither term. It is not located.
+neither term. A copy of the nyquist bench with the tone at 156.25 kHz (5 cycles in 64 samples,
+extracted pass) reads the third harmonic at -75.4 dBc at ss_hot, where the bend sets it at every
+frequency, but at -105.6 dBc at ff_hot. So at ff_hot it grows steeply with frequency, as an error
+that follows the step from one held sample to the next would, and it is not located.
 
 .. image:: plots/corners_sfdr.png
 
@@ -737,9 +740,11 @@ Also not run or not covered:
   not run with mismatch.
 - The gain, startup, sine, offset, noise, model and spur benches were not run at the corner
   crossings. The nyquist bench was, and misses sfdr_db at sf_cold (68.1 dB, the image from the
-  137.5 ps of skew there) and at ff_hot_1v62 (69.5 dB, a third harmonic that we take to be the
-  held output's bend at the low supply, as the model shows it at ss_hot; not confirmed there).
+  137.5 ps of skew there) and at ff_hot_1v62 (69.5 dB, a third harmonic whose cause was not run
+  down there).
 - The p-well to deep n-well junction of the bootstraps is not in the netlist, because the kit's diode
   for it stops the transient, and the sampler is not drawn yet, so its deep n-well is not extracted.
 - The model has no noise, so its spectra show only mismatch, settling, memory, the tracking lag and
   the static bend.
+- At ff_hot the transistors' third harmonic at 906.25 kHz (-77.1 dBc) grows steeply with frequency
+  and is not in the model, which gives -86.8 dBc there (see Behavioural model).

@@ -106,8 +106,12 @@ from the model bench's model of the extracted pass, in the same runs:
 
 The image at fs/2 - fin from the paths' skew sets it at tt and ss_cold, and a third harmonic at
 ss_hot and ff_hot. At ss_hot the model has that harmonic from the static bend that it fits to the
-gain deck. At ff_hot it gives 8 dB too little, and the cause is not located. The tracking switch's
-lag spread is 1.5 ps at most, so it adds no harmonic that these figures can see.
+gain deck. At ff_hot it gives 8 dB too little. A copy of the nyquist bench with the tone at
+156.25 kHz (5 cycles in 64 samples, `signoff sim` on the extracted pass) reads the third harmonic at
+-75.4 dBc at ss_hot but -105.6 dBc at ff_hot, so at ss_hot it is the static bend, while at ff_hot it
+grows with frequency and is neither the bend nor anything else that the model has. Its cause is not
+located. The tracking switch's lag spread is 1.5 ps at most, which puts a third harmonic below
+-110 dBc.
 
 ![SFDR against corner](doc/plots/corners_sfdr.png)
 
