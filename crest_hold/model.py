@@ -50,6 +50,8 @@ from numbers import Integral, Real
 
 import numpy as np
 
+from .spectrum import coherent_frequency, sine
+
 
 class ModelError(ValueError):
     pass
@@ -141,13 +143,18 @@ def tracking_lag(parameters, side, level_v):
     return (parameters.source_ohm + ron + parameters.ron_bottom_ohm) * side.cs_f
 
 
+def side_lags(parameters, path, differential_v):
+    """Lags of a path's positive and negative sides at a differential input."""
+    half = np.asarray(differential_v, dtype=float) / 2
+    return (tracking_lag(parameters, path.positive, parameters.input_vcm_v + half),
+            tracking_lag(parameters, path.negative, parameters.input_vcm_v - half))
+
+
 def path_lag(parameters, path, differential_v):
     """Mean lag of a path's two sides at a differential input, or None for a path with no Ron tables."""
     if path.positive is None:
         return None
-    half = np.asarray(differential_v, dtype=float) / 2
-    positive = tracking_lag(parameters, path.positive, parameters.input_vcm_v + half)
-    negative = tracking_lag(parameters, path.negative, parameters.input_vcm_v - half)
+    positive, negative = side_lags(parameters, path, differential_v)
     return (positive + negative) / 2
 
 
@@ -185,9 +192,7 @@ def held_samples(parameters, signal, count, t0=0.0, first_path="a", previous_v=0
         mine = np.array([path == name for path in paths])
         if own.positive is None or not np.any(mine):
             continue
-        half = inputs[mine] / 2
-        lags[mine, 0] = tracking_lag(parameters, own.positive, parameters.input_vcm_v + half)
-        lags[mine, 1] = tracking_lag(parameters, own.negative, parameters.input_vcm_v - half)
+        lags[mine, 0], lags[mine, 1] = side_lags(parameters, own, inputs[mine])
     if np.any(lags):
         sampled = (evaluate(signal, times - lags[:, 0]) + evaluate(signal, times - lags[:, 1])) / 2
     else:
@@ -206,6 +211,18 @@ def held_samples(parameters, signal, count, t0=0.0, first_path="a", previous_v=0
 
     common = parameters.vcm_v + parameters.cm_error_v
     return Samples(times, paths, inputs, lags, sampled, held, common + held / 2, common - held / 2)
+
+
+# The model starts from 0 V, so a record begins after this many held samples.
+START_SAMPLES = 64
+
+
+def coherent_record(parameters, cycles, count, amplitude, repeats=1):
+    """The frequency of a sine that makes exactly cycles cycles in count held samples, and repeats
+    such records of held samples end to end."""
+    frequency = coherent_frequency(2 / parameters.period_s, cycles, count)
+    samples = held_samples(parameters, sine(frequency, amplitude), START_SAMPLES + count * repeats)
+    return frequency, samples.held[START_SAMPLES:]
 
 
 # bench figure, parameter, scale to SI

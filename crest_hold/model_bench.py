@@ -12,10 +12,11 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasureError, crossings, least_squares, linear_fit, phase_margin, value_at
-from .model import TRACK, ModelError, from_figures, held_samples, path_lag, side_tables
+from .model import CAPACITOR as SIDE_CAPACITOR
+from .model import TRACK, ModelError, coherent_record, from_figures, held_samples, path_lag, side_tables
 from .post import FULL_SCALE, PATHS, PERIOD, Record, of_path, require
 from .rawfile import RawFileError, read
-from .spectrum import SpectrumError, alias, coherent_frequency, sine, spur_dbc
+from .spectrum import SpectrumError, alias, spur_dbc
 from .spectrum import figures as spectrum_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,10 +41,7 @@ RAMP_SAMPLES = 64
 NYQUIST_CYCLES = 29
 NYQUIST_POINTS = 64
 
-# The model starts from 0 V, so its first samples are dropped before a record.
-DROPPED = 64
-
-CAPACITOR = re.compile(r"cs_[ab][pn]_pf")
+CAPACITOR = re.compile(SIDE_CAPACITOR.format("[ab]", "[pn]"))
 
 # share of a full-scale step between which its slope is read
 SLEW_BAND = (0.3, 0.7)
@@ -379,9 +377,7 @@ def lag_figures(parameters):
 
 def nyquist_figures(parameters):
     """SFDR and third harmonic of the model's held samples of a full-scale sine at 29/64 of fs."""
-    frequency = coherent_frequency(2 / parameters.period_s, NYQUIST_CYCLES, NYQUIST_POINTS)
-    samples = held_samples(parameters, sine(frequency, FULL_SCALE / 2), DROPPED + NYQUIST_POINTS)
-    held = samples.held[DROPPED:]
+    _, held = coherent_record(parameters, NYQUIST_CYCLES, NYQUIST_POINTS, FULL_SCALE / 2)
     return {
         "model_sfdr_db": spectrum_figures(held, NYQUIST_CYCLES).sfdr_db,
         "model_h3_dbc": spur_dbc(held, NYQUIST_CYCLES, alias(3 * NYQUIST_CYCLES, NYQUIST_POINTS)),

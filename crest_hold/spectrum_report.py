@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import ModelError, from_figures, held_samples
+from .model import START_SAMPLES, ModelError, coherent_record, from_figures
 from .spectrum import (
-    SpectrumError, bin_powers, coherent_frequency, coherent_sine, figures, quantise, sine, spur_dbc,
+    SpectrumError, bin_powers, coherent_sine, figures, quantise, spur_dbc,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,9 +31,6 @@ CYCLES = (127, 1021, 1861)
 AMPLITUDE = 0.5
 BITS = 10
 FULL_SCALE = 1.0
-
-# The model starts from 0 V, so its first samples are dropped before the record.
-DROPPED = 64
 
 LOG = "spec/model/{corner}/command.log"
 FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (\S+)")
@@ -160,10 +157,7 @@ def core_source(folder):
 # Records and figures
 
 def held_record(parameters, cycles, count=COUNT):
-    rate = 2 / parameters.period_s
-    frequency = coherent_frequency(rate, cycles, count)
-    samples = held_samples(parameters, sine(frequency, AMPLITUDE), DROPPED + count)
-    return frequency, samples.held[DROPPED:]
+    return coherent_record(parameters, cycles, count, AMPLITUDE)
 
 
 def corner_rows(name, parameters, cycles=CYCLES):
@@ -308,7 +302,7 @@ def document(folder, corners, rows, source, spur):
         heading("Records", "-"),
         paragraph(f"""Each record holds {COUNT} held samples at 2 MS/s of a 1 Vpp differential sine with
             {tones} cycles, so every tone falls in one bin and no sample repeats. The model starts from
-            0 V, and its first {DROPPED} samples are dropped. The figures are taken once from the held
+            0 V, and its first {START_SAMPLES} samples are dropped. The figures are taken once from the held
             samples as the model gives them and once after an ideal {BITS}-bit mid-rise quantiser over
             a 1 V full scale (crest_hold.spectrum.quantise). SNDR counts every bin except DC and the
             signal, and SFDR is read against the largest of those bins."""),

@@ -3,13 +3,13 @@
 import os
 import sys
 
-from .model import from_figures, held_samples
+from .model import coherent_record, from_figures
 from .model_bench import (
     BENCH, ERRORS, Environment, cpu_note, deck, finite, level_figures, model_figures, report, run_ota,
     run_switches, sampling_delays, simulate, transient,
 )
 from .post import Record
-from .spectrum import coherent_frequency, sine, spur_dbc
+from .spectrum import spur_dbc
 
 LEVELS_AFTER = 3.4e-6
 LEVELS_SAMPLES = 4
@@ -20,9 +20,6 @@ CYCLES = 29
 POINTS = 64
 REPEATS = 16
 AMPLITUDE = 0.5
-
-# The model starts from 0 V, so its first samples are dropped before the record.
-DROPPED = 64
 
 
 def run_levels(environment):
@@ -35,10 +32,8 @@ def run_levels(environment):
 
 
 def spur(parameters):
-    rate = 2 / parameters.period_s
-    frequency = coherent_frequency(rate, CYCLES, POINTS)
-    samples = held_samples(parameters, sine(frequency, AMPLITUDE), DROPPED + POINTS * REPEATS)
-    return spur_dbc(samples.held[DROPPED:], CYCLES * REPEATS, (POINTS // 2 - CYCLES) * REPEATS)
+    _, held = coherent_record(parameters, CYCLES, POINTS, AMPLITUDE, REPEATS)
+    return spur_dbc(held, CYCLES * REPEATS, (POINTS // 2 - CYCLES) * REPEATS)
 
 
 def main():

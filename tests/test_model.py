@@ -6,8 +6,8 @@ import pytest
 
 from crest_hold.measure import least_squares
 from crest_hold.model import (
-    ModelError, Parameters, Path, Side, check, closed_loop_gain, from_figures, held_samples, path_lag,
-    settling_residual, tracking_lag,
+    ModelError, Parameters, Path, Side, check, closed_loop_gain, coherent_record, from_figures, held_samples,
+    path_lag, settling_residual, tracking_lag,
 )
 from crest_hold.spectrum import alias, sine, spur_dbc, tone
 
@@ -467,3 +467,13 @@ def test_held_samples_refuses_bad_calls():
         held_samples(still(), lambda t: np.zeros(3), 4)
     with pytest.raises(ModelError, match="not finite"):
         held_samples(still(), lambda t: np.full_like(t, math.nan), 4)
+
+
+def test_coherent_record_repeats_the_same_tone():
+    parameters = still()
+    frequency, once = coherent_record(parameters, 29, 64, 0.5)
+    again, four = coherent_record(parameters, 29, 64, 0.5, repeats=4)
+    assert frequency == again == pytest.approx(29 / 64 * 2e6)
+    assert once.size == 64 and four.size == 256
+    assert four[:64] == pytest.approx(once, abs=1e-12)
+    assert four[192:] == pytest.approx(once, abs=1e-9)
