@@ -203,3 +203,15 @@ the sine deck at the four corners.
   measurement past the end of the run returns the last sample. Each reading now checks its time.
 - The model bench refused the switches log, because ngspice's table of initial node voltages also
   starts lines with track_ nets. Only lines with an equals sign are read now.
+
+Bench and fault upkeep
+----------------------
+
+- The CMFB refresh fault's patch stopped applying once the vcmfb switches' junction areas and their
+  comment changed, because its context held those lines. It was made again from the changed file.
+- The sine deck first saved only the bootstrap's own nets, and the post script refused the run for
+  want of v(xdut.p1), which the input switch's enable devices touch. The deck now writes the phase
+  lines that the bootstraps take as well.
+- A first cut of the shared coherent record gave the spur bench 464 cycles in 1024 samples, which
+  share a factor, so every seed failed in a two-seed check run. The record now repeats the 29-in-64
+  record, as the bench did before, and the check run gave the same spur figures as CI.
