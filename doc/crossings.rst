@@ -105,9 +105,11 @@ user, 60 s system), timed by ``/usr/bin/time`` around ``make crossings`` on the 
 ngspice at one thread and nothing else running. The stage-3 run of this file took 160 s and 1,060
 CPU-seconds. Most of the difference is the nyquist bench at seven crossings, and the switches bench's
 transient of the tracking switch. In the same run signoff extracted the core with Magic
-(capacitance only) and netgen matched it to spice/core.spice. The run ends with SIGNOFF FAIL, because
-``skew_ps`` and ``sfdr_db`` are missed at some crossings and no pending entry covers this
+(capacitance only) and netgen matched it to spice/core.spice. That run ended with SIGNOFF FAIL, because
+``skew_ps`` and ``sfdr_db`` are missed at some crossings and no pending entry then covered this
 configuration's name. A run just before it, on the same circuit, gave the same figures in every row.
+Both misses are now on the pending list under ``crest_hold_crossings``, and a third run with that
+list ended in SIGNOFF OPEN with the same figures.
 
 The rows of the settle, loop and cmloop benches are from the extracted core with the other blocks as
 schematics, and ``core_gain_db`` is from the extracted core with the bias schematic. The switches
