@@ -34,8 +34,8 @@ takes the CMFB gate, so that mismatch meets the gm of all the sinks.
 ## Results
 
 The two tables below come from the two runs of the same configuration that `make check` makes, in
-one `.ci/run` on a clean clone of commit 651fbaa. Only documents, the tests' and post scripts' shared
-helpers, and the datasheet's generated files changed after it, no circuit or bench:
+one `.ci/run` on a clean clone of commit 4aee75e. Only documents and the datasheet's generated files
+changed after it, no circuit, bench or script:
 
 - extracted: `signoff run signoff/crest_hold.toml`, with the drawn core extracted (capacitance
   only) and the other blocks as schematics with estimated wire loads;
