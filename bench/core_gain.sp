@@ -6,13 +6,15 @@ crest-hold core: differential DC gain with the SC-CMFB frozen in hold
 vsup vdd 0 {vdd}
 iref vdd ibias 10u
 vcmref vcmref 0 0.9
-xbias ibias vbn vbnc vbp vbpc vbcm vbot vdd 0 bias
+xbias ibias vbn vbnc vbp vbpc vbcm vbot 0 vdd vdd 0 bias
 
 * phases held static, clk high: p1 on, p2 off
 vp1 p1 0 {vdd}
 vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
+vpark park 0 0
+vparkb parkb 0 {vdd}
 
 * summing nodes at vbot, differential input from vdiff
 vdiff diff 0 0
@@ -20,7 +22,7 @@ esump sump vbot diff 0 0.5
 esumn sumn vbot diff 0 -0.5
 
 * CM loop closed: vcmfb drives vcmg directly
-xcore sump sumn outp outn vcmfb vcmfb vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b vdd 0 core
+xcore sump sumn outp outn vcmfb vcmfb vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b park parkb vdd 0 core
 
 * DC fixture for C2 and C1
 * It holds vcmfb at the output common mode less vcmref - vbcm, as the refreshed capacitors do in

@@ -6,14 +6,15 @@ vcmref vcmref_src 0 0.9
 rcmref vcmref_src vcmref 200
 vclk clk_src 0 {vdd}
 rclk clk_src clk 100
+vpd pd 0 0
 vinp inp_src 0 0.9
 rinp inp_src inp 200
 vinn inn_src 0 0.9
 rinn inn_src inn 200
 
-xbias ibias vbn vbnc vbp vbpc vbcm vbot vdd 0 bias
-xphases clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 phases
-xcore sump sumn outp outn vcmfb vcmg vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b vdd 0 core
+xbias ibias vbn vbnc vbp vbpc vbcm vbot pd pdb vdd 0 bias
+xphases clk pd pdb p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd 0 phases
+xcore sump sumn outp outn vcmfb vcmg vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b park parkb vdd 0 core
 xsa inp inn outf outnf sump sumn vbot p1 p1b p1e p1eb p2 p2b p2eb vdd 0 sampler
 xsb inp inn outf outnf sump sumn vbot p2 p2b p2e p2eb p1 p1b p1eb vdd 0 sampler
 xloadp outf 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -5,6 +5,7 @@ crest-hold gain from eight held levels
 
 vsup vdd 0 {vdd}
 iref vdd ibias 10u
+vpd pd_src 0 0
 
 * Eight levels from -0.5 V to +0.5 V differential. The input changes a quarter period before each
 * sampling instant, so every held sample is a new level, and each path holds all eight in a scrambled

@@ -5,6 +5,7 @@ crest-hold 64 held samples of a full-scale sine at 29/64 of the sample rate
 
 vsup vdd 0 {vdd}
 iref vdd ibias 10u
+vpd pd_src 0 0
 
 * 906.25 kHz is 29/64 of 2 MS/s, 0.5 V differential peak. Four periods settle the circuit from .ic,
 * then the hold phases from 4 us to 36 us carry exactly 64 samples, 29 whole cycles of the tone, so

@@ -5,6 +5,7 @@ crest-hold path-to-path offset at zero input
 
 vsup vdd 0 {vdd}
 iref vdd ibias 10u
+vpd pd_src 0 0
 
 vinp inp_src 0 0.9
 vinn inn_src 0 0.9

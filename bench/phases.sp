@@ -5,8 +5,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vclock clock 0 pulse(0 {vdd} 249.5n 1n 1n 499n 1u)
 rclock clock clk 100
+vpd pd 0 0
 
-xphases clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss phases
+xphases clk pd pdb p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd vss phases
 
 * Loads as at the top level: the gates of both samplers' and the CMFB's switches on each line,
 * plus wiring. p1 and p2 carry about 75 um of lvt NMOS gate (the hold switches to the outputs and

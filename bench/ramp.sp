@@ -5,6 +5,7 @@ crest-hold 64-point ramp for the behavioural model
 
 vsup vdd 0 {vdd}
 iref vdd ibias 10u
+vpd pd_src 0 0
 
 * Four periods at -0.5 V differential, then a continuous ramp to +0.5 V over 32 periods. It starts a
 * quarter period before the first sampling instant (the clock's fall at 4.5005 us), so the 64 held

@@ -5,6 +5,7 @@ crest-hold settling after a full-scale step
 
 vsup vdd 0 {vdd}
 iref vdd ibias 10u
+vpd pd_src 0 0
 
 * Full-scale steps at every hold edge: path A samples -0.5 V and path B +0.5 V, then from 6.25 us the
 * pattern is slipped by one sample, so that both paths also step the other way. Each input edge lies a

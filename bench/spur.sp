@@ -5,6 +5,7 @@ crest-hold path gains, offsets and sampling instants for the spur model
 
 vsup vdd 0 {vdd}
 iref vdd ibias 10u
+vpd pd_src 0 0
 
 * Three periods at 0 V, then four held samples a path at -0.5, 0 and +0.5 V differential. The input
 * changes a quarter period before each sampling instant. Path A holds +0.5 0 0 -0.5 and path B

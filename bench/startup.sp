@@ -6,6 +6,7 @@ crest-hold output common mode after power-up
 * supply and reference ramp together from zero, every capacitor discharged
 vsup vdd 0 pwl(0 0 100n {vdd})
 iref vdd ibias pwl(0 0 100n 10u)
+vpd pd_src 0 0
 
 * 156.25 kHz is 5/64 of the sample rate, 0.5 V differential peak
 vinp inp_src 0 sin(0.9 0.25 156.25k)

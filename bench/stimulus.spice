@@ -6,6 +6,9 @@ rcmref vcmref_src vcmref 200
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 rclk clk_src clk 100
 
+* power-down, a CMOS level from the system, high for off
+rpd pd_src pd 100
+
 * input sources behind 200 ohm per side
 rinp inp_src inp 200
 rinn inn_src inn 200
@@ -14,4 +17,4 @@ rinn inn_src inn 200
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-xdut vdd 0 inp inn outp outn clk ibias vcmref crest_hold
+xdut vdd 0 inp inn outp outn clk ibias vcmref pd crest_hold

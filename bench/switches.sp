@@ -60,7 +60,7 @@ vcmfb_outp cmfb_outp 0 dc 0.9
 vcmfb_outn cmfb_outn 0 dc 0.9
 vvbcm vbcm 0 dc 0.7 ac 1
 vvcmfb vcmfb 0 dc 0.7
-xcmfb cmfb_outp cmfb_outn vcmfb vcmref vbcm vdd 0 vdd 0 vdd 0 cmfb
+xcmfb cmfb_outp cmfb_outn vcmfb vcmref vbcm vdd 0 vdd 0 0 vdd vdd 0 cmfb
 
 * phase check, sampler
 * Two track and hold cycles with the real phases. The port levels swap between the cycles, so each
@@ -95,7 +95,7 @@ vcheck_coutn check_coutn 0 pwl(0 0.75 395n 0.75 396n 1.05)
 vcheck_vbcm check_vbcm 0 pwl(0 0.6 395n 0.6 396n 0.8)
 vcheck_vcmfb check_vcmfb 0 pwl(0 0.8 395n 0.8 396n 0.6)
 xcmfb_check check_coutp check_coutn check_vcmfb check_vcmref check_vbcm
-+ check_p1 check_p1b check_p2 check_p2b vdd 0 cmfb
++ check_p1 check_p1b check_p2 check_p2b 0 vdd vdd 0 cmfb
 
 .control
 define bigger(a, b) ((a gt b) * a + (a le b) * b)

@@ -1,5 +1,5 @@
 * Cascode bias, CMFB reference and bottom-plate reference
-.subckt bias ibias vbn vbnc vbp vbpc vbcm vbot vdd vss
+.subckt bias ibias vbn vbnc vbp vbpc vbcm vbot pd pdb vdd vss
 
 * Mirrors use the OTA's unit devices, 2.5 uA each (NMOS W=1 L=2, PMOS W=2 L=1).
 

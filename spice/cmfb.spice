@@ -1,5 +1,5 @@
 * cmfb
-.subckt cmfb outp outn vcmfb vcmref vbcm p1 p1b p2 p2b vdd vss
+.subckt cmfb outp outn vcmfb vcmref vbcm p1 p1b p2 p2b park parkb vdd vss
 
 * capacitor array
 * Pair A is outermost and pair B inside it, each mirrored about the sense pair for the

@@ -4,10 +4,10 @@
 .include core.spice
 .include sampler.spice
 
-.subckt crest_hold vdd vss inp inn outp outn clk ibias vcmref
-xbias ibias vbn vbnc vbp vbpc vbcm vbot vdd vss bias
-xphases clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss phases
-xcore sump sumn outp outn vcmfb vcmfb vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b vdd vss core
+.subckt crest_hold vdd vss inp inn outp outn clk ibias vcmref pd
+xbias ibias vbn vbnc vbp vbpc vbcm vbot pd pdb vdd vss bias
+xphases clk pd pdb p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd vss phases
+xcore sump sumn outp outn vcmfb vcmfb vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b park parkb vdd vss core
 
 * path A tracks in p1 and holds in p2, path B the other way round
 * Each path's summing-node switch takes the early complement of its hold phase.

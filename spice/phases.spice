@@ -1,5 +1,5 @@
 * Non-overlapping four-phase clock generator
-.subckt phases clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss
+.subckt phases clk pd pdb p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd vss
 
 * input buffer
 * Eight narrow pairs in parallel. At 0.42 um the threshold stays within 50 mV of vdd/2
@@ -172,5 +172,13 @@ Xfeedback1_second_n feedback1 feedback1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42
 Xfeedback2_second_n feedback2 feedback2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfeedback1_second_p feedback1 feedback1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfeedback2_second_p feedback2 feedback2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pd buffer and park (first cut: park follows pd)
+Xpd_invert_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd_invert_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpark_n park pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpark_p park pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xparkb_n parkb park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xparkb_p parkb park vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends
