@@ -24,12 +24,33 @@ Xinput_nmos_p top_p boot_gate_p inp boot_lower_p sky130_fd_pr__nfet_01v8_lvt w=1
 Xinput_pmos_p top_p sb inp vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=4 ad=0.319 as=0.4785 pd=3.36 ps=5.04
 
 * bootstrap, p side
-* 0.52 pF against about 45 fF on the gate and upper plate (switch 18, charge device 10, cascode 5,
-* join 4, wiring and the rest 8), so the gate sits 0.92 vdd above the input at tt
+* 0.52 pF against about 37 fF on the gate and upper plate (switch 18, cascode 5, join 4, charge device
+* 2, wiring and the rest 8), so the gate sits 0.93 vdd above the input at tt
 Xboot_cap_p boot_upper_p boot_lower_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* Refills the capacitor in hold. Wide, so the upper plate stays within 0.15 V of vdd while the lower
-* plate drops at the start of the hold, and its drain junction is forward-biased by no more than that
-Xboot_charge_p vdd boot_gate_p boot_upper_p boot_upper_p sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* Refills the capacitor in hold. An NMOS with its drain on vdd, so that no junction of the bootstrap
+* has its p side on vdd and the supply ramp can forward-bias none of them: the upper plate and the
+* tub stay near vss until devices conduct. Its gate is pumped 0.6 to 0.8 vdd above vdd in hold.
+* 1 um refills the 6 % that the gate takes within 20 ns at ss_cold
+Xboot_charge_p vdd boot_pump_gate_p boot_upper_p boot_tub_p sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Ties the charge tub to the upper plate in hold, so the pumped gate stays within vdd of the body.
+* While tracking the tub floats near vdd, where the hold left it, and the upper plate stays within
+* vdd of it. Minimum
+Xboot_tub_p boot_upper_p boot_pump_gate_p boot_tub_p boot_tub_p sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* About 20 fF, so the tub stays near vss while vdd ramps, against the drain junctions on vdd
+Xboot_tub_cap_p boot_tub_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* pump
+* 41 fF, so the pumped gate moves by 0.92 of the drive's swing
+Xboot_pump_cap_p boot_pump_gate_p boot_pump_p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* The drive rises over a few ns, so the lower plate is back on vss before the gate lifts. A faster lift
+* would drain the upper plate into vdd while it still sits at the input plus vdd, and then leave the
+* pumped gate more than vdd above it.
+Xboot_pump_up_p boot_pump_p s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* falls at once, ahead of the upper plate's rise
+Xboot_pump_down_p boot_pump_p s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Holds the pumped gate a threshold below vdd while tracking and from power-up on. Its tub is the
+* drive, which never rises above the pumped gate. In the charge tub, the first fall of the drive after
+* a long hold, which takes the gate far below the upper plate, forward-biased its source by 0.7 V.
+Xboot_floor_p vdd vdd boot_pump_gate_p boot_pump_p sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Narrow, so the gate charges over about 1 ns. A faster rush pulled the lower plate below vss.
 Xboot_transfer_p boot_gate_p boot_enable_p boot_upper_p boot_upper_p sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * transfer off in hold, minimum to keep the kick from s small
@@ -61,7 +82,13 @@ Xboot_keep_p boot_mid_p boot_clear_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 
 Xinput_nmos_n top_n boot_gate_n inn boot_lower_n sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 Xinput_pmos_n top_n sb inn vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=4 ad=0.319 as=0.4785 pd=3.36 ps=5.04
 Xboot_cap_n boot_upper_n boot_lower_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-Xboot_charge_n vdd boot_gate_n boot_upper_n boot_upper_n sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xboot_charge_n vdd boot_pump_gate_n boot_upper_n boot_tub_n sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboot_tub_n boot_upper_n boot_pump_gate_n boot_tub_n boot_tub_n sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xboot_tub_cap_n boot_tub_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xboot_pump_cap_n boot_pump_gate_n boot_pump_n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xboot_pump_up_n boot_pump_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xboot_pump_down_n boot_pump_n s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboot_floor_n vdd vdd boot_pump_gate_n boot_pump_n sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xboot_transfer_n boot_gate_n boot_enable_n boot_upper_n boot_upper_n sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xboot_enable_up_n boot_enable_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xboot_enable_down_n boot_enable_n boot_gate_n boot_lower_n boot_lower_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
