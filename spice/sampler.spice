@@ -41,6 +41,9 @@ Xboot_tub_cap_p boot_tub_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * pump
 * 41 fF, so the pumped gate moves by 0.92 of the drive's swing
 Xboot_pump_cap_p boot_pump_gate_p boot_pump_p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* About 20 fF on the drive. Without it the rise of s kicked the drive 0.16 V above vdd through the
+* pull-up's gate.
+Xboot_pump_load_p boot_pump_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * The drive rises over a few ns, so the lower plate is back on vss before the gate lifts. A faster lift
 * would drain the upper plate into vdd while it still sits at the input plus vdd, and then leave the
 * pumped gate more than vdd above it.
@@ -62,6 +65,10 @@ Xboot_enable_down_p boot_enable_p boot_gate_p boot_lower_p boot_lower_p sky130_f
 Xboot_enable_start_p boot_enable_p s boot_lower_p boot_lower_p sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * Joins the lower plate to the input. 2 um settles the plate and the well in well under 1 ns
 Xboot_join_p inp boot_gate_p boot_lower_p boot_lower_p sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Starts the lower plate down with sb, ahead of the reset. Waiting for the inverter left the upper
+* plate at the input plus vdd while the gate was already near vss, 0.4 V beyond vdd across the
+* transfer device at ss_cold. Minimum, because the join device is still on for an instant.
+Xboot_reset_early_p boot_lower_p sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Lower plate to vss. Its gate comes from the cascode's source through an inverter, so it lets go
 * only once the gate has risen, and takes hold only once the gate has fallen. 1.5 um holds the plate
 * within 10 mV of vss against the gate's charge, and is still slow against the charge device.
@@ -86,6 +93,7 @@ Xboot_charge_n vdd boot_pump_gate_n boot_upper_n boot_tub_n sky130_fd_pr__nfet_0
 Xboot_tub_n boot_upper_n boot_pump_gate_n boot_tub_n boot_tub_n sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xboot_tub_cap_n boot_tub_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xboot_pump_cap_n boot_pump_gate_n boot_pump_n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xboot_pump_load_n boot_pump_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xboot_pump_up_n boot_pump_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xboot_pump_down_n boot_pump_n s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xboot_floor_n vdd vdd boot_pump_gate_n boot_pump_n sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,6 +102,7 @@ Xboot_enable_up_n boot_enable_n s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 
 Xboot_enable_down_n boot_enable_n boot_gate_n boot_lower_n boot_lower_n sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xboot_enable_start_n boot_enable_n s boot_lower_n boot_lower_n sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xboot_join_n inn boot_gate_n boot_lower_n boot_lower_n sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xboot_reset_early_n boot_lower_n sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xboot_reset_n boot_lower_n boot_clear_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xboot_clear_up_n boot_clear_n boot_mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xboot_clear_down_n boot_clear_n boot_mid_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
