@@ -25,13 +25,14 @@ build/wired/%.spice: spice/%.spice scripts/wire_loads.py $(SPICE)
 # whole sample-and-hold at tt, with the drawn core: full-scale sine from power-up
 sim: wired layout
 	signoff sim signoff/crest_hold.toml sine --corner tt
-	$(PYTHON) scripts/held_samples.py build/signoff/crest_hold-extracted.sim.sine/spec/sine/tt/sine.raw --after 20e-6 --samples 16 --plot build/sim/held_tt.png
+	$(PYTHON) scripts/held_samples.py build/signoff/crest_hold-extracted.sim.sine/spec/sine/tt/sine.raw --after 4e-6 --samples 16 --plot build/sim/held_tt.png
 
 test:
 	$(PYTHON) -m pytest -q
 
-# The configurations judge the drawn core; the second run of crest_hold.toml judges its schematic.
-SCHEMATIC_PASS := -D pass=schematic -D core_layout= -D core_parasitics= -D core_schematic=build/wired/core.spice
+# The configurations judge the drawn core; the second run of crest_hold.toml judges every row on its
+# schematic, and leaves the planted faults and the lock to the first.
+SCHEMATIC_PASS := -D pass=schematic -D core_layout= -D core_parasitics= -D core_schematic=build/wired/core.spice --only spec
 
 check: wired layout test
 	@for config in $(CONFIGS); do \

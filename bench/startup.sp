@@ -3,10 +3,11 @@ crest-hold output common mode after power-up
 .include ../spice/crest_hold.spice
 .include stimulus.spice
 
-* supply and reference ramp together from zero, every capacitor discharged
+* Power-up as the datasheet asks: pd high while vdd ramps from zero, every capacitor discharged, and
+* low once the ramp has ended. The system's 10 uA reference comes up with pd falling.
 vsup vdd 0 pwl(0 0 100n {vdd})
-iref vdd ibias pwl(0 0 100n 10u)
-vpd pd_src 0 0
+vpd pd_src 0 pwl(0 0 100n {vdd} 101n 0)
+iref vdd ibias pwl(0 0 100n 0 101n 10u)
 
 * 156.25 kHz is 5/64 of the sample rate, 0.5 V differential peak
 vinp inp_src 0 sin(0.9 0.25 156.25k)

@@ -294,8 +294,11 @@ def side_tables(figures):
     return sides
 
 
-def from_figures(figures):
-    required = list(FIGURES) + [pattern.format(path) for path in ("a", "b") for pattern in PATH_FIGURES]
+def from_figures(figures, lags=True):
+    """Parameters from bench figures. Without lags the paths take no Ron tables, and each path's
+    delay_ns must then hold its whole sampling instant, tracking lag included."""
+    own_figures = FIGURES if lags else {name: value for name, value in FIGURES.items() if name != "ron_bottom_kohm"}
+    required = list(own_figures) + [pattern.format(path) for path in ("a", "b") for pattern in PATH_FIGURES]
     missing = [name for name in required if name not in figures]
     if missing:
         raise ModelError(f"missing figures: {', '.join(missing)}")
@@ -315,15 +318,15 @@ def from_figures(figures):
             bad.append(f"{name} = {given[name]}")
     if bad:
         raise ModelError(f"figures that are not finite numbers: {', '.join(bad)}")
-    sides = side_tables(figures)
+    sides = side_tables(figures) if lags else {}
 
-    values = {field: scale * given[name] for name, (field, scale) in FIGURES.items()}
+    values = {field: scale * given[name] for name, (field, scale) in own_figures.items()}
     values.update({field: scale * given[name] for name, (field, scale, _) in OPTIONAL_FIGURES.items()})
     for path in ("a", "b"):
         own = {field: scale * given[pattern.format(path)] for pattern, (field, scale) in PATH_FIGURES.items()}
         own.update({field: scale * given[pattern.format(path)]
                     for pattern, (field, scale) in OPTIONAL_PATH_FIGURES.items()})
-        values[f"path_{path}"] = Path(**own, positive=sides[path, "p"], negative=sides[path, "n"])
+        values[f"path_{path}"] = Path(**own, positive=sides.get((path, "p")), negative=sides.get((path, "n")))
 
     parameters = Parameters(**values)
     check(parameters)

@@ -167,38 +167,60 @@ def gain(record, options):
     return {"gain_error_pct": 100 * max(errors), "memory_pct": 100 * max(memories), **figures}
 
 
-def sine(record, options):
-    holds = record.holds(options.after)
-    require(len(holds), options.samples, f"held samples after {options.after:g} s")
-    chosen = holds[:options.samples]
+def sample_errors(record, after, samples, prefix):
+    holds = record.holds(after)
+    require(len(holds), samples, f"held samples after {after:g} s")
+    chosen = holds[:samples]
     errors = {
         (hold.path, hold.start): 1000 * abs(hold.held - source)
         for hold, source in zip(chosen, record.inputs(chosen))
     }
-    figures = {"error_mv": worst(errors, "max")[1]}
+    figures = {f"{prefix}error_mv": worst(errors, "max")[1]}
     for path in PATHS:
         kind = {key: value for key, value in errors.items() if key[0] == path}
-        require(len(kind), 1, f"held samples of path {path} among the first {options.samples}")
-        figures[f"error_{path}_mv"] = worst(kind, "max")[1]
+        require(len(kind), 1, f"held samples of path {path} among the first {samples}")
+        figures[f"{prefix}error_{path}_mv"] = worst(kind, "max")[1]
+    return figures
+
+
+def sine(record, options):
+    figures = sample_errors(record, options.after, options.samples, "")
 
     rises = record.edges("p1", "rise")
     rises = rises[rises > options.after]
     require(rises.size, 2, f"rising edges of p1 after {options.after:g} s (one whole period)")
     power = average_power(record.t, record["vdd"], record["ivdd"], rises[0], rises[-1])
     figures["power_uw"] = 1e6 * power
+    return figures
+
+
+def common_mode_error(record, begin, end, needed):
+    """Worst output common mode from vcmref at the ends of the phases between begin and end."""
+    common = 0.5 * (record["outp"] + record["outn"]) - record["vcmref_src"]
+    ends = np.concatenate([record.edges(phase, "fall") for phase in ("p1", "p2")])
+    ends = ends[(ends > begin) & (ends <= end)] - END_GUARD
+    require(ends.size, needed, f"phase ends between {begin:g} s and {end:g} s")
+    return 1000 * float(np.max(np.abs(value_at(record.t, common, ends))))
+
+
+def wake(record, options):
+    # The count starts at pd's fall. pd follows vdd up during the ramp, so a second fall means the
+    # deck woke the IP more than once and the record is not the one the rows read.
+    falls = record.edges("pd", "fall")
+    if falls.size != 1:
+        raise MeasureError(f"pd falls {falls.size} times, and a wake-up record needs exactly one fall")
+    begin = float(falls[0]) + options.cycles * PERIOD
+
+    figures = {"wake_cm_error_mv": common_mode_error(record, begin, begin + 2 * PERIOD, 4)}
+    figures.update(sample_errors(record, begin, options.samples, "wake_"))
 
     # from the supply's first step, because power-up is where a bootstrap is least controlled
-    if options.bootstrap:
-        figures.update(stress.figures(record))
+    figures.update(stress.figures(record))
     return figures
 
 
 def startup(record, options):
-    common = 0.5 * (record["outp"] + record["outn"]) - record["vcmref_src"]
-    ends = np.concatenate([record.edges(phase, "fall") for phase in ("p1", "p2")])
-    ends = ends[ends > options.after] - END_GUARD
-    require(ends.size, options.samples, f"phase ends after {options.after:g} s")
-    return {"cm_error_mv": 1000 * float(np.max(np.abs(value_at(record.t, common, ends))))}
+    return {"cm_error_mv": common_mode_error(record, options.after, np.inf, options.samples)}
 
 
 def offset(record, options):
@@ -222,9 +244,9 @@ def loop(plot):
     return {"pm_deg": margin, "unity_mhz": unity / 1e6, "dc_gain_db": dc_gain}
 
 
-TRANSIENT = {"settle": settle, "gain": gain, "sine": sine, "startup": startup, "offset": offset}
+TRANSIENT = {"settle": settle, "gain": gain, "sine": sine, "startup": startup, "offset": offset, "wake": wake}
 LOOPS = ("loop", "cmloop")
-DEFAULT_SAMPLES = {"gain": 8, "sine": 16, "startup": 4}
+DEFAULT_SAMPLES = {"gain": 8, "sine": 16, "startup": 4, "wake": 16}
 
 
 def parse(argv):
@@ -232,16 +254,21 @@ def parse(argv):
     parser.add_argument("bench", choices=[*TRANSIENT, *LOOPS])
     parser.add_argument("--after", type=float, default=None, metavar="SECONDS")
     parser.add_argument("--samples", type=int, default=None, metavar="N")
-    parser.add_argument("--bootstrap", action="store_true",
-                        help="also the bootstrap devices' worst terminal voltage and forward bias (sine)")
+    parser.add_argument("--cycles", type=int, default=None, metavar="N",
+                        help="clock periods from pd falling to the first phase end read (wake)")
     options = parser.parse_args(argv)
 
     if options.bench in LOOPS and options.after is not None:
         parser.error(f"--after does not apply to {options.bench}")
     if options.samples is not None and options.bench not in DEFAULT_SAMPLES:
         parser.error(f"--samples does not apply to {options.bench}")
-    if options.bootstrap and options.bench != "sine":
-        parser.error("--bootstrap applies to sine only")
+    if options.bench == "wake":
+        if options.after is not None:
+            parser.error("--after does not apply to wake, which counts from pd falling")
+        if options.cycles is None or options.cycles < 1:
+            parser.error("wake needs --cycles of at least 1")
+    elif options.cycles is not None:
+        parser.error("--cycles applies to wake only")
     if options.samples is None:
         options.samples = DEFAULT_SAMPLES.get(options.bench)
     if options.samples is not None and options.samples < 1:

@@ -384,3 +384,95 @@ def test_command_line_fails_on_too_few_events(tmp_path, run_post, settle_columns
     write_settle(tmp_path, settle_columns)
     assert_failed(run_post(tmp_path, "settle", "--after", "4e-6"))
     assert_failed(run_post(tmp_path, "settle", "--samples", "4"))
+
+
+# Wake-up: pd falls at 1.25 us, so the phase ends of the 4th and 5th periods after it lie in
+# (5.25 us, 7.25 us]: the ends of p1 at 5.498 and 6.498 us and of p2 at 5.998 and 6.998 us, each read
+# 1 ns before its fall.
+WAKE_FALL = 1.25e-6
+
+
+def wake_bench(fall=WAKE_FALL, cycles=12):
+    def common(t):
+        # a CM error that decays from pd's fall, plus a step on p2 that every phase end of p2 sees
+        p2 = waveforms.phase(np.round(t / waveforms.STEP).astype(int), waveforms.P2_RISE, waveforms.P2_FALL)
+        return 0.9 + 0.040 * np.exp(-np.maximum(t - fall, 0) / 1.5e-6) - 0.002 * p2 / waveforms.VDD
+
+    def source(t):
+        return 0.5 * np.sin(2 * np.pi * 156.25e3 * t)
+
+    columns, holds = bench(cycles, source, gain=SINE_GAIN, offset=SINE_OFFSET, common=common)
+    columns["pd"] = np.where(columns["time"] < fall, waveforms.VDD, 0.0)
+    return columns, holds
+
+
+@pytest.fixture
+def quiet_bootstrap(monkeypatch):
+    from crest_hold import post as module
+    monkeypatch.setattr(module.stress, "figures", lambda record: {"boot_overstress_mv": -5.0, "boot_forward_mv": 120.0})
+
+
+def test_wake_counts_from_pd_falling(post, quiet_bootstrap):
+    columns, holds = wake_bench()
+    result = post("wake", columns, "--cycles", "4", "--samples", "6")
+
+    # worst end: the first end of p1 in the window, 5.497 us, where the p2 step is not there
+    ends = {5.497e-6: 0.0, 5.997e-6: 2.0, 6.497e-6: 0.0, 6.997e-6: 2.0}
+    expected_cm = max(abs(40 * math.exp(-(end - WAKE_FALL) / 1.5e-6) - step) for end, step in ends.items())
+    assert expected_cm == pytest.approx(40 * math.exp(-4.247 / 1.5))
+    assert result["wake_cm_error_mv"] == pytest.approx(expected_cm, rel=1e-7)
+
+    first = [hold for hold in holds if hold.start > WAKE_FALL + 4e-6][:6]
+    assert first[0].path == "a" and first[0].start == pytest.approx(5.502e-6)
+    error = {path: max(1000 * abs(hold.target - hold.source) for hold in first if hold.path == path)
+             for path in ("a", "b")}
+    assert result["wake_error_a_mv"] == pytest.approx(error["a"], rel=1e-7)
+    assert result["wake_error_b_mv"] == pytest.approx(error["b"], rel=1e-7)
+    assert result["wake_error_mv"] == pytest.approx(max(error.values()), rel=1e-7)
+    assert result["boot_forward_mv"] == 120.0
+
+    # one period later the window starts a period later, and the CM error there is smaller
+    later = post("wake", *wake_bench(fall=WAKE_FALL + 1e-6)[:1], "--cycles", "4", "--samples", "6")
+    assert later["wake_cm_error_mv"] == pytest.approx(expected_cm, rel=1e-7)
+    sooner = post("wake", columns, "--cycles", "3", "--samples", "6")
+    assert sooner["wake_cm_error_mv"] > 1.5 * expected_cm
+
+
+def test_wake_needs_one_fall_of_pd(post, quiet_bootstrap):
+    columns, _ = wake_bench()
+    inverted = dict(columns)
+    inverted["pd"] = waveforms.VDD - columns["pd"]
+    assert post("wake", inverted, "--cycles", "4", "--samples", "6") is None
+
+    twice = dict(columns)
+    twice["pd"] = np.where((columns["time"] > 2.25e-6) & (columns["time"] < 2.5e-6), waveforms.VDD, columns["pd"])
+    assert post("wake", twice, "--cycles", "4", "--samples", "6") is None
+
+    missing = dict(columns)
+    del missing["pd"]
+    assert post("wake", missing, "--cycles", "4", "--samples", "6") is None
+
+
+def test_wake_needs_its_window_and_samples(post, quiet_bootstrap):
+    columns, _ = wake_bench()
+    assert post("wake", columns, "--cycles", "10", "--samples", "6") is None
+    assert post("wake", columns, "--cycles", "4", "--samples", "40") is None
+
+
+def test_wake_reads_the_bootstrap_nodes(post):
+    # the real reader, on a record that saved none of the bootstrap's nodes
+    columns, _ = wake_bench()
+    assert post("wake", columns, "--cycles", "4", "--samples", "6") is None
+
+
+@pytest.mark.parametrize("arguments", [[], ["--cycles", "0"], ["--cycles", "4", "--after", "1e-6"]])
+def test_wake_options(tmp_path, run_post, arguments):
+    assert run_post(tmp_path, "wake", *arguments).returncode != 0
+
+
+def test_wake_truncated_file_fails(tmp_path, run_post):
+    columns, _ = wake_bench()
+    write_raw(tmp_path / "wake.raw", columns)
+    path = tmp_path / "wake.raw"
+    path.write_bytes(cut(path.read_bytes()))
+    assert_failed(run_post(tmp_path, "wake", "--cycles", "4", "--samples", "6"))
