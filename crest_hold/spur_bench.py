@@ -9,7 +9,7 @@ import numpy as np
 from .measure import MeasureError, crossings, linear_fit, value_at
 from .model import coherent_record, from_figures
 from .model_bench import (
-    BENCH, ERRORS, Environment, cpu_note, deck, finite, report, run_ota, simulate, slew_rate, transient,
+    BENCH, ERRORS, Environment, cpu_note, deck, finite, report, run_loop, simulate, slew_rate, transient,
 )
 from .post import FULL_SCALE, PATHS, PERIOD, Record, of_path, require
 from .spectrum import spur_dbc
@@ -102,14 +102,14 @@ def model_figures(loop, paths, settling):
     """Figures in the form that crest_hold.model.from_figures takes, with no tracking-lag tables: the
     fitted delay holds each path's edge and its tracking lag together."""
     figures = {
-        "dc_gain": loop["dc_gain"],
+        "dc_gain": loop["loop_dc_gain"],
         "beta": loop["beta"],
         "tau_ns": loop["tau_ns"],
         "slew_v_per_us": settling["slew_v_per_us"],
         "settle_ns": 1e9 * settling["settle"],
         "cm_error_mv": 1e3 * settling["cm_error"],
     }
-    gain = 1 / (1 + 1 / (loop["dc_gain"] * loop["beta"]))
+    gain = 1 / (1 + 1 / (loop["loop_dc_gain"] * loop["beta"]))
     for path in PATHS:
         figures[f"gain_{path}_pct"] = 100 * (paths[f"slope_{path}"] / gain - 1)
         figures[f"offset_{path}_mv"] = 1e3 * paths[f"offset_{path}"]
@@ -127,10 +127,13 @@ def main():
     try:
         environment = Environment.from_os()
 
-        # The loop deck's two ac runs and the core's DC deck take a few seconds and give the shared
-        # OTA's terms of this seed. The sine gives each path's gain, offset and whole sampling
+        # The loop deck's two ac runs take a few seconds and give the shared OTA's terms of this seed.
+        # The core's DC deck is left out, because with a seed's offset its open differential loop
+        # rails and reads the gain far too low. The loop deck's loaded gain sets the model's
+        # closed-loop gain instead, and each path's gain is fitted against it, so the model gives
+        # back the fitted slopes exactly. The sine gives each path's gain, offset and whole sampling
         # instant, the edge and the tracking lag of this seed's own circuit together.
-        loop = run_ota(environment)
+        loop = run_loop(environment)
         simulate("spur", deck(BENCH / "spur.sp", environment), environment)
         record = Record(transient(environment.folder, "spur", STOP))
         figures = model_figures(loop, path_figures(record), settling_figures(record))

@@ -84,7 +84,7 @@ def test_missing_clock_or_truncated_file_fails(tmp_path):
 
 def test_model_spur_follows_the_fitted_skew(tmp_path):
     record, _ = spur_record(tmp_path)
-    loop = {"dc_gain": 1e9, "beta": 0.8, "tau_ns": 10.0}
+    loop = {"loop_dc_gain": 1e9, "beta": 0.8, "tau_ns": 10.0}
     settling = {"slew_v_per_us": 10.0, "settle": 490e-9, "cm_error": 0.0}
     paths = path_figures(record, after=1e-6)
     paths |= {"slope_a": 1.0, "slope_b": 1.0, "offset_a": 0.0, "offset_b": 0.0}
