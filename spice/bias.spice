@@ -1,29 +1,36 @@
 * Cascode bias, CMFB reference and bottom-plate reference
 .subckt bias ibias vbn vbnc vbp vbpc vbcm vbot pd pdb vdd vss
 
-* Mirrors use the OTA's unit devices, 2.5 uA each (NMOS W=1 L=2, PMOS W=2 L=1).
+* Mirrors use the OTA's unit devices, 1.25 uA each (NMOS W=1 L=2, PMOS W=2 L=1).
 
-* reference diode, 10 uA: four units
+* reference diode, 10 uA: eight units
+* Current is cut per unit, so the OTA's and the replica's units all stay and carry half as much.
 XMR_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR_2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR_3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR_4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR_5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR_6 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR_7 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR_8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbp leg, 2.5 uA
+* vbp leg, 1.25 uA
 XMPN vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vbn leg, 2.5 uA: kept apart from the reference, so ibias and vbn are separate nets
+* vbn leg, 1.25 uA: kept apart from the reference, so ibias and vbn are separate nets
 XMNP vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbnc leg, 2.5 uA: long narrow diode for wide-swing NMOS cascodes
+* vbnc leg, 1.25 uA: long narrow diode for wide-swing NMOS cascodes
+* L=6 leaves the OTA's sinks about 0.1 V above Vdsat at ss_cold and ff_hot.
 XMCP vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCD vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCD vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* vbpc leg, 2.5 uA: diode sized so the folding nodes sit about 0.3 V below vdd
+* vbpc leg, 1.25 uA: diode sized so the folding nodes sit about 0.3 V below vdd
+* L=3 keeps vbot where the switches on it were sized (1.38 V at ss_cold).
 XMQN vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * half-scale replica of one OTA half
 * Its folding node is vbot, so the summing nodes track the real folding nodes. The replica sinks
@@ -43,6 +50,13 @@ XRN_1 vbcm vbnc rsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XRN_2 vbcm vbnc rsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRS rsrc vbcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRC rsrc vbcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down pulls
+* Minimum width and L=1, so that their leakage onto the bias lines at ff_hot is negligible.
+XPN_1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPN_2 vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPP_1 vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPP_2 vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * decoupling: vbot takes the bottom plates' charge at every sampling edge
 XCB vbot vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
