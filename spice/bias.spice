@@ -4,7 +4,7 @@
 * Mirrors use the OTA's unit devices, 1.25 uA each (NMOS W=1 L=2, PMOS W=2 L=1).
 
 * reference diode, 10 uA: eight units
-* Current is cut per unit, so the OTA's and the replica's units all stay and carry half as much.
+* The current is set here per unit, because the unit counts of the replica and the OTA set the CM mismatch.
 XMR_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR_2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR_3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,7 +52,8 @@ XRS rsrc vbcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 XRC rsrc vbcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down pulls
-* Minimum width and L=1, so that their leakage onto the bias lines at ff_hot is negligible.
+* Minimum width and L=1 leak about 3 pA onto a line at ff_hot. vbot and vbcm have no pull and rest
+* on their capacitors.
 XPN_1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPN_2 vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPP_1 vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
