@@ -3,10 +3,10 @@
 
 * Every ratioed device is built from separate unit instances of one width, because the kit's
 * corner shift depends on each instance's total width and fingers would mirror off-ratio at ss and ff.
-* Bias units carry 2.5 uA: NMOS W=1 L=2, PMOS W=2 L=1.
+* Bias units carry 1.25 uA: NMOS W=1 L=2, PMOS W=2 L=1.
 
 * input pair, four units a side for the ABBA array
-* lvt at 2.5 uA a unit: gm/Id near 21, about 210 uS a side for a 20 MHz loop bandwidth
+* lvt at 1.25 uA a unit: gm/Id near 23, about 120 uS a side for an 11 MHz loop bandwidth
 XM1A foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1B foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1C foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -16,7 +16,7 @@ XM2B foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd
 XM2C foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2D foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail, 20 uA: eight bias units
+* tail, 10 uA: eight bias units
 XM3_1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3_2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3_3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,7 +26,7 @@ XM3_6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 XM3_7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM3_8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* folding sources, 20 uA a side: L=1 for output resistance, Vdsat near 0.18 V leaves room at ss_cold
+* folding sources, 10 uA a side: L=1 for output resistance, a low Vdsat leaves room at ss_cold
 XM4_1 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4_2 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4_3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,7 +44,7 @@ XM5_6 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XM5_7 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5_8 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS cascodes, 10 uA a side: wide for a low Vdsat and a folding pole far above the loop crossover
+* PMOS cascodes, 5 uA a side: wide for a low Vdsat and a folding pole far above the loop crossover
 XM6_1 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6_2 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6_3 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,7 +54,7 @@ XM7_2 outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XM7_3 outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7_4 outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* NMOS cascodes, 10 uA a side
+* NMOS cascodes, 5 uA a side
 XM8_1 outp vbnc srcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8_2 outp vbnc srcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8_3 outp vbnc srcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,7 +64,7 @@ XM9_2 outn vbnc srcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XM9_3 outn vbnc srcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM9_4 outn vbnc srcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sinks, all on vcmg: four bias units a side, 10 uA
+* sinks, all on vcmg: four bias units a side, 5 uA
 * Every sink unit takes the CMFB gate, because the SC-CMFB is proportional and its static error is
 * the folding current's mismatch over the sinks' gm. With only half of them on vcmg a mismatch run
 * at tt left 33 mV of output CM error in its worst of 30 samples.
