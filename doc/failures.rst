@@ -215,3 +215,36 @@ Bench and fault upkeep
 - A first cut of the shared coherent record gave the spur bench 464 cycles in 1024 samples, which
   share a factor, so every seed failed in a two-seed check run. The record now repeats the 29-in-64
   record, as the bench did before, and the check run gave the same spur figures as CI.
+
+Headroom lost in the power cut
+------------------------------
+
+Doubling the reference diode alone halved every unit's current, but the vbnc and vbpc diodes then
+sat at a lower Vgs and took the OTA's margins with them. At ss_cold the sinks were left 0.039 V above
+Vdsat (0.076 V before) and the folding sources 0.061 V (0.079 V before), read from operating points
+of the frozen loop deck. The vbnc diode went from L = 4 to L = 6 um and the vbpc diode from L = 2 to
+L = 3 um, which gives 0.099 V and 0.116 V at ss_cold. A longer pair (L = 8 and 4 um) was tried too and
+dropped, because it lowered vbot to 1.338 V at ss_cold, below the level that the PMOS switches on vbot
+were sized for.
+
+A third harmonic from the summing-node switches' leakage
+--------------------------------------------------------
+
+At ff_hot the held samples of a full-scale sine near fs/2 carried a third harmonic of -77.2 dBc, where
+the model gave -86.8 dBc. Copies of the nyquist deck at ff_hot (schematic) located it:
+
+- it did not change when the held value was read anywhere from 150 ns into the hold to its end, so it
+  is no settling tail;
+- it fell to -99.9 dBc at 531.25 kHz and is -105.6 dBc at 156.25 kHz, much steeper than a tracking
+  lag would give;
+- a 1 ohm source and a 100 pF capacitor on vbot left it where it was;
+- the voltage across each Cs was clean when the input switch opened and carried the harmonic from
+  the first 100 ns of the hold on, so charge left the capacitor while the OTA slewed.
+
+At the start of a hold after a large step the summing node is kicked from vbot, about 0.3 V below
+vdd, to vdd or just above it (38 mV at ff_hot). The PMOS switches that join it to vbot while it
+floats (the holding path's bottom-plate switch and the tracking path's summing-node switch) have
+their gates at vdd and then leak in deep subthreshold, and the charge lost grows exponentially with
+the kick, so with the step. Near fs/2 every step is close to full scale, which is why the harmonic
+grows so fast with frequency. With those switches at L = 0.25 um (widths scaled to keep their Ron)
+the copy gave -103.7 dBc.
