@@ -50,6 +50,11 @@ clean:
 crossings: wired layout
 	signoff run crossings/crest_hold_crossings.toml
 
+# SFDR near fs/2 under mismatch, 30 samples at tt on the drawn core: outside CI, for the datasheet
+.PHONY: nyquist-mismatch
+nyquist-mismatch: wired layout
+	signoff run crossings/nyquist_mismatch.toml
+
 # Drawn core and its picture. The project's virtual environment has no klayout, so these use the EDA python.
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(SYSTEM_PYTHON))
 
