@@ -18,6 +18,14 @@ ss_cold. With pd low from t = 0, 386.5 mV at tt, on the same junction while the 
 put the path into track before the upper plate is charged, and 428.5 mV at ss_cold. After the first
 3 us no junction exceeds 175.1 mV in any of these runs. Kept.
 
+The wake deck, once merged from main, was run the same way, copies with the new nodes saved (scratch
+runs wk_tt, wk_ss_cold, wk_ss_hot and wk_ff_hot, 31.6 us). Its phase generator does not yet hold the
+phases with pd, and both phases rise for about 8 ns near 1 V of supply. It read 386.3 mV at tt,
+428.5 mV at ss_cold, 540.0 mV at ss_hot and 426.4 mV at ff_hot, all during the ramp: the phases fall
+back to hold, the reset takes the lower plate to vss, and the upper plate, which the capacitor holds
+below the lower plate, goes below vss under the transfer device's drain. After pd falls no junction
+exceeds 178.1 mV.
+
 Analysis of ss_cold: the deck drives the inputs to 0.9 V from t = 0 while vdd is still 0 V. Its
 operating point then puts the lower plate, whose tub touches the inputs, where the simulator's
 junction conductances (gmin, 1 pS each) divide: 0.43 V at ss_cold, where the kit's saturation

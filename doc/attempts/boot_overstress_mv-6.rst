@@ -16,6 +16,11 @@ the first cycles, as before this stage. After the first 3 us no pair exceeds vdd
 mV. On the wake copies, 342.4, 511.2, 226.4 and 201.9 mV at tt, ss_cold, ss_hot and ff_hot, on the
 top plate at wake. Kept.
 
+On copies of the wake deck from main with the new nodes saved (scratch runs wk_tt, wk_ss_cold,
+wk_ss_hot and wk_ff_hot, 31.6 us), 158.9 mV at tt, 228.7 mV at ss_cold and 156.7 mV at ss_hot, on
+the top plate in the first cycles after pd falls, and 90.2 mV at ff_hot, met. No pair of the
+bootstrap's own devices exceeds vdd by more than 90.2 mV there.
+
 Analysis: among the bootstrap's own devices no pair now exceeds vdd by more than 95.8 mV in any of
 these runs, the worst being the phase line s, which overshoots vdd, against vss at the pump's
 pull-down at ss_cold. What is left is the top plate, which touches the switch's drain: in the first
