@@ -17,19 +17,22 @@ vinn inn_src 0 sin(0.9 -0.25 156.25k)
 save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) v(pd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) i(vsup)
 * every terminal of the bootstraps and the switch NMOS, for their overstress and forward bias
 save v(inp) v(inn) v(xdut.p1b) v(xdut.p2b)
-save v(xdut.xsa.boot_gate_p) v(xdut.xsa.boot_upper_p) v(xdut.xsa.boot_lower_p) v(xdut.xsa.boot_enable_p)
-save v(xdut.xsa.boot_mid_p) v(xdut.xsa.boot_clear_p) v(xdut.xsa.top_p) v(xdut.xsa.boot_gate_n)
-save v(xdut.xsa.boot_upper_n) v(xdut.xsa.boot_lower_n) v(xdut.xsa.boot_enable_n) v(xdut.xsa.boot_mid_n)
-save v(xdut.xsa.boot_clear_n) v(xdut.xsa.top_n) v(xdut.xsb.boot_gate_p) v(xdut.xsb.boot_upper_p)
-save v(xdut.xsb.boot_lower_p) v(xdut.xsb.boot_enable_p) v(xdut.xsb.boot_mid_p) v(xdut.xsb.boot_clear_p)
-save v(xdut.xsb.top_p) v(xdut.xsb.boot_gate_n) v(xdut.xsb.boot_upper_n) v(xdut.xsb.boot_lower_n)
-save v(xdut.xsb.boot_enable_n) v(xdut.xsb.boot_mid_n) v(xdut.xsb.boot_clear_n) v(xdut.xsb.top_n)
+save v(xdut.xsa.top_p) v(xdut.xsa.boot_gate_p) v(xdut.xsa.boot_lower_p) v(xdut.xsa.boot_upper_p)
+save v(xdut.xsa.boot_pump_gate_p) v(xdut.xsa.boot_tub_p) v(xdut.xsa.boot_pump_p) v(xdut.xsa.boot_enable_p)
+save v(xdut.xsa.boot_clear_p) v(xdut.xsa.boot_mid_p) v(xdut.xsa.top_n) v(xdut.xsa.boot_gate_n)
+save v(xdut.xsa.boot_lower_n) v(xdut.xsa.boot_upper_n) v(xdut.xsa.boot_pump_gate_n) v(xdut.xsa.boot_tub_n)
+save v(xdut.xsa.boot_pump_n) v(xdut.xsa.boot_enable_n) v(xdut.xsa.boot_clear_n) v(xdut.xsa.boot_mid_n)
+save v(xdut.xsb.top_p) v(xdut.xsb.boot_gate_p) v(xdut.xsb.boot_lower_p) v(xdut.xsb.boot_upper_p)
+save v(xdut.xsb.boot_pump_gate_p) v(xdut.xsb.boot_tub_p) v(xdut.xsb.boot_pump_p) v(xdut.xsb.boot_enable_p)
+save v(xdut.xsb.boot_clear_p) v(xdut.xsb.boot_mid_p) v(xdut.xsb.top_n) v(xdut.xsb.boot_gate_n)
+save v(xdut.xsb.boot_lower_n) v(xdut.xsb.boot_upper_n) v(xdut.xsb.boot_pump_gate_n) v(xdut.xsb.boot_tub_n)
+save v(xdut.xsb.boot_pump_n) v(xdut.xsb.boot_enable_n) v(xdut.xsb.boot_clear_n) v(xdut.xsb.boot_mid_n)
 tran 1n 31.6u 0 2n
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
 let p1e = v(xdut.p1e)
 let p2e = v(xdut.p2e)
 let ivdd = -i(vsup)
-write wake.raw v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) p1 p2 p1e p2e ivdd v(pd) v(inp) v(inn) v(xdut.p1) v(xdut.p2) v(xdut.p1b) v(xdut.p2b) v(xdut.xsa.boot_gate_p) v(xdut.xsa.boot_upper_p) v(xdut.xsa.boot_lower_p) v(xdut.xsa.boot_enable_p) v(xdut.xsa.boot_mid_p) v(xdut.xsa.boot_clear_p) v(xdut.xsa.top_p) v(xdut.xsa.boot_gate_n) v(xdut.xsa.boot_upper_n) v(xdut.xsa.boot_lower_n) v(xdut.xsa.boot_enable_n) v(xdut.xsa.boot_mid_n) v(xdut.xsa.boot_clear_n) v(xdut.xsa.top_n) v(xdut.xsb.boot_gate_p) v(xdut.xsb.boot_upper_p) v(xdut.xsb.boot_lower_p) v(xdut.xsb.boot_enable_p) v(xdut.xsb.boot_mid_p) v(xdut.xsb.boot_clear_p) v(xdut.xsb.top_p) v(xdut.xsb.boot_gate_n) v(xdut.xsb.boot_upper_n) v(xdut.xsb.boot_lower_n) v(xdut.xsb.boot_enable_n) v(xdut.xsb.boot_mid_n) v(xdut.xsb.boot_clear_n) v(xdut.xsb.top_n)
+write wake.raw v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) p1 p2 p1e p2e ivdd v(pd) v(inp) v(inn) v(xdut.p1) v(xdut.p2) v(xdut.p1b) v(xdut.p2b) v(xdut.xsa.top_p) v(xdut.xsa.boot_gate_p) v(xdut.xsa.boot_lower_p) v(xdut.xsa.boot_upper_p) v(xdut.xsa.boot_pump_gate_p) v(xdut.xsa.boot_tub_p) v(xdut.xsa.boot_pump_p) v(xdut.xsa.boot_enable_p) v(xdut.xsa.boot_clear_p) v(xdut.xsa.boot_mid_p) v(xdut.xsa.top_n) v(xdut.xsa.boot_gate_n) v(xdut.xsa.boot_lower_n) v(xdut.xsa.boot_upper_n) v(xdut.xsa.boot_pump_gate_n) v(xdut.xsa.boot_tub_n) v(xdut.xsa.boot_pump_n) v(xdut.xsa.boot_enable_n) v(xdut.xsa.boot_clear_n) v(xdut.xsa.boot_mid_n) v(xdut.xsb.top_p) v(xdut.xsb.boot_gate_p) v(xdut.xsb.boot_lower_p) v(xdut.xsb.boot_upper_p) v(xdut.xsb.boot_pump_gate_p) v(xdut.xsb.boot_tub_p) v(xdut.xsb.boot_pump_p) v(xdut.xsb.boot_enable_p) v(xdut.xsb.boot_clear_p) v(xdut.xsb.boot_mid_p) v(xdut.xsb.top_n) v(xdut.xsb.boot_gate_n) v(xdut.xsb.boot_lower_n) v(xdut.xsb.boot_upper_n) v(xdut.xsb.boot_pump_gate_n) v(xdut.xsb.boot_tub_n) v(xdut.xsb.boot_pump_n) v(xdut.xsb.boot_enable_n) v(xdut.xsb.boot_clear_n) v(xdut.xsb.boot_mid_n)
 .endc
 .end
