@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vclock clock 0 pulse(0 {vdd} 249.5n 1n 1n 499n 1u)
 rclock clock clk 100
-vpd pd 0 0
+vpd pd 0 pwl(0 0)
 
 xphases clk pd pdb p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd vss phases
 
@@ -31,6 +31,14 @@ xp1eb_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=
 xp2eb_gate vdd p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.32 ps=18.48
 xp1eb_sum_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
 xp2eb_sum_gate vdd p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+* pdb drives the bias network's pull-ups, park the two lvt nfets and parkb the two pfets of the
+* output park.
+xpdb_gate vdd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpark_gate vss park vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xparkb_gate vdd parkb vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 nf=12 ad=0.957 as=1.1165 pd=10.08 ps=11.76
+xpdb_wire pdb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+xpark_wire park vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+xparkb_wire parkb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 xp1_wire p1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xp2_wire p2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xp1b_wire p1b vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -41,14 +49,16 @@ xp1eb_wire p1eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 xp2eb_wire p2eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 
 .control
-save v(vdd) i(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
+save v(vdd) i(vdd) v(park) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
 * A 50 ps step limit is enough, because error control already shortens the step on
 * every edge. Against a 10 ps limit no figure moved by more than 5 ps (skew by 1.3 ps),
 * at a fifth of the run time.
-tran 10p 4u 0 50p
+* Figures are read from 5 us on, after the park count has filled. While it fills, its latches
+* load p1 and p2 unequally from one period to the next, which moved skew_ps by 0.8 ps at tt.
+tran 10p 7u 0 50p
 let level = 0.5 * v(vdd)[0]
-let begin = 2u
-let finish = 4u
+let begin = 5u
+let finish = 7u
 let period = 1u
 
 * Every timing figure is a trig-targ difference, because meas keeps absolute
@@ -204,20 +214,54 @@ else
   echo "power_uw = $&power_uw"
 end
 
+* power-down and the park's release
+* pd is high for 3 us with the clock running, then low. While it is high every phase must stay
+* low (pd_phase_mv, the highest of p1, p2, p1e and p2e over the last 2 us of it), and the
+* generator's current over its last microsecond is pd_supply_ua. park_periods is the time from
+* pd falling to park falling, in clock periods.
+let supply_v = v(vdd)[0]
+set high = $&supply_v
+alter @vpd[pwl] = [ 0 $high 3u $high 3.001u 0 ]
+tran 10p 9u 0 200p
+let level = 0.5 * v(vdd)[0]
+meas tran p1_peak max v(p1) from=1u to=3u
+meas tran p2_peak max v(p2) from=1u to=3u
+meas tran p1e_peak max v(p1e) from=1u to=3u
+meas tran p2e_peak max v(p2e) from=1u to=3u
+let peaks = vector(4)
+let peaks[0] = p1_peak
+let peaks[1] = p2_peak
+let peaks[2] = p1e_peak
+let peaks[3] = p2e_peak
+let pd_phase_mv = vecmax(peaks) * 1e3
+echo "pd_phase_mv = $&pd_phase_mv"
+let supply_current = -i(vdd)
+let pd_supply = -1
+meas tran pd_supply avg supply_current from=2u to=3u
+let pd_supply_ua = pd_supply * 1e6
+echo "pd_supply_ua = $&pd_supply_ua"
+let release = -1
+meas tran release when v(park)=$&level fall=1 td=3u
+if release < 0
+  echo "error: park never fell after pd"
+else
+  let park_periods = (release - 3u) / 1u
+  echo "park_periods = $&park_periods"
+end
+alter @vpd[pwl] = [ 0 0 ]
+
 * clock duty-cycle cases
 * Each path samples on its own clock edge, so the clock's high time less T/2 goes straight into the
 * interval between the two sampling instants. 498 ns and 500 ns of pulse width give 49.9 % and 50.1 %.
 * Every tran starts a plot of its own, so the levels are set again in each. The generator is periodic
-* from its second clock edge, so a short run will do. A 200 ps step limit moved these figures by
-* 1.5 ps against 50 ps, at half the run time.
-let supply_v = v(vdd)[0]
-set high = $&supply_v
+* once the park count has filled. A 200 ps step limit moved these figures by 1.5 ps against 50 ps,
+* at half the run time.
 set duty_skews = ( )
 foreach width 498n 500n
   alter @vclock[pulse] = [ 0 $high 249.5n 1n 1n $width 1u ]
-  tran 10p 1.9u 0 200p
+  tran 10p 5.9u 0 200p
   let level = 0.5 * v(vdd)[0]
-  let begin = 1.2u
+  let begin = 5.2u
   let interval = -1
   meas tran interval trig v(p2e) val=$&level td=$&begin fall=1 targ v(p1e) val=$&level td=$&begin fall=1
   if interval < 0

@@ -77,4 +77,17 @@ Xa_vcmfb_n vcmfb p2 refresh_a_gate_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.
 * as the p side
 Xa_vcmfb_dummy_n vcmfb p2b vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* output park
+* Closed in power-down and for the first clock periods after it, so the outputs wake at vcmref.
+* 46 kohm at ss_cold near 0.95 V, the worst level, keeps an output within 0.25 V of vcmref against
+* the 5 uA that a fully steered OTA pushes into it while the held samples are parked. 4 um fingers
+* keep the lvt half out of the 2 um bins that misbehave at ff_hot.
+Xpark_nmos_p outp park vcmref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 0.55 um fingers have the lowest pfet threshold
+Xpark_pmos_p outp parkb vcmref vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 nf=6 ad=0.4785 as=0.638 pd=5.04 ps=6.72
+* as the p side
+Xpark_nmos_n outn park vcmref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* as the p side
+Xpark_pmos_n outn parkb vcmref vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 nf=6 ad=0.4785 as=0.638 pd=5.04 ps=6.72
+
 .ends cmfb
