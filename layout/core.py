@@ -14,7 +14,7 @@ LAYERS = {
     "met2.label": (69, 5), "met2.pin": (69, 16),
 }
 
-PORTS = "sump sumn outp outn vcmfb vcmg vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b vdd vss".split()
+PORTS = "sump sumn outp outn vcmfb vcmg vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b park parkb vdd vss".split()
 
 # unit geometry, um
 SD = 0.29          # source or drain length, contact to gate 0.055
@@ -315,7 +315,7 @@ def centred(units, x_c):
 # it from the output strap. A crossing of sump and outp is a capacitor in parallel with Cs that is never
 # reset: 0.32 fF of it put 0.03 % of the previous held sample into every held sample.
 CHANNEL = ["sump", "tail", "outp", "foldp", "srcp", "vbpc", "vbp", "vbnc", "vbn", "vcmg",
-           "vcmfb", "vcmref", "vbcm", "p1", "p1b", "p2", "p2b", "vdd", "vss"]
+           "vcmfb", "vcmref", "vbcm", "p1", "p1b", "p2", "p2b", "park", "parkb", "vdd", "vss"]
 
 
 def build():
@@ -349,18 +349,21 @@ def build():
                 [["foldp"], ["outp"], ["outn"], ["foldn"]], "vdd", shield=True)
     bands.append(band)
 
-    # CMFB switches, each pair's group under its own capacitor
+    # CMFB switches, each pair's group under its own capacitor, the output park under the sense pair
     nmos, pmos = [], []
     for pair, slot in CAPS[:2]:
         group_n, group_p = cmfb_groups(pair)
         nmos += centred(group_n, slot * CAP_PITCH)
         pmos += centred(group_p, slot * CAP_PITCH)
+    slot = CAPS[2][1] * CAP_PITCH
+    nmos += centred([unit(8, 0.15, "outp", "park", "vcmref", nf=2)], slot)
+    pmos += centred([unit(3.3, 0.15, "outp", "parkb", "vcmref", nf=6)], slot)
     refresh_out = [[f"refresh_{pair}_out_{side}" for pair in "ab" for side in "pn"]]
     refresh_gate = [[f"refresh_{pair}_gate_{side}" for pair in "ab" for side in "pn"]]
-    band = Band(band.y_top, "n", nmos + mirrored(nmos), [["p1"], ["p2"], ["p1b"], ["p2b"]],
+    band = Band(band.y_top, "n", nmos + mirrored(nmos), [["p1"], ["p2"], ["p1b"], ["p2b"], ["park"]],
                 refresh_out + refresh_gate + [["vcmref"], ["outp"], ["outn"], ["vbcm"], ["vcmfb"]], "vss", lvt=True)
     bands.append(band)
-    band = Band(band.y_top, "p", pmos + mirrored(pmos), [["p1b"], ["p2b"]],
+    band = Band(band.y_top, "p", pmos + mirrored(pmos), [["p1b"], ["p2b"], ["parkb"]],
                 refresh_out + [["vcmref"], ["outp"], ["outn"]], "vdd")
     bands.append(band)
 
