@@ -222,7 +222,7 @@ end
 let supply_v = v(vdd)[0]
 set high = $&supply_v
 alter @vpd[pwl] = [ 0 $high 3u $high 3.001u 0 ]
-tran 10p 9u 0 200p
+tran 10p 8u 0 500p
 let level = 0.5 * v(vdd)[0]
 meas tran p1_peak max v(p1) from=1u to=3u
 meas tran p2_peak max v(p2) from=1u to=3u
@@ -254,14 +254,15 @@ alter @vpd[pwl] = [ 0 0 ]
 * Each path samples on its own clock edge, so the clock's high time less T/2 goes straight into the
 * interval between the two sampling instants. 498 ns and 500 ns of pulse width give 49.9 % and 50.1 %.
 * Every tran starts a plot of its own, so the levels are set again in each. The generator is periodic
-* once the park count has filled. A 200 ps step limit moved these figures by 1.5 ps against 50 ps,
-* at half the run time.
+* from its second clock edge, so a short run will do. The park count is still filling there, which
+* moved these figures by 0.7 ps at tt against a run read after it had filled. A 200 ps step limit
+* moved them by 1.5 ps against 50 ps, at half the run time.
 set duty_skews = ( )
 foreach width 498n 500n
   alter @vclock[pulse] = [ 0 $high 249.5n 1n 1n $width 1u ]
-  tran 10p 5.9u 0 200p
+  tran 10p 1.9u 0 200p
   let level = 0.5 * v(vdd)[0]
-  let begin = 5.2u
+  let begin = 1.2u
   let interval = -1
   meas tran interval trig v(p2e) val=$&level td=$&begin fall=1 targ v(p1e) val=$&level td=$&begin fall=1
   if interval < 0

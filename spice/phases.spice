@@ -187,11 +187,12 @@ Xpd_invert_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 Xpd_invert_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * park count
-* A shift register of four master-slave flip-flops, its first input tied high, holds the park
-* for four clock periods after pd falls, while the bias lines and the CMFB capacitors settle.
-* Each master is clocked by p1 and each slave by p2, so that both phase lines carry the same
-* gates, and the phases stop in power-down, so the count draws nothing there. pd resets
-* every latch through its NAND (master) or NOR (slave). All devices are minimum.
+* Four master-slave flip-flops in a shift register, the first input tied high, hold the park for
+* four clock periods after pd falls. At ss_cold vbot and vbcm are back about 2 us after pd falls,
+* which leaves the CMFB capacitors three refreshes on the restored vbcm before the park opens.
+* Masters are clocked by p1 and slaves by p2, so both phase lines carry the same gates, and the
+* count stands still in power-down. pd resets each latch through its NAND (master) or NOR (slave).
+* All devices are minimum.
 * stage 1, master
 Xmaster1_in_n master1 p1 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmaster1_in_p master1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
