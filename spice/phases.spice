@@ -45,18 +45,11 @@ Xnor2_clock_n nor2 clk_split vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 * feedback nfet, minimum
 Xnor1_feedback_n nor1 feedback2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnor2_feedback_n nor2 feedback1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* power-down pull-down, minimum
-Xnor1_pd_n nor1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnor2_pd_n nor2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pfets, 1 um each, rise only sets part of the gap
 Xnor1_clock_p nor1 clk_split_b stack1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnor2_clock_p nor2 clk_split stack2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnor1_feedback_p stack1 feedback2 supply1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnor2_feedback_p stack2 feedback1 supply2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The pd pfet sits on vdd, so that in power-down the clock pfet below it only moves stack charge
-* and draws no crowbar current against the pd pull-down.
-Xnor1_pd_p supply1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xnor2_pd_p supply2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnor1_feedback_p stack1 feedback2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnor2_feedback_p stack2 feedback1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NOR buffer
 * minimum, isolates the NOR from the taps
@@ -174,15 +167,25 @@ Xfeedback1_first_n feedback1_b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 a
 Xfeedback2_first_n feedback2_b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfeedback1_first_p feedback1_b p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfeedback2_first_p feedback2_b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum inverter restores the edge into the NOR
-Xfeedback1_second_n feedback1 feedback1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfeedback2_second_n feedback2 feedback2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A NAND with pdb restores the edge into the NOR. In power-down it holds both feedback inputs
+* high, so both NORs stay low whatever the clock does and their series pfets are off. pd enters
+* here and not on the NOR nodes, because a device there loads the two sampling edges, which come
+* from unlike clock edges, by different amounts (0.3 ps more skew at ss_hot).
+* series nfets, 0.84 each, fall as the minimum inverter did
+Xfeedback1_second_n feedback1 feedback1_b feedback1_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfeedback2_second_n feedback2 feedback2_b feedback2_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfeedback1_reset_n feedback1_stack pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfeedback2_reset_n feedback2_stack pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* rise as before
 Xfeedback1_second_p feedback1 feedback1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfeedback2_second_p feedback2 feedback2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum, acts only in power-down
+Xfeedback1_reset_p feedback1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfeedback2_reset_p feedback2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 
 * pd buffer
-* drives the bias pull-ups (a few um of pfet gate) and the count's resets
+* drives the bias pull-ups (a few um of pfet gate), the feedback NANDs and the count's resets
 Xpd_invert_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpd_invert_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
