@@ -53,8 +53,8 @@ save v(vdd) i(vdd) v(park) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2e
 * A 50 ps step limit is enough, because error control already shortens the step on
 * every edge. Against a 10 ps limit no figure moved by more than 5 ps (skew by 1.3 ps),
 * at a fifth of the run time.
-* Figures are read from 5 us on, after the park count has filled. While it fills, its latches
-* load p1 and p2 unequally from one period to the next, which moved skew_ps by 0.8 ps at tt.
+* Figures are read from 5 us on, after the park count has filled, because its switching while it
+* fills moved skew_ps by 0.8 ps at tt.
 tran 10p 7u 0 50p
 let level = 0.5 * v(vdd)[0]
 let begin = 5u

@@ -79,8 +79,9 @@ Xa_vcmfb_dummy_n vcmfb p2b vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 a
 
 * output park
 * Closed in power-down and for the first clock periods after it, so the outputs wake at vcmref.
-* 46 kohm at ss_cold near 0.95 V, the worst level, keeps an output within 0.25 V of vcmref against
-* the 5 uA that a fully steered OTA pushes into it while the held samples are parked. 4 um fingers
+* 46 kohm at ss_cold near 0.95 V, its worst level. Against the fully steered OTA and the CMFB still
+* settling after a wake, that held both outputs within 0.88 to 1.15 V at ss_cold with a full-scale
+* input. Off, both gates sit 0.45 V or more beyond their sources, so only junctions leak. 4 um fingers
 * keep the lvt half out of the 2 um bins that misbehave at ff_hot.
 Xpark_nmos_p outp park vcmref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 0.55 um fingers have the lowest pfet threshold

@@ -191,8 +191,9 @@ Xpd_invert_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * park count
 * Four master-slave flip-flops in a shift register, the first input tied high, hold the park for
-* four clock periods after pd falls. At ss_cold vbot and vbcm are back about 2 us after pd falls,
-* which leaves the CMFB capacitors three refreshes on the restored vbcm before the park opens.
+* four clock periods after pd falls. In a wake run at ss_cold vbot and vbcm were back about 2 us
+* after pd fell, which left the CMFB capacitors three refreshes on the restored vbcm before the park
+* opened.
 * Masters are clocked by p1 and slaves by p2, so both phase lines carry the same gates, and the
 * count stands still in power-down. pd resets each latch through its NAND (master) or NOR (slave).
 * All devices are minimum.
