@@ -11,26 +11,31 @@ xphases clk pd pdb p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd vss phases
 
 * Loads as at the top level: the gates of both samplers' and the CMFB's switches on each line,
 * plus wiring. p1 and p2 carry about 75 um of lvt NMOS gate (the hold switches to the outputs and
-* the CMFB) and the bootstraps' 1.2 um of NMOS and 0.84 um of PMOS on s. p1b and p2b carry about
-* 112 um of PMOS (the hold switches, the input switches' PMOS halves and the CMFB) and the
-* bootstraps' 0.84 um of long NMOS on sb. p1e and p2e carry the 6 um bottom-plate dummies, p1eb and
-* p2eb the 12 um bottom-plate switches of one path and the 5 um summing-node switches of the other.
+* the CMFB) and, on s, the bootstraps' 3.2 um of NMOS, 0.84 um of PMOS and the pump's 0.84 um of
+* long PMOS. p1b and p2b carry about 112 um of PMOS (the hold switches, the input switches' PMOS
+* halves and the CMFB) and the bootstraps' NMOS on sb. p1e and p2e carry the 10 um bottom-plate
+* dummies, p1eb and p2eb the 20 um bottom-plate switches of one path and the 12 um summing-node
+* switches of the other, all 0.25 um long.
 xp1_gate vss p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xp2_gate vss p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
-xp1_boot_n vss p1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
-xp2_boot_n vss p2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
+xp1_boot_n vss p1 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=4 ad=0.464 as=0.696 pd=4.06 ps=6.09
+xp2_boot_n vss p2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=4 ad=0.464 as=0.696 pd=4.06 ps=6.09
 xp1_boot_p vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xp1_pump_p vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 xp2_boot_p vdd p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xp2_pump_p vdd p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 xp1b_gate vdd p1b vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 xp2b_gate vdd p2b vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 xp1b_boot_n vss p1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xp1b_reset_n vss p1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 xp2b_boot_n vss p2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-xp1e_gate vdd p1e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xp2e_gate vdd p2e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xp1eb_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.32 ps=18.48
-xp2eb_gate vdd p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=12.32 ps=18.48
-xp1eb_sum_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
-xp2eb_sum_gate vdd p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+xp2b_reset_n vss p2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xp1e_gate vdd p1e vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=4 ad=1.45 as=2.175 pd=11.93 ps=17.9
+xp2e_gate vdd p2e vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=4 ad=1.45 as=2.175 pd=11.93 ps=17.9
+xp1eb_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=8 ad=2.9 as=3.625 pd=23.86 ps=29.83
+xp2eb_gate vdd p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=8 ad=2.9 as=3.625 pd=23.86 ps=29.83
+xp1eb_sum_gate vdd p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=4 ad=1.74 as=2.61 pd=13.94 ps=20.91
+xp2eb_sum_gate vdd p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=4 ad=1.74 as=2.61 pd=13.94 ps=20.91
 * pdb drives the bias network's pull-ups, park the two lvt nfets and parkb the two pfets of the
 * output park.
 xpdb_gate vdd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

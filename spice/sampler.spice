@@ -112,15 +112,19 @@ Xboot_keep_n boot_mid_n boot_clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 
 
 * bottom-plate switches
 * An NMOS half would see 0.3 V of gate drive at vbot and conduct nothing, so these are PMOS alone.
-* 1.4 kohm at ss_cold, well inside 5 kohm, because this switch is in series with the input switch
+* They and the summing-node switches are 0.25 um long, because at the start of a hold after a large
+* step the summing node is kicked up to vdd, and minimum-length devices with their gates at vdd then
+* leaked charge off the holding Cs in deep subthreshold (a third harmonic of -77 dBc near fs/2 at
+* ff_hot, -104 dBc at 0.25 um). The widths grow with the length, so Ron stays where it was.
+* 1.7 kohm at ss_cold, well inside 5 kohm, because this switch is in series with the input switch
 * while tracking and the two set the tracking lag together. Inner strips on the plate
-Xbottom_p bottom_p seb vbot vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+Xbottom_p bottom_p seb vbot vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=4 ad=1.45 as=2.175 pd=11.93 ps=17.9
 * two of the switch's four fingers, gated by the complement
-Xbottom_dummy_p bottom_p se bottom_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+Xbottom_dummy_p bottom_p se bottom_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.97 ps=11.93
 * as the p side
-Xbottom_n bottom_n seb vbot vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+Xbottom_n bottom_n seb vbot vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=4 ad=1.45 as=2.175 pd=11.93 ps=17.9
 * as the p side
-Xbottom_dummy_n bottom_n se bottom_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+Xbottom_dummy_n bottom_n se bottom_n vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.97 ps=11.93
 
 * hold switches to the outputs
 * 4.5 kohm at ss_cold with the finger widths of the input switch
@@ -136,9 +140,11 @@ Xhold_top_pmos_n top_n hb outn vdd sky130_fd_pr__pfet_01v8 w=49.5 l=0.15 nf=90 a
 * Gated by the early complement of the hold phase, so each opens before the top-plate gate. The top
 * gate's level-dependent charge then lands on the floating bottom plate, which is reset to vbot in the
 * next track phase, and never on the summing node that the other path inherits.
-* PMOS alone as above, 4.2 kohm at ss_cold at vbot - 50 mV. Inner strip on the summing node
-Xhold_bottom_p sump heb bottom_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+* PMOS alone and 0.25 um long as above. At 4.2 um it read 5.3 kohm at ss_cold at vbot - 50 mV, over
+* the 5 kohm row, because the longer channel's threshold is higher; 6 um gives 3.9 kohm.
+* Inner strip on the summing node
+Xhold_bottom_p sump heb bottom_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.97 ps=13.94
 * as the p side
-Xhold_bottom_n sumn heb bottom_n vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+Xhold_bottom_n sumn heb bottom_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.97 ps=13.94
 
 .ends sampler
