@@ -102,10 +102,21 @@ Xlead1_third_n lead1_third lead1_second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l
 Xlead2_third_n lead2_third lead2_second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlead1_third_p lead1_third lead1_second vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlead2_third_p lead2_third lead2_second vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmain1_n main1 lead1_third vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmain2_n main2 lead2_third vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The last stage is a NAND with pdb, so pd holds the main phases low and their complements high
+* after the slow lead chain. With pd at the feedback NANDs alone, the lead chain came out of the
+* supply ramp in the wrong state and p1 and p2 rose together for 11 ns near 0.93 V of supply with
+* pd high (wake run at tt), which forward-biased the bootstraps' transfer devices by 404 mV.
+* series nfets, 0.84 each, fall as the minimum inverter did
+Xmain1_n main1 lead1_third main1_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmain2_n main2 lead2_third main2_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmain1_reset_n main1_stack pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmain2_reset_n main2_stack pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* rise as before
 Xmain1_p main1 lead1_third vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmain2_p main2 lead2_third vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum, acts only in power-down
+Xmain1_reset_p main1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmain2_reset_p main2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * main split
 * inverter to the p1b and p2b drivers, minimum
@@ -185,7 +196,7 @@ Xfeedback2_reset_p feedback2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 a
 
 
 * pd buffer
-* drives the bias pull-ups (a few um of pfet gate), the feedback NANDs and the count's resets
+* drives the bias pull-ups (a few um of pfet gate), the feedback and main NANDs and the count's resets
 Xpd_invert_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpd_invert_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
