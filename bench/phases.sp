@@ -53,17 +53,22 @@ xp2e_wire p2e vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 xp1eb_wire p1eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 xp2eb_wire p2eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 
+* the park count filled, as after eight clock periods with pd low
+.ic v(xphases.count1)={vdd} v(xphases.count2)={vdd} v(xphases.count3)={vdd} v(xphases.count4)={vdd}
+.ic v(xphases.count5)={vdd} v(xphases.count6)={vdd} v(xphases.count7)={vdd} v(xphases.count8)={vdd}
+
 .control
 save v(vdd) i(vdd) v(park) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
 * A 50 ps step limit is enough, because error control already shortens the step on
 * every edge. Against a 10 ps limit no figure moved by more than 5 ps (skew by 1.3 ps),
 * at a fifth of the run time.
-* Figures are read from 5 us on, after the park count has filled, because its switching while it
-* fills moved skew_ps by 0.8 ps at tt.
-tran 10p 7u 0 50p
+* The park count starts filled (.ic above), as it stands in normal operation, because its switching
+* while it fills moved skew_ps by 0.8 ps at tt. The generator is periodic from its second clock edge,
+* so figures are read from 2 us on.
+tran 10p 4u 0 50p
 let level = 0.5 * v(vdd)[0]
-let begin = 5u
-let finish = 7u
+let begin = 2u
+let finish = 4u
 let period = 1u
 
 * Every timing figure is a trig-targ difference, because meas keeps absolute
@@ -227,7 +232,7 @@ end
 let supply_v = v(vdd)[0]
 set high = $&supply_v
 alter @vpd[pwl] = [ 0 $high 3u $high 3.001u 0 ]
-tran 10p 8u 0 500p
+tran 10p 12.5u 0 500p
 let level = 0.5 * v(vdd)[0]
 meas tran p1_peak max v(p1) from=1u to=3u
 meas tran p2_peak max v(p2) from=1u to=3u
@@ -259,8 +264,7 @@ alter @vpd[pwl] = [ 0 0 ]
 * Each path samples on its own clock edge, so the clock's high time less T/2 goes straight into the
 * interval between the two sampling instants. 498 ns and 500 ns of pulse width give 49.9 % and 50.1 %.
 * Every tran starts a plot of its own, so the levels are set again in each. The generator is periodic
-* from its second clock edge, so a short run will do. The park count is still filling there, which
-* moved these figures by 0.7 ps at tt against a run read after it had filled. A 200 ps step limit
+* from its second clock edge, so a short run will do, with the count filled from the start. A 200 ps step limit
 * moved them by 1.5 ps against 50 ps, at half the run time.
 set duty_skews = ( )
 foreach width 498n 500n

@@ -17,6 +17,10 @@ vinp inp_src 0 pwl(0 0.65 4.2505u 0.65 36.2505u 1.15)
 vinn inn_src 0 pwl(0 1.15 4.2505u 1.15 36.2505u 0.65)
 
 .ic v(xdut.sump)={vdd-0.32} v(xdut.sumn)={vdd-0.32} v(xdut.vcmfb)=0.75
+* the park count filled, as after eight clock periods with pd low, so the output park is open
+.ic v(xdut.xphases.count1)={vdd} v(xdut.xphases.count2)={vdd} v(xdut.xphases.count3)={vdd}
+.ic v(xdut.xphases.count4)={vdd} v(xdut.xphases.count5)={vdd} v(xdut.xphases.count6)={vdd}
+.ic v(xdut.xphases.count7)={vdd} v(xdut.xphases.count8)={vdd}
 
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(clk_src) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e)
