@@ -248,3 +248,31 @@ their gates at vdd and then leak in deep subthreshold, and the charge lost grows
 the kick, so with the step. Near fs/2 every step is close to full scale, which is why the harmonic
 grows so fast with frequency. With those switches at L = 0.25 um (widths scaled to keep their Ron)
 the copy gave -103.7 dBc.
+
+On the changed netlist, ``signoff sim signoff/crest_hold.toml nyquist --corner ff_hot`` (extracted
+core) gave -102.2 dBc of third harmonic and 95.2 dB of SFDR. The hold switch from the bottom plate
+to the summing node, first made 4.2 um wide at L = 0.25 um to keep its width-to-length ratio, read
+5.3 kohm at ss_cold against its 5 kohm row, because the longer channel's threshold is higher. At
+6 um it reads 3.9 kohm (switches bench at ss_cold).
+
+Both phases high during the supply ramp
+---------------------------------------
+
+With pd entering the phase generator only at its feedback NANDs, the NORs were held low during the
+ramp, but the long-channel lead chain behind them came out of the ramp in the wrong state. In the
+wake run at tt p1 and p2 rose together to vdd for 11 ns near 0.93 V of supply, with pd high, and
+when they fell the reset took each bootstrap's upper plate 0.17 V below vss under a boosted gate
+still at 0.26 V: 404 mV of forward bias on the transfer device's drain, over the 300 mV row. The
+stage after the lead chain is now a NAND with pdb, so pd holds the main phases after the slow
+chain. boot_forward_mv then read 244.1 mV at tt (wake bench). The planted fault that leaves pd off
+one feedback NAND no longer moves p1, which the main NAND holds, and is caught on the early phases
+instead (pd_phase_mv).
+
+Frozen decks closed the output park
+-----------------------------------
+
+The small-signal decks hold the clock high, so the park count, a shift register clocked by the
+phases, has no defined DC state. At ff_hot the operating point left its last latch at 0.9 V and the
+park closed, so the outputs sat on vcmref and the model bench refused a loop gain of 0.02 at 1 kHz.
+The frozen decks now hold the core's park open and its complement high from sources, as the filled
+count does, and leave the phase generator's park outputs unloaded.
