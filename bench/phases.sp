@@ -53,7 +53,10 @@ xp2e_wire p2e vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 xp1eb_wire p1eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 xp2eb_wire p2eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 
-* the park count filled, as after eight clock periods with pd low
+* The park count starts filled, as after eight clock periods with pd low. Masters and slaves are
+* both set, because a slave copies its master while p2 is high.
+.ic v(xphases.master1)={vdd} v(xphases.master2)={vdd} v(xphases.master3)={vdd} v(xphases.master4)={vdd}
+.ic v(xphases.master5)={vdd} v(xphases.master6)={vdd} v(xphases.master7)={vdd} v(xphases.master8)={vdd}
 .ic v(xphases.count1)={vdd} v(xphases.count2)={vdd} v(xphases.count3)={vdd} v(xphases.count4)={vdd}
 .ic v(xphases.count5)={vdd} v(xphases.count6)={vdd} v(xphases.count7)={vdd} v(xphases.count8)={vdd}
 

@@ -276,3 +276,14 @@ phases, has no defined DC state. At ff_hot the operating point left its last lat
 park closed, so the outputs sat on vcmref and the model bench refused a loop gain of 0.02 at 1 kHz.
 The frozen decks now hold the core's park open and its complement high from sources, as the filled
 count does, and leave the phase generator's park outputs unloaded.
+
+Park count emptied at the start of the decks from .ic
+-----------------------------------------------------
+
+With eight stages the park count takes eight periods to fill, longer than the four cycles that the
+decks from ``.ic`` run before they measure, so those decks start with the count filled. The first
+cut set only the slaves' outputs. The clock starts with p2 high, when every slave copies its master,
+and at sf_cold, fs_cold and ff_hot_rc_high the operating point had left the masters empty. The
+count emptied at t = 0, the park held the outputs on vcmref for 8 us, and the nyquist bench read 20.3
+to 22.3 dB of SFDR there (``make crossings``), while the settle bench at ff_hot_1v62 found no step.
+The decks now set the masters as well.
