@@ -13,9 +13,10 @@ Configuration
 
 The crossings live in ``crossings/crest_hold_crossings.toml``. CI runs every configuration in
 signoff/, so this one sits outside it, and its own name (``crest_hold_crossings``) keeps its run in
-build/signoff/crest_hold_crossings/. It repeats six bench entries of the sign-off configuration
-(settle, loop, cmloop, switches, phases and nyquist) and every row that those benches judge, with the
-same limits. The settle and nyquist benches are the whole-circuit runs, both started from ``.ic``. The core is given its
+build/signoff/crest_hold_crossings/. It repeats eight bench entries of the sign-off configuration
+(settle, loop, cmloop, switches, phases, nyquist, powerdown and wake) and every row that those
+benches judge, with the same limits. The settle, nyquist and wake benches are the whole-circuit runs,
+the first two started from ``.ic`` and the wake bench from power-up. The core is given its
 layout as in the extracted pass of the sign-off configuration (build/gds/core.gds against
 spice/core.spice, capacitance only), so every whole-circuit bench simulates the extracted core. The
 sampler, the phase generator and the bias network are not drawn and stay schematics with estimated
@@ -48,48 +49,49 @@ the 30-sample offset bench, against the 1,060 that this file took then.
      - high
      - 1.98
      - -40
-     - all seven
+     - all nine
    * - ff_hot_1v62
      - ff
      - low
      - 1.62
      - 85
-     - all seven
+     - all nine
    * - ff_cold_1v62
      - ff
      - low
      - 1.62
      - -40
-     - all seven
+     - all nine
    * - ss_hot_rc_low
      - ss
      - low
      - 1.62
      - 85
-     - all seven
+     - all nine
    * - ff_hot_rc_high
      - ff
      - high
      - 1.98
      - 85
-     - all seven
+     - all nine
    * - sf_cold
      - sf
      - nominal
      - 1.62
      - -40
-     - switches, phases, nyquist
+     - switches, phases, nyquist, powerdown, wake
    * - fs_cold
      - fs
      - nominal
      - 1.62
      - -40
-     - switches, phases, nyquist
+     - switches, phases, nyquist, powerdown, wake
 
 The skewed processes move NMOS against PMOS, which the switches and phases benches judge directly,
 so the rows of the settle, loop, cmloop and core_gain benches carry ``corners`` with the other
 five crossings. The nyquist bench runs at all seven, because the tracking switch's PMOS half moves
-against its NMOS half there and the path skew is largest. The mismatch row ``loop_dc_cm_mismatch_mv`` runs its 30 fixed-seed samples at each
+against its NMOS half there and the path skew is largest, and so do the powerdown and wake benches,
+because the park count and the bias restart race each other at wake-up. The mismatch row ``loop_dc_cm_mismatch_mv`` runs its 30 fixed-seed samples at each
 of those five.
 
 Running
@@ -100,16 +102,352 @@ then runs::
 
    signoff run crossings/crest_hold_crossings.toml
 
-The run behind every figure below took 6 min 12 s of wall time and 2,590 CPU-seconds (2,530 s
-user, 60 s system), timed by ``/usr/bin/time`` around ``make crossings`` on the 8-core machine, with
-ngspice at one thread and nothing else running. The stage-3 run of this file took 160 s and 1,060
-CPU-seconds. Most of the difference is the nyquist bench at seven crossings, and the switches bench's
-transient of the tracking switch. In the same run signoff extracted the core with Magic
-(capacitance only) and netgen matched it to spice/core.spice. That run ended with SIGNOFF FAIL, because
-``skew_ps`` and ``sfdr_db`` are missed at some crossings and no pending entry then covered this
-configuration's name. A run just before it, on the same circuit, gave the same figures in every row.
-Both misses are now on the pending list under ``crest_hold_crossings``, and a third run with that
-list ended in SIGNOFF OPEN with the same figures.
+The run of stage 5, on commit @XCOMMIT@, took 15 min 5 s of wall time and 6,525 CPU-seconds
+(6,479 s user, 47 s system), timed by ``/usr/bin/time`` around ``make crossings`` on the 8-core
+machine with ngspice at one thread. It ended with SIGNOFF FAIL, because the pending list does not
+cover boot_forward_mv under this configuration's name. A first run of stage 5 on the same day read
+20.3 to 22.3 dB of SFDR at sf_cold, fs_cold and ff_hot_rc_high, because the decks from ``.ic`` set
+only the slaves of the new park count (design failures, "Park count emptied at the start of the decks
+from .ic"). Its figures are not used here.
+
+Every row of the file, worst value at each crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ff_cold_1v62
+     - ss_hot_rc_low
+     - ff_hot_rc_high
+     - sf_cold
+     - fs_cold
+     - Verdict
+   * - ``settle_mv``
+     - at most 0.5 mV
+     - 0.235
+     - 0.075
+     - 0.112
+     - 0.151
+     - 0.104
+     - not run
+     - not run
+     - met
+   * - ``sum_overshoot_v``
+     - at most 0.3 V
+     - 0.153
+     - 0.046
+     - 0.155
+     - 0.029
+     - 0.049
+     - not run
+     - not run
+     - met
+   * - ``pm_deg``
+     - at least 60 deg
+     - 86.2
+     - 85.9
+     - 85.5
+     - 85.7
+     - 86.5
+     - not run
+     - not run
+     - met
+   * - ``cm_pm_deg``
+     - at least 60 deg
+     - 90.0
+     - 89.9
+     - 89.7
+     - 89.7
+     - 90.1
+     - not run
+     - not run
+     - met
+   * - ``loop_dc_cm_mismatch_mv``, worst of 30 samples
+     - at most 20 mV
+     - 17.4
+     - 16.1
+     - 16.9
+     - 16.1
+     - 16.6
+     - not run
+     - not run
+     - met
+   * - ``loop_dc_cm_mv``
+     - at most 20 mV
+     - 0.056
+     - 0.044
+     - 0.020
+     - 0.070
+     - 0.057
+     - not run
+     - not run
+     - met
+   * - ``loop_dc_sum_mv``
+     - at most 20 mV
+     - 0.071
+     - 0.118
+     - 0.034
+     - 0.144
+     - 0.132
+     - not run
+     - not run
+     - met
+   * - ``cmloop_dc_cm_mv``
+     - at most 20 mV
+     - 0.056
+     - 0.044
+     - 0.020
+     - 0.070
+     - 0.057
+     - not run
+     - not run
+     - met
+   * - ``cmloop_dc_sum_mv``
+     - at most 20 mV
+     - 0.071
+     - 0.118
+     - 0.034
+     - 0.144
+     - 0.132
+     - not run
+     - not run
+     - met
+   * - ``core_gain_db``
+     - at least 60 dB
+     - 73.8
+     - 70.7
+     - 71.4
+     - 70.1
+     - 73.7
+     - not run
+     - not run
+     - met
+   * - ``ron_input_kohm``
+     - at most 2 kohm
+     - 0.070
+     - 0.099
+     - 0.068
+     - 0.122
+     - 0.079
+     - 0.070
+     - 0.092
+     - met
+   * - ``lag_spread_ps``
+     - at most 50 ps
+     - 9.05
+     - 10.5
+     - 6.68
+     - 11.0
+     - 6.47
+     - 6.73
+     - 21.9
+     - met
+   * - ``ron_hold_top_kohm``
+     - at most 5 kohm
+     - 0.270
+     - 0.170
+     - 0.512
+     - 0.410
+     - 0.075
+     - 1.66
+     - 1.15
+     - met
+   * - ``ron_hold_bottom_kohm``
+     - at most 5 kohm
+     - 1.26
+     - 1.86
+     - 2.71
+     - 2.32
+     - 1.07
+     - 4.88
+     - 2.41
+     - met
+   * - ``ron_bottom_kohm``
+     - at most 5 kohm
+     - 0.691
+     - 0.981
+     - 1.26
+     - 1.20
+     - 0.608
+     - 1.93
+     - 1.17
+     - met
+   * - ``ron_cmfb_out_kohm``
+     - at most 100 kohm
+     - 2.45
+     - 3.07
+     - 7.46
+     - 6.76
+     - 0.624
+     - 24.9
+     - 14.6
+     - met
+   * - ``ron_cmfb_gate_kohm``
+     - at most 100 kohm
+     - 2.20
+     - 5.65
+     - 5.63
+     - 17.8
+     - 1.83
+     - 5.04
+     - 64.5
+     - met
+   * - ``switch_phases_mv``
+     - at most 5 mV
+     - 3.5e-06
+     - 1.5e-05
+     - 9.0e-06
+     - 3.7e-05
+     - 6.6e-06
+     - 2.2e-05
+     - 1.0e-04
+     - met
+   * - ``gap_ns``
+     - at least 2 ns
+     - 2.63
+     - 3.45
+     - 3.62
+     - 4.88
+     - 2.31
+     - 4.70
+     - 3.78
+     - met
+   * - ``gap_max_ns``
+     - at most 6 ns
+     - 2.63
+     - 3.45
+     - 3.63
+     - 4.88
+     - 2.31
+     - 4.70
+     - 3.78
+     - met
+   * - ``lead_ns``
+     - at least 1 ns
+     - 1.28
+     - 1.77
+     - 1.71
+     - 2.50
+     - 1.20
+     - 2.12
+     - 1.87
+     - met
+   * - ``lead_max_ns``
+     - at most 3 ns
+     - 1.28
+     - 1.77
+     - 1.71
+     - 2.51
+     - 1.20
+     - 2.12
+     - 1.87
+     - met
+   * - ``early_margin_ns``
+     - at least 0.5 ns
+     - 1.10
+     - 1.28
+     - 1.39
+     - 1.88
+     - 0.880
+     - 1.83
+     - 1.51
+     - met
+   * - ``skew_ps``
+     - at most 20 ps
+     - 44.3
+     - 43.2
+     - 25.6
+     - 40.3
+     - 6.00
+     - 138.2
+     - 73.0
+     - missed
+   * - ``sfdr_db``
+     - at least 70 dB
+     - 77.5
+     - 78.0
+     - 82.9
+     - 78.8
+     - 94.5
+     - 68.1
+     - 73.9
+     - missed
+   * - ``pd_current_ua``
+     - at most 5 uA
+     - 0.064
+     - 1.53
+     - 0.049
+     - 0.077
+     - 3.28
+     - 0.045
+     - 0.043
+     - met
+   * - ``pd_phase_mv``
+     - at most 50 mV
+     - 4.2e-03
+     - 0.080
+     - 3.6e-03
+     - 6.3e-03
+     - 0.136
+     - 2.7e-03
+     - 3.3e-03
+     - met
+   * - ``wake_cm_error_mv``
+     - at most 20 mV
+     - 3.94
+     - 3.03
+     - 2.69
+     - 2.33
+     - 3.59
+     - 2.43
+     - 3.08
+     - met
+   * - ``wake_error_mv``
+     - at most 5 mV
+     - 0.682
+     - 0.665
+     - 0.676
+     - 0.874
+     - 0.569
+     - 0.937
+     - 0.687
+     - met
+   * - ``boot_overstress_mv``
+     - at most 100 mV
+     - 77.6
+     - 67.4
+     - 67.4
+     - 69.6
+     - 88.5
+     - 65.1
+     - 81.9
+     - met
+   * - ``boot_forward_mv``
+     - at most 300 mV
+     - 429.5
+     - 188.3
+     - 397.7
+     - 229.1
+     - 195.5
+     - 441.8
+     - 381.5
+     - missed
+
+
+The misses are those of the pending list. ``skew_ps`` is missed at six of the seven crossings and
+sets the image that takes ``sfdr_db`` under 70 dB at sf_cold. ``boot_forward_mv`` is missed at the
+four cold crossings, each time on a bootstraps' lower plate over the deep n-well at t = 0, where
+the simulator's junction conductances set it (the same item as at ss_cold, Known limits of the
+datasheet). The third harmonic that set ``sfdr_db`` at ff_hot_1v62 in stage 4 (69.5 dB) is gone with
+the summing-node switches at L = 0.25 um: 78.0 dB there now, set by the image. The power-down and
+wake rows are met at every crossing.
+
+The sections below hold the tables and analysis of the stage-4 run, 6 min 12 s of wall time and
+2,590 CPU-seconds, before the power-down mode, the power cut and the longer summing-node switches.
+Where they differ, the table above is the current figure.
 
 The rows of the settle, loop and cmloop benches are from the extracted core with the other blocks as
 schematics, and ``core_gain_db`` is from the extracted core with the bias schematic. The switches
