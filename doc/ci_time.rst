@@ -1,14 +1,18 @@
 CI time
 =======
 
-One ``.ci/run`` on a clean clone of commit 4aee75e, beside a copy of the shared folder, with an empty
-HOME, took 30 min 23 s of wall time and 13,012 CPU-seconds (12,818 s user, 194 s system) on the
-8-core machine, timed by ``/usr/bin/time -v`` with nothing else running. It ended with exit 0: 264
-tests passed, signoff/core.toml gave SIGNOFF PASS and both passes of signoff/crest_hold.toml gave
-SIGNOFF OPEN, with only skew_ps, boot_forward_mv and boot_overstress_mv failing, which are on the
-pending list. An earlier run on commit 651fbaa, before the model's coherent record was shared by its
-three users, gave the same figure in every row, in 30 min 32 s and 12,817 CPU-seconds. ngspice runs
-at one thread, so CPU time is what a slower machine pays in proportion to its cores.
+One ``.ci/run`` on a clean clone of commit d775b02, beside a copy of the shared folder, with an empty
+HOME, took 1 h 12 min 35 s of wall time and 23,459 CPU-seconds (23,342 s user, 117 s system) on the
+8-core machine, timed by ``/usr/bin/time -v``. It ended with exit 0: 279 tests passed,
+signoff/core.toml gave SIGNOFF PASS, the extracted pass of signoff/crest_hold.toml SIGNOFF OPEN and
+its schematic pass (``--only spec``) SIGNOFF PARTIAL, with only skew_ps and boot_forward_mv failing,
+which are on the pending list. For the first 20 minutes or so of it, four single-thread runs of the
+spur deck outside CI shared the machine, which slowed the extracted pass's wall time. ngspice runs at
+one thread, so CPU time is what a slower machine pays in proportion to its cores.
+
+This misses the stage's budget of 10,000 CPU-seconds by more than a factor of two. On a two-core
+machine the run would take about 195 minutes, over the 120-minute limit. The stage-4 run took
+13,012 CPU-seconds.
 
 The wall time of each check, as signoff's own report.json of that run gives it:
 
@@ -18,30 +22,68 @@ The wall time of each check, as signoff's own report.json of that run gives it:
    * - Run
      - Rows, wall s
      - Faults, wall s
-   * - ``signoff run signoff/core.toml`` (DRC 4.2 s, LVS and extraction 2.0 s)
-     - 2.3
-     - 1.8
+   * - ``signoff run signoff/core.toml``
+     - 1.4 (DRC 3.3, LVS 0.7, extraction 0.7)
+     - 1
    * - ``signoff run signoff/crest_hold.toml`` (extracted core)
-     - 783.4
-     - 122.6
-   * - the same with ``-D pass=schematic`` and the core's layout blanked
-     - 762.2
-     - 120.8
+     - 2,167
+     - 865
+   * - the same with ``-D pass=schematic``, the core's layout blanked and ``--only spec``
+     - 1,297
+     - not run
 
-The rest is the virtual environment, pytest and the layout script, under half a minute. The last run
-of stage 3 took 19 min 6 s and 7,104 CPU-seconds. What this stage added, in CPU time a pass as
-measured on single benches while working:
+Each bench's share, as the sum over its runs of the time from a run folder's first file to its last
+(a run's wall time; on 8 cores with 8 runs at once this is close to its CPU time), in the schematic
+pass, which nothing else shared:
 
-- the nyquist bench, 93 to 101 CPU-seconds a corner, so about 400 a pass;
-- the switches bench's transient of the tracking switch, about 32 CPU-seconds a corner, in the rows,
-  in the model bench at each corner and in every one of the spur bench's 30 samples, so about 1,100
-  a pass, most of it in the spur bench;
-- the bootstrap devices in every whole-circuit run, 26 devices a sampler;
-- the new planted fault, which reruns the switches bench at four corners.
+.. list-table::
+   :header-rows: 1
 
-At 13,012 CPU-seconds the whole CI run would take about 108 minutes on two cores if both stay busy.
-That is well over the 30 minutes that CI aims at on such a machine, and inside the 120-minute limit
-with little room. On this 8-core machine it takes 30 minutes. The spur bench is the largest single
-cost. Its samples need each path's lag only at mid scale and full scale, so a switches deck of three
-levels instead of 21 would take most of its added time back. The crossings run (``make crossings``,
-doc/crossings.rst) is not part of CI.
+   * - Bench
+     - Runs
+     - Seconds
+   * - model (core gain, loop, gain, phases, switches and ramp decks at each corner)
+     - 4
+     - 2,360
+   * - spur (loop deck and an 8.6 us sine for each mismatch sample)
+     - 30
+     - 1,862
+   * - offset
+     - 30
+     - 1,255
+   * - phases
+     - 4
+     - 893
+   * - nyquist
+     - 4
+     - 856
+   * - wake
+     - 4
+     - 637
+   * - startup
+     - 4
+     - 520
+   * - sine and gain
+     - 8
+     - 724
+   * - settle
+     - 4
+     - 291
+   * - switches, loop, powerdown, noise and cmloop
+     - 52
+     - 391
+
+That is 9,796 s for the schematic pass. The extracted pass gave the same order with 16,732 s, slowed
+by the runs that shared the machine, and its faults rerun the switches, phases, gain and powerdown
+benches at four corners.
+
+Whole-circuit runs now take about twice as long as at stage 4: the nyquist bench took 212 s at tt
+here (37,114 time points, 5.7 ms a point) against 93 to 101 CPU-seconds a corner then. This stage
+added the bootstrap's charge path and pump, the power-down devices and the eight-stage park count
+(160 transistors) to every whole-circuit deck. Which of them costs the most was not measured. The
+count does nothing once it has filled, so a count of fewer devices is the first candidate (a ripple
+divider of three stages counts eight periods with about a third of them). The model bench also runs
+the whole phases deck, with the duty-cycle and power-down runs that it does not use, and the spur
+bench, which no longer runs a switches deck, still runs a loop deck and a whole-circuit sine for
+each sample. The crossings run (``make crossings``, doc/crossings.rst) and ``make nyquist-mismatch``
+are not part of CI.

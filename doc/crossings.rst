@@ -102,7 +102,7 @@ then runs::
 
    signoff run crossings/crest_hold_crossings.toml
 
-The run of stage 5, on commit @XCOMMIT@, took 15 min 5 s of wall time and 6,525 CPU-seconds
+The run of stage 5, on commit 2af4457, took 15 min 5 s of wall time and 6,525 CPU-seconds
 (6,479 s user, 47 s system), timed by ``/usr/bin/time`` around ``make crossings`` on the 8-core
 machine with ngspice at one thread. It ended with SIGNOFF FAIL, because the pending list does not
 cover boot_forward_mv under this configuration's name. A first run of stage 5 on the same day read
@@ -979,3 +979,23 @@ The skew moves by the change of the clock's high time at every crossing, within 
 generator's own skew adds to it unchanged. Nothing in the generator corrects the incoming clock's duty cycle, so
 its tolerance is what the spur row leaves after the generator and mismatch. The datasheet works it
 out (about 0.008 % of duty at the sf crossing).
+
+SFDR under mismatch
+-------------------
+
+``make nyquist-mismatch`` runs crossings/nyquist_mismatch.toml: the nyquist bench with 30 fixed-seed
+mismatch samples at tt, on the extracted core, outside CI. Its run on the circuit of commit 2af4457
+took 20 min 55 s of wall time and 8,003 CPU-seconds (7,989 s user, 14 s system), timed by
+``/usr/bin/time`` with the crossings run just ended and three single-thread spur runs sharing the
+machine for its last part.
+
+The SFDR of the 64 held samples ranged from 62.2 to 88.3 dB and was under 70 dB in 9 of the 30
+samples. The tone at fs/2, from the two paths' offset difference, set it in 24 samples, and the image
+at fs/2 - fin in the other six (-73.6 dBc at worst, sample 18). The third harmonic lay between -92.3
+and -89.6 dBc in every sample. The datasheet states this beside sfdr_db.
+
+That run had the configuration's row as a stretch row. signoff then judged no binding row, reported
+the Liberty checks of kind models as errors ("no [[corner]] has a lib") and ended in SIGNOFF FAIL,
+while its values were written as usual. The row binds since (commit d775b02), so the configuration
+has a verdict of its own, which would be SIGNOFF FAIL on these figures. It was not rerun after that
+change.

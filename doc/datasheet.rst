@@ -7,7 +7,8 @@ converts at 2 MS/s. Two sampling paths share one fully differential folded-casco
 tracks the input, path B's capacitors are flipped around the OTA and hold its last sample, and on the
 next half period the roles swap. The output common mode is held at vcmref by a switched-capacitor
 CMFB with one pair of refresh capacitors per path, so the OTA sees the same load in both phases. The
-whole circuit draws 125.9 uW at 1.8 V and 27 C (extracted pass of the last CI run).
+whole circuit draws 75.4 uW at 1.8 V and 27 C (extracted pass of the last CI run), and under 0.1 uA
+at tt with pd high.
 
 ::
 
@@ -17,8 +18,10 @@ whole circuit draws 125.9 uW at 1.8 V and 27 C (extracted pass of the last CI ru
                 | sampler B (tracks in p2, holds in p1) -->  ota: NMOS-input folded cascode |   (1 pF a side)
                 |   top plates <---------------------------  cmfb: C2 sense, C1A and C1B    |
      vcmref  -->|                                              refresh, vcmfb = vcmg        |
-     ibias   -->| bias: vbn vbnc vbp vbpc, replica vbcm and vbot ------------------------> |
+     ibias   -->| bias: vbn vbnc vbp vbpc, replica vbcm and vbot; pulled off by pdb -----> |
      clk     -->| phases: p1 p1e p2 p2e and complements -> samplers, cmfb                  |
+     pd      -->|   pd holds every phase off and buffers pdb; park and parkb close the     |
+                |   output park (outp, outn to vcmref) until eight periods after pd falls  |
                 +--------------------------------------------------------------------------+
 
 Pins
@@ -35,7 +38,7 @@ Pins
    * - vdd
      - supply
      - 1.62 to 1.98 V
-     - 125.9 uW at 1.8 V and 27 C, the 10 uA into ibias included (extracted pass)
+     - 75.4 uW at 1.8 V and 27 C, the 10 uA into ibias included (extracted pass)
    * - vss
      - supply
      - 0 V
@@ -63,6 +66,11 @@ Pins
      - 0.9 V
      - the CMFB refresh capacitors (99 fF units) through their switches, no DC current. Driven from
        200 ohm in the testbenches.
+   * - pd
+     - input
+     - 0 to vdd, high is off
+     - the pdb inverter, the park count's resets and the bias network's two pull-downs, about 9 um
+       of gate. Must be high while vdd ramps (see Power-down and power-up)
 
 Operating conditions
 --------------------
@@ -79,7 +87,7 @@ Operating conditions
    * - Clock
      - 1 MHz, 0 to vdd, 1 ns edges
    * - Clock duty cycle
-     - 50 % within 0.017 % (high time 500 ns within 174 ps), 0.008 % at the sf crossing
+     - 50 % within 0.017 % (high time 500 ns within 175 ps), 0.008 % at the sf crossing
    * - vcmref
      - 0.9 V
    * - ibias
@@ -96,10 +104,11 @@ every corner (skew_per_duty_ps, phase generator schematic with wire loads, last 
 the phase generator corrects it. The tolerance
 follows from the spur row. A skew dt puts a tone at fs/2 - fin of 20 log10(pi fin dt) below the
 signal, so -62 dBc at fin = 906.25 kHz allows 279 ps in all. The phase generator itself uses up to
-40.7 ps of that at the four corners (ss_hot, phases bench of the last CI run) and 137.5 ps at the sf
-crossing (Corner crossings), and mismatch up to 64.7 ps in the worst of the spur bench's 30 samples at
-tt (extracted pass of the last CI run). What is left, 174 ps at the corners and 77 ps at
-the sf crossing, is the clock's share: 0.017 % and 0.008 % of duty cycle. A clock divided by two
+40.2 ps of that at the four corners (ss_hot, phases bench of the last CI run) and 138.2 ps at the sf
+crossing (Corner crossings), and mismatch up to 63.3 ps between the paths' whole sampling instants
+in the worst of the spur bench's 30 samples at tt (extracted pass of the last CI run). What is left,
+175 ps at the corners and 77 ps at the sf crossing, is the clock's share: 0.017 % and 0.008 % of duty
+cycle. A clock divided by two
 from twice its rate has both edges on the same edge of its source, so its duty error is only the
 difference between the divider's rising and falling output delays.
 
@@ -150,20 +159,20 @@ paths exchanged.
 
 1. p1e falls. Path A's bottom plates leave vbot, which is its sampling instant, and path B's
    switches to the summing nodes open.
-2. p1 falls 1.22 to 2.48 ns later (lead_ns and lead_max_ns). Path A's input switches open and
+2. p1 falls 1.21 to 2.48 ns later (lead_ns and lead_max_ns). Path A's input switches open and
    path B's top plates leave the outputs.
-3. p2e rises at least 0.81 ns after p1 falls (early_margin_ns at ff_hot). Path B's bottom plates
+3. p2e rises at least 0.87 ns after p1 falls (early_margin_ns at ff_hot). Path B's bottom plates
    go to vbot and path A's bottom plates join the summing nodes.
-4. p2 rises 2.29 to 4.89 ns after p1 fell (gap_ns and gap_max_ns). Path A's top plates drive the
+4. p2 rises 2.31 to 4.88 ns after p1 fell (gap_ns and gap_max_ns). Path A's top plates drive the
    outputs and path B starts to track.
 
 These figures are from the schematic of the phase generator with estimated wire loads, loaded as at
-the top level, in the last CI run. The two sampling instants are 5.1 ps from T/2 at tt but 40.7 ps
+the top level, in the last CI run. The two sampling instants are 5.2 ps from T/2 at tt but 40.2 ps
 at ss_hot, which misses the 20 ps row (see Known limits).
 
 The SAR sees path B's sample on outp and outn while clk is high and path A's while it is low. A
 held sample is within 0.5 mV of its final value 400 ns after its hold phase rises (settle_mv, at
-most 0.066 mV in the extracted pass) and stays until its hold phase falls. Every figure of the gain,
+most 0.141 mV in the extracted pass) and stays until its hold phase falls. Every figure of the gain,
 function and offset rows takes the held value 1 ns before the hold phase falls. The hold phase falls
 one generator delay after the clock edge that ends the half period and rises one delay plus the gap
 after the edge that starts it, so the settled window is about the last 95 ns before each clock edge,
@@ -173,6 +182,40 @@ lead time before the hold phase ends, and the output then runs open loop. At tt 
 
 The testbenches load each output with 1 pF for the whole period. A SAR that connects its capacitor
 array for only part of the hold phase was not simulated.
+
+Power-down and power-up
+-----------------------
+
+pd high turns crest-hold off. The phase generator holds p1, p2, p1e and p2e low and their
+complements high, so every switch of both samplers and of the CMFB is open. The bias network pulls
+vbn and vbnc to vss and vbp and vbpc to vdd, which turns off every current source, and the output
+park closes a transmission gate from each output to vcmref (8 um of lvt NMOS and 3.3 um of PMOS a
+side), so the SAR sees a defined level. The clock may keep running, and the 10 uA reference may be
+switched off with pd as a system's reference would be. The IP then draws 0.087 uA at tt and at
+most 3.28 uA at the corners (pd_current_tt_ua and pd_current_ua, powerdown bench, extracted pass),
+almost all of it in the phase generator (0.089 uA in the phases bench at tt), whose clock input
+inverter pd does not cut. No phase line
+rises more than 0.14 mV above vss meanwhile (pd_phase_mv).
+
+The system must hold pd high while vdd ramps and until vdd is within its range, as a power-on reset
+does. Below about 0.75 V of supply no device is above threshold, and the phase generator's lead
+chain needs pd at its main NAND to keep both phases low through the ramp. The wake and startup
+benches follow that sequence: a 100 ns ramp from 0 V with pd high, then pd low at the end of the ramp
+(startup) or 3 us later (wake), with the reference switched on as pd falls.
+
+When pd falls, the bias restarts from the reference and the phases resume at the next clock edge.
+vbot and vbcm have no pull-downs. They discharge in power-down and must recharge from the replica's
+5 uA while every track phase draws the bottom plates' charge from vbot, which at ss_cold took about
+4 us. The output park therefore stays closed, with the phases running, for eight clock periods after
+pd falls (7.76 periods at tt in the phases bench), so that the CMFB capacitors settle on the
+restored vbcm before the loop takes over. The held samples are ready within 20 clock periods of pd
+falling. At the ends of the phases 20 and 21 cycles after pd falls the output common mode is within
+3.85 mV of vcmref, and from then on the held samples of a full-scale sine are within
+1.05 mV of the input (wake_cm_error_mv and wake_error_mv, every corner, both passes of the CI run).
+
+A pd edge that is not synchronised to the clock can cut a phase short. The design review found that
+no bootstrap node leaves the rails when that happens, by reading and calculation. It was not
+simulated.
 
 Electrical characteristics
 --------------------------
@@ -197,7 +240,7 @@ The noise row is an estimate, because ngspice has no periodic noise analysis. It
 ``.noise`` at the output and the sampled 2kT/Cs of the track phase in power. The summing nodes' own
 kT/C, frozen when the summing-node switch opens and carried into the next sample, is about 24 uV at
 85 C by a design estimate and is not in the row. Added in power it would move the extracted figure at
-85 C from 190.9 to 192.4 uV.
+85 C from 192.7 to 194.2 uV.
 
 Plots
 -----
@@ -222,8 +265,8 @@ the schematic before this stage. Reruns of the startup deck with groups of extra
 removed traced it to the C1 plates on the vcmfb side, which took more charge from the share phase's
 complement line than from its true line. The vcmfb switch now keeps the plate on its inner strip,
 which brought the rerun to 1.47 mV (see Drawn core below, and Core layout, The drawn core in the
-whole circuit). With the bootstrapped sampler the last CI run reads 1.75 mV
-there, against 0.70 mV on the schematic pass.
+whole circuit). The last CI run reads 3.43 mV there, against 2.47 mV on the schematic pass. At
+stage 4, before the power cut and the power-up sequence with pd, it was 1.75 and 0.70 mV.
 
 .. image:: plots/corners_model.png
 
@@ -235,15 +278,15 @@ the last CI run (see Behavioural model).
 
 .. image:: plots/held_tt.png
 
-Sixteen held samples of a full-scale 156.25 kHz sine, 20 cycles after power-up, at tt with the drawn
-core extracted. The plot is made by scripts/held_samples.py from the sine bench of the last CI run's
-extracted pass (``make sim`` makes the same plot). The largest error is 0.63 mV. It follows the input's slope and is largest near the zero crossings, as a
+Sixteen held samples of a full-scale 156.25 kHz sine after four warm-up periods from ``.ic``, at tt
+with the drawn core extracted. The plot is made by scripts/held_samples.py from the sine bench of the
+last CI run's extracted pass (``make sim`` makes the same plot). The largest error is 0.67 mV. It follows the input's slope and is largest near the zero crossings, as a
 lag of about 1.3 ns would be.
 
 .. image:: plots/core_layout.png
    :width: 100%
 
-The drawn core, 91.7 um by 67.2 um, pictured by layout/plot.py from build/gds/core.gds
+The drawn core, 94.5 um by 68.4 um, pictured by layout/plot.py from build/gds/core.gds
 (``make layout-png``). Its floorplan is described in Core layout.
 
 .. image:: plots/spectrum.png
@@ -286,86 +329,86 @@ judged on. The parameters below are from the model bench of the extracted pass o
      - ff_hot
    * - OTA gain A
      - the core's DC deck (core_gain.sp)
-     - 3215
-     - 2624
-     - 2326
-     - 3511
+     - 4332
+     - 3813
+     - 3206
+     - 4843
    * - Feedback factor beta
      - loop deck, a decade below unity gain
-     - 0.908
-     - 0.916
-     - 0.918
-     - 0.898
+     - 0.889
+     - 0.900
+     - 0.902
+     - 0.877
    * - Loop time constant (ns)
      - loop deck, 1/(2 pi f_unity)
-     - 8.34
-     - 7.91
-     - 10.51
-     - 8.25
+     - 15.70
+     - 15.39
+     - 19.97
+     - 15.68
    * - Slew rate (V/us)
      - gain deck, full-scale steps
-     - 12.2
-     - 11.1
-     - 10.9
-     - 13.8
+     - 6.1
+     - 5.4
+     - 5.5
+     - 6.9
    * - Path gain mismatch A, B (%)
      - gain deck, eight levels, against 1/(1 + 1/(A beta))
-     - -0.018, -0.015
-     - -0.015, -0.014
-     - +0.008, +0.015
-     - -0.013, -0.003
+     - -0.047, -0.038
+     - -0.042, -0.034
+     - -0.005, -0.001
+     - -0.026, -0.027
    * - Path offset A, B (mV)
      - gain deck
-     - -0.006, -0.004
-     - -0.023, -0.022
-     - -0.025, -0.022
-     - +0.006, +0.022
+     - +0.006, +0.007
+     - -0.025, -0.027
+     - -0.025, -0.024
+     - +0.028, +0.028
    * - Third-order bend A, B (1/V^2)
      - gain deck, fitted with gain and offset
-     - +0.00018, +0.00002
-     - +0.00004, -0.00004
-     - -0.00275, -0.00321
-     - -0.00020, -0.00126
+     - +0.00080, +0.00023
+     - +0.00072, +0.00021
+     - -0.00144, -0.00171
+     - -0.00012, -0.00008
    * - Sampling delay A, B (ns)
      - phases deck, early phase falling after its clock edge
-     - 0.579, 0.574
-     - 1.033, 1.004
-     - 0.866, 0.907
-     - 0.406, 0.412
+     - 0.601, 0.595
+     - 1.056, 1.028
+     - 0.897, 0.937
+     - 0.429, 0.435
    * - Tracking lag at mid scale, A and B (ns)
      - switches bench, (200 ohm + Ron + Ron_bottom) Cs at 0.9 V
-     - 1.09, 1.09
-     - 1.95, 1.95
-     - 1.63, 1.63
-     - 0.77, 0.77
+     - 1.12, 1.12
+     - 2.23, 2.23
+     - 1.73, 1.73
+     - 0.79, 0.79
    * - Lag change from mid to full scale, A and B (ps)
      - switches bench
-     - -0.33, -0.33
-     - -0.31, -0.31
-     - -0.52, -0.52
-     - -0.06, -0.06
+     - +2.02, +2.02
+     - +10.82, +10.82
+     - +5.41, +5.41
+     - +1.94, +1.94
    * - Memory (%)
      - gain deck, fitted with the input, x^2 and x^3
-     - 0.0013
-     - 0.0038
-     - 0.0133
-     - 0.0092
+     - -0.0156
+     - -0.0068
+     - +0.0051
+     - -0.0033
    * - Common-mode error (mV)
      - gain deck, end of each hold
-     - 1.38
-     - 1.00
-     - 0.87
-     - 0.67
+     - 3.06
+     - 2.36
+     - 1.98
+     - 3.51
 
 The OTA's gain is read from the core's DC deck, because the loop deck's 10 Mohm DC fixtures load the
-outputs and read its DC loop gain about 8 dB low (1260 against 3215 at tt). With the loaded figure the
-path gain mismatch read +0.044 %, which was the loading and not the paths.
+outputs and read its DC loop gain about 8 dB low (1260 against 3215 at tt at stage 3). With the loaded
+figure the path gain mismatch read +0.044 %, which was the loading and not the paths.
 
 The bench then runs the whole circuit on a continuous ramp from -0.5 V to +0.5 V differential over
 32 periods, from ``.ic`` after four periods at -0.5 V, and compares its 64 held samples with the
-model's. model_match_mv is the worst difference: 0.011 mV at tt, 0.010 mV at ss_cold, 0.046 mV at
-ss_hot and 0.152 mV at ff_hot, against 1 mV (extracted pass of the last CI run). A straight line
-through the input would miss by 0.22 to 0.53 mV. With the tracking lag and the bend in it, the model
+model's. model_match_mv is the worst difference: 0.032 mV at tt, 0.036 mV at ss_cold, 0.038 mV at
+ss_hot and 0.006 mV at ff_hot, against 1 mV (extracted pass of the CI run named in the README). A
+straight line through the input would miss by 0.28 to 0.43 mV. With the tracking lag and the bend in it, the model
 now follows the paths' common lag and the bend at ss_hot, which left up to 0.16 mV before.
 
 The model bench also computes a full-scale sine at 29/64 of fs on the model, 64 held samples as
@@ -380,46 +423,82 @@ the nyquist bench takes them, and prints the model's SFDR beside the transistors
      - ss_hot
      - ff_hot
    * - transistors, nyquist bench (sfdr_db)
-     - 96.1
-     - 82.6
-     - 74.0
-     - 77.1
+     - 90.5
+     - 82.4
+     - 79.1
+     - 95.4
    * - model, model bench (model_sfdr_db)
-     - 96.5
-     - 81.8
-     - 74.6
-     - 85.3
+     - 89.8
+     - 81.7
+     - 78.8
+     - 95.7
 
-Both are from the extracted pass of the last CI run. At tt and ss_cold the image at fs/2 - fin sets
-both, from the paths' skew (-5.1 ps and -28.5 ps of what they sample). At ss_hot the third harmonic
-sets both, -74.0 dBc on the transistors and -74.6 dBc on the model, which has it from the static
-bend fitted to the gain deck (the lag moves by only 0.5 ps there). At ff_hot the transistors' third
-harmonic is -77.1 dBc and the model's -86.8 dBc, so 8 dB of what the transistors do there is in
-neither term. A copy of the nyquist bench with the tone at 156.25 kHz (5 cycles in 64 samples,
-extracted pass) reads the third harmonic at -75.4 dBc at ss_hot, where the bend sets it at every
-frequency, but at -105.6 dBc at ff_hot. So at ff_hot it grows steeply with frequency, as an error
-that follows the step from one held sample to the next would, and it is not located.
+Both are from the extracted pass of the CI run named in the README, and the model lies within
+0.7 dB of the transistors at every corner. At tt the third harmonic sets both (-90.5 dBc on the
+transistors, -89.8 dBc on the model), from the static bend that the model fits to the gain deck, whose
+third-order term is four times that of stage 4 at the halved bias current. At ss_cold, ss_hot and
+ff_hot the image at fs/2 - fin sets both, from the paths' skew, with the third harmonic of the bend
+within 1 dB of it at ss_hot.
+
+These are corners without mismatch, and with mismatch the SFDR at tt is lower. The nyquist bench with
+30 mismatch samples at tt on the extracted core (``make nyquist-mismatch``, outside CI, run on
+the circuit of commit 2af4457) read 62.2 to 88.3 dB, under 70 dB in 9 of the 30 samples. In 24 samples the tone
+at fs/2 sets it, from the two paths' offset difference, and in the other six the image at
+fs/2 - fin (-73.6 dBc at worst). The third harmonic stays between -92.3 and -89.6 dBc. No row
+judges this figure, because sfdr_db holds at the corners without mismatch. An SFDR above 70 dB under
+mismatch would need the paths' offset difference trimmed or cancelled, which the circuit does not do.
+
+Until stage 5 the transistors read a third harmonic of -77.1 dBc at ff_hot where the model gave
+-86.8 dBc, and it grew steeply with frequency (-105.6 dBc at 156.25 kHz). Copies of the nyquist deck
+located it. It did not move when the held value was read anywhere from 150 ns into the hold to its
+end, a stiff source on vbot left it alone, and the voltage across each Cs was clean when the input
+switch opened but carried it from the first 100 ns of the hold. The summing node is kicked up to vdd
+at the start of a hold after a large step, and the minimum-length PMOS switches that join it to vbot
+leaked charge off the holding Cs in deep subthreshold. Those switches are now 0.25 um long (see
+Sampler), and the harmonic is -102.2 dBc at ff_hot (nyquist bench, extracted core).
 
 .. image:: plots/corners_sfdr.png
 
 sfdr_db of the extracted and schematic passes at each corner against its 70 dB limit, and the model's
 SFDR beside them (generated by scripts/datasheet.py from the last CI run).
 
-The spur bench runs one 7.6 us whole-circuit deck and the switches deck for each of 30 mismatch
-samples at tt, which gives each path's gain, offset, bend, tracking lag and sampling instant, and then
-lets the model compute a coherent full-scale sine at 29/64 of fs. The spur at fs/2 - fin is
--74.6 dBc in the worst sample against the -62 dBc stretch row (extracted pass of the last CI run).
-The skew sets it in every sample: with mismatch the edges' skew at tt spreads by 20.5 ps rms
-around -14.4 ps, and the worst sample, -64.7 ps, is the one at -74.6 dBc. The paths' tracking lags
-differ by at most 0.6 ps (0.28 ps rms) over the 30 samples, so the bootstrapped switches add little
-to it.
+The spur bench runs, for each of 30 mismatch samples at tt, the loop deck for the shared OTA's terms
+and one 8.6 us whole-circuit deck with a full-scale 750 kHz sine. Each path's four held samples after
+four warm-up periods fit its gain, offset and whole sampling instant, the clock edge, the phase
+generator's delay and the tracking lag together, from that sample's own circuit. The model then
+computes a coherent full-scale sine at 29/64 of fs. The spur at fs/2 - fin is -74.6 dBc in
+the worst sample against the -62 dBc stretch row (extracted pass of the CI run named in the
+README), sample 18, where the paths' whole instants are 63.3 ps apart.
+
+The spur bench was checked against the nyquist bench with the same mismatch samples (``make
+nyquist-mismatch``), and the two do not agree within 3 dB. At the first five samples the spur bench
+gives -80.1, -82.8, -82.8, -84.6 and -79.0 dBc, and the held samples' image is -83.9, -92.4, -95.8,
+-112.2 and -83.6 dBc, so the spur bench reads 3.9 to 27.6 dB high, most where the held samples' image
+is smallest. Its fits give path B's gain about 0.011 % over path A's at every sample, and path B's
+whole instant about 9 ps later than its edge alone would give (see below). The gain deck reads
+nearly the same gain difference without mismatch (-0.047 % and -0.038 % at tt in the table above),
+but the nyquist bench's image at tt without mismatch, -96.7 dBc, allows at most about 0.003 %. So
+the spur row's figure is pessimistic by an amount that was not located, and the spur bench does not
+yet stand for the held samples.
+
+We ran the spur deck with the early complements saved to separate the two paths' tracking lags
+from their edges (24 samples at tt, extracted core, scratch copies of the project). Path B's lag,
+its whole instant less the rise of its early complement at vdd/2, exceeds path A's by 9.3 ps on
+average, with 6.0 ps standard deviation and -2.1 to 24.4 ps over the samples, on a lag of 1.25 ns. A
+copy at reltol = 1e-5 and a 0.5 ns step limit agreed within 4 ps at ten samples, so these are not
+numerical. With plain capacitors for Cs the spread stayed (7.9 ps), as the kit's MIM mismatch of
+0.02 % at this size predicts. With ideal switches of 800 ohm in place of the bottom-plate switches,
+switching at vdd/2, it fell to 2.7 ps, so the bottom-plate switches' own mismatch makes about 5 ps
+rms of the spread. A mean difference of about 7 ps remained in both copies and was not located.
+The copies change the circuit around the switches, and their edge skews moved by up to 2 ps at
+the same sample, so they are compared as statistics and not sample by sample.
 
 ``make spectrum`` uses each corner's parameters from the last run for long records at three input
 frequencies, with and without an ideal 10-bit quantiser. Its tables are in doc/spectrum.rst. With
-the quantiser every corner gives 61.7 to 62.0 dB of SNDR (9.96 to 10.01 bits) at all three
-frequencies. Without it the model alone gives its lowest SFDR, 74.6 dB, at ss_hot, where the static
-bend sets the third harmonic at every frequency, and 81.8 dB at ss_cold near fs/2, where the skew
-sets the image. These are model figures with no noise in them, from the CI run of the extracted pass.
+the quantiser every corner gives 61.8 to 62.0 dB of SNDR (9.98 to 10.01 bits) at all three
+frequencies. Without it the model alone gives its lowest SFDR, 78.8 dB, at ss_hot near fs/2, where
+the skew's image and the static bend's third harmonic lie within 1.5 dB of each other, and 81.7 dB
+at ss_cold near fs/2, where the skew sets the image. These are model figures with no noise in them, from the CI run of the extracted pass.
 
 Design and sizing
 -----------------
@@ -427,13 +506,19 @@ Design and sizing
 Unit current and power
 ~~~~~~~~~~~~~~~~~~~~~~
 
-We built every current source from one unit of 2.5 uA, an NMOS of W = 1 um and L = 2 um or a PMOS of
-W = 2 um and L = 1 um. The 10 uA at ibias flows into four NMOS units, so each mirror unit copies
-2.5 uA. The OTA draws 40 uA from vdd through its two folding sources of 20 uA. The bias network
-draws 30 uA: the 10 uA reference, four legs of 2.5 uA (vbp, vbn, vbnc, vbpc) and 10 uA in the
-replica of one OTA half. That is 70 uA, or 126 uW at 1.8 V, and the sine bench measured 125.9 uW
-with the clock running and the four bootstraps in (extracted pass). About 23 uW remain under the 150 uW limit, which is why we
-could not afford a larger CMFB replica (30 uA more, see below).
+We built every current source from one unit of 1.25 uA, an NMOS of W = 1 um and L = 2 um or a PMOS of
+W = 2 um and L = 1 um. The 10 uA at ibias flows into eight NMOS units, so each mirror unit copies
+1.25 uA. The OTA draws 20 uA from vdd through its two folding sources of 10 uA. The bias network
+draws 20 uA: the 10 uA reference, four legs of 1.25 uA (vbp, vbn, vbnc, vbpc) and 5 uA in the
+replica of one OTA half. That is 40 uA, or 72 uW at 1.8 V, and the phase generator's switching adds
+about 4 uW (4.2 uW in the phases bench at tt). The sine bench measured 75.4 uW with the clock
+running and the four bootstraps in (power_budget_uw, extracted pass), against the project's 90 uW and the
+specification's 150 uW.
+
+Stage 4 used a unit of 2.5 uA and drew 125.9 uW. Halving the unit with the same unit counts halved
+every current of the OTA and the replica and kept every ratio. Settling at half the current still
+leaves the held sample within 0.5 mV after 400 ns (settle_mv), and the diodes for vbnc and vbpc were
+lengthened to keep the OTA's headroom (see Bias).
 
 Every ratioed device is a set of separate unit instances rather than one fingered device. The kit
 shifts each instance's threshold at the corners by its own total width, so an nf=8 tail and an nf=2
@@ -449,36 +534,38 @@ The OTA is an NMOS-input folded cascode with PMOS folding sources and NMOS sinks
 nodes.
 
 - Input pair. Four lvt units of W = 4 um and L = 0.5 um a side, four so that they form the ABBA over
-  BAAB array in the layout. At 2.5 uA a unit they run near a gm/Id of 21, about 210 uS a side, which
-  we sized for a 20 MHz loop bandwidth. The loop crosses over at 19 MHz at tt on the schematic.
-- Tail. Eight bias units, 20 uA. When a full-scale step steers the pair fully, each output slews at
-  10 uA into about 1.7 pF, so a 0.5 V step takes 85 ns. We budgeted the rest of the 400 ns for a loop
-  time constant of at most 33 ns at ss_hot. The settled error at 400 ns is 0.066 mV at ss_hot against
-  0.5 mV (extracted pass).
-- Folding sources. Eight PMOS units a side, 20 uA. L = 1 um gives output resistance, and a Vdsat near
-  0.18 V leaves headroom at ss_cold.
-- PMOS cascodes. Four units of W = 2 um and L = 0.5 um a side at 10 uA. They are wide for a low Vdsat
-  and to keep the folding-node pole far above crossover. The design review put that pole near
-  250 MHz against a loop bandwidth of about 16 MHz, and the differential phase margin is 82.1 deg at
+  BAAB array in the layout. At 1.25 uA a unit they run near a gm/Id of 23, about 120 uS a side, for
+  a loop bandwidth near 11 MHz. The loop time constant is 15.7 ns at tt and 20.0 ns at ss_hot
+  (model bench, extracted pass).
+- Tail. Eight bias units, 10 uA. When a full-scale step steers the pair fully, each output slews at
+  5 uA into about 1.7 pF, so a 0.5 V step takes about 170 ns, and the loop has the rest of the
+  400 ns to settle, 10 time constants at ss_hot. The settled error at 400 ns is at most 0.141 mV
+  (ff_hot) against 0.5 mV (extracted pass). At the 2.5 uA unit of stage 4 the slew took 85 ns and the
+  error was 0.066 mV.
+- Folding sources. Eight PMOS units a side, 10 uA. L = 1 um gives output resistance, and a low Vdsat
+  leaves headroom at ss_cold.
+- PMOS cascodes. Four units of W = 2 um and L = 0.5 um a side at 5 uA. They are wide for a low Vdsat
+  and to keep the folding-node pole far above crossover. The differential phase margin is 85.4 deg at
   ss_cold (extracted pass, at least 60 deg).
-- NMOS cascodes. Four units of W = 1 um and L = 0.5 um a side at 10 uA, biased by vbnc for a wide
+- NMOS cascodes. Four units of W = 1 um and L = 0.5 um a side at 5 uA, biased by vbnc for a wide
   output swing.
-- Sinks. Four bias units a side, 10 uA, and every one of them takes the CMFB gate vcmg. The SC-CMFB is
+- Sinks. Four bias units a side, 5 uA, and every one of them takes the CMFB gate vcmg. The SC-CMFB is
   proportional, so its static error is the folding current's mismatch over the gm of the sinks that
   it drives. With only half of the sinks on vcmg, a mismatch run at tt left 33 mV of output CM error
-  in the worst of 30 samples. With all of them it is 12.9 mV in the extracted pass and 16.3 mV in the
-  schematic pass, against 20 mV.
+  in the worst of 30 samples. With all of them it is 16.7 mV in the extracted pass and
+  15.9 mV in the schematic pass, against 20 mV. Halving the unit current kept the ratios, and
+  the figure stayed under 20 mV (12.9 and 16.3 mV at stage 4).
 
 The design review showed that 60 dB of gain gives about 0.12 % of gain error. The drawn core reaches
-70.1 dB at tt and 67.3 dB at ss_hot (core.toml run, extracted core), and the gain error of the whole
-circuit is 0.049 % at tt and 0.093 % at ss_hot (extracted pass, at most 0.3 %).
+72.7 dB at tt and 70.1 dB at ss_hot (core.toml run, extracted core), and the gain error of the whole
+circuit is 0.060 % at tt and 0.068 % at ss_hot (extracted pass, at most 0.3 %).
 
 SC-CMFB
 ~~~~~~~
 
 The sense pair C2 and the refresh pairs C1A and C1B are six equal MIM units of 6.9 um by 6.9 um,
 99 fF each. With C1 equal to C2, each refresh takes half of the remaining error off vcmfb, and the
-output common mode 20 cycles after power-up is within 1.8 mV of vcmref at every corner (extracted
+output common mode 20 cycles after power-up is within 3.9 mV of vcmref at every corner (extracted
 pass, at most 20 mV). Pair A charges while path A tracks and lies across the outputs while path A
 holds, and pair B does the opposite, so the OTA sees one refresh pair in every phase. Every unit has
 its metal3 plate on the driven output side and its top plate on vbcm or vcmfb, which keeps substrate
@@ -492,13 +579,17 @@ about the centre for a common-centroid array.
 - vbcm and vcmfb switches. lvt NMOS alone, two 0.42 um fingers, 37.3 kohm at ss_cold (schematic). Two
   minimum fingers let one finger serve as an exact half-size dummy on the vcmfb side, gated by the
   complement.
+- Output park. A transmission gate from each output to vcmref, 8 um of lvt NMOS in two fingers on
+  park and 3.3 um of PMOS in six fingers on parkb. It holds the outputs at vcmref in power-down and for
+  eight clock periods after it, while the OTA's bias comes back, and it sits under the sense pair in
+  the drawn core. It is off in normal operation, with its gates at the rails.
 
 Sampler
 ~~~~~~~
 
 - Sampling capacitors. One MIM of 22.4 um by 22.4 um a side, 1.02 pF at tt and 1.14 pF at high
   capacitance, above the specification's 1 pF floor. The sampled 2kT/Cs is 98.6 uV at 85 C, so the
-  noise row, 190.9 uV at 85 C in the extracted pass, is mostly hold-phase noise. The plate
+  noise row, 192.7 uV at 85 C in the extracted pass, is mostly hold-phase noise. The plate
   that becomes the summing node in hold takes the MIM top plate. The metal3 plate, with the larger
   parasitic to the substrate, goes on the signal side, which is always driven by the input or the OTA.
 - Bottom plates on vbot. The bottom plates sample onto vbot, about 0.3 V below vdd, so the summing
@@ -511,21 +602,30 @@ Sampler
   four corners, and the PMOS half is kept so that the switch is still a transmission gate. It
   conducts only near the top of the range, so it adds to the spread of Ron, and 2.2 um keeps its
   share near 0.3 ps. See Bootstrapped tracking switch below.
-- Bottom-plate switches. PMOS of 6 um in four fingers, 1.44 kohm at ss_cold (schematic). The budget is
-  5 kohm, and we kept this switch well inside it because it is in series with the input switch while
-  tracking and the two set the tracking lag together. Two of its four fingers (3 um), gated by the
-  complement, are its dummy.
+- Bottom-plate switches. PMOS of 10 um in four fingers at L = 0.25 um, 1.68 kohm at ss_cold
+  (switches bench, schematic). The budget is 5 kohm, and we kept this switch well inside it because
+  it is in series with the input switch while tracking and the two set the tracking lag together.
+  Two of its four fingers (5 um), gated by the complement, are its dummy. It is longer than minimum
+  for the reason given under the hold switches to the summing nodes.
 - Hold switches to the outputs. Transmission gates with the input switch's finger widths, 25 um of
   lvt NMOS and 49.5 um of PMOS, 4.49 kohm at ss_cold against 5 kohm (schematic).
-- Hold switches to the summing nodes. PMOS of 2.5 um in two fingers, 4.21 kohm at ss_cold at vbot less
-  50 mV, against 5 kohm (schematic). They take the early complement of the hold phase (heb), so they
+- Hold switches to the summing nodes. PMOS of 6 um in two fingers at L = 0.25 um, 3.89 kohm at
+  ss_cold at vbot less 50 mV, against 5 kohm (switches bench, schematic). At the start of a hold
+  after a large step the summing node is kicked from vbot up to vdd. The switches that join it to
+  vbot (this one on the holding path and the bottom-plate switch of the tracking path) then have
+  their gates at vdd, and at minimum length they leaked charge off the holding Cs in deep
+  subthreshold. The loss grows steeply with the step, so near fs/2 it gave a third harmonic of
+  -77 dBc at ff_hot, where the model had -87 dBc. At L = 0.25 um it is -102.2 dBc (nyquist bench at
+  ff_hot, extracted core). We first kept the width-to-length ratio (4.2 um), which read 5.3 kohm at
+  ss_cold because the longer channel's threshold is higher. They take the early complement of the hold phase (heb), so they
   open before the top-plate gate. The top gate's charge, which depends on the held level, then lands
   on the floating bottom plate, which is reset to vbot in the next track phase, and never on the
   summing node that the other path inherits. When both opened on the main edge, the summing nodes kept
   6.3 mV after a 500 mV output and each sample carried -0.1 % of the previous one at tt. Now the memory
-  row reads 0.0014 % at tt and 0.014 % at ss_hot (extracted pass, at most 0.02 %).
+  row reads 0.0158 % at tt and 0.0068 % at ss_cold (extracted pass, at most 0.02 %). At stage 4,
+  before the power cut and the longer switches on the summing nodes, it was 0.0014 % at tt.
 
-A full-scale step lifts a summing node above vdd by up to 0.178 V at ss_cold (extracted pass). We
+A full-scale step lifts a summing node above vdd by up to 0.168 V at ss_cold (extracted pass). We
 hold it to 0.3 V with a row, to keep the PMOS switch junctions off.
 
 Bootstrapped tracking switch
@@ -539,7 +639,12 @@ harmonic of -51.0 dBc at ss_cold (see the design failures). We now hold the NMOS
 one vdd above the input while tracking, so its Vgs, and with it Ron, barely moves with the level.
 
 In hold (s low) the boosted gate is pulled to vss and the bootstrap capacitor charges to vdd between
-the charge device (upper plate to vdd) and the reset device (lower plate to vss). When s rises, the
+the charge device (upper plate to vdd) and the reset device (lower plate to vss). The charge device
+is an lvt NMOS with its drain on vdd, in a p-well of its own (the charge tub), and its gate is pumped
+above vdd in hold from a local inverter of s through a 41 fF capacitor. With a PMOS there, its drain
+junction on vdd was the only path by which the upper plate could follow the supply ramp below
+threshold, and it was forward-biased by up to 0.75 V. With the NMOS, no junction of the bootstrap
+has its p side on vdd, so the plates and the tub stay near vss until devices conduct. When s rises, the
 enable devices turn the transfer PMOS on, which joins the upper plate to the gate, and the gate turns
 on the join device, which lifts the lower plate onto the input. The gate then sits at the input plus
 the capacitor's voltage, shared with the gate's own load. When s falls, the cascoded pull-down
@@ -560,8 +665,8 @@ sees much more than vdd. The PMOS devices on the upper plate have their n-wells 
      - Reason
    * - Bootstrap capacitor
      - MIM 16 um x 16 um, 0.52 pF
-     - About 11 times the 45 fF that it drives (switch gate 18 fF, charge device 10, cascode 5, join
-       4, wiring 8), so the gate sits 0.92 vdd above the input at tt
+     - About 14 times the 37 fF that it drives (switch gate 18 fF, cascode 5, join 4, charge device
+       2, wiring and the rest 8), so the gate sits 0.93 vdd above the input at tt
    * - Switch NMOS (lvt)
      - 10 um, two 5 um fingers
      - 73 to 109 ohm at the corners, far inside 2 kohm, with a small gate to boost. 5 um lvt fingers
@@ -570,10 +675,28 @@ sees much more than vdd. The PMOS devices on the upper plate have their n-wells 
      - 2.2 um, four 0.55 um fingers
      - Conducts only near the top of the range, so it is cut until its share of the spread is
        near 0.3 ps
-   * - Charge device (PMOS, well on the upper plate)
-     - 6 um, three fingers
-     - Refills the capacitor in hold and keeps the upper plate within 0.15 V of vdd while the lower
-       plate drops at the start of the hold. A wider one forward-biases its drain junction
+   * - Charge device (lvt NMOS, drain on vdd, in the charge tub)
+     - 1 um
+     - Refills the 6 % that the gate takes within 20 ns at ss_cold, with its gate pumped 0.6 to 0.8
+       vdd above vdd
+   * - Tub device (lvt NMOS, in the charge tub)
+     - 0.42 um
+     - Ties the tub to the upper plate in hold, so the pumped gate stays within vdd of its body
+   * - Tub capacitor
+     - MIM 3 um x 3 um, about 20 fF
+     - Keeps the tub near vss while vdd ramps, against the drain junctions on vdd
+   * - Pump capacitor and drive
+     - MIM 4.5 um x 4.5 um (41 fF), pull-up 0.42 um at L = 1 um, pull-down 1 um, 20 fF load
+     - The gate moves by 0.92 of the drive's swing. The slow pull-up lifts the gate only once the
+       lower plate is back on vss, and the load keeps the rise of s from kicking the drive 0.16 V
+       above vdd
+   * - Floor device (lvt NMOS, tub on the drive)
+     - 1 um
+     - Holds the pumped gate a threshold below vdd while tracking and from power-up on
+   * - Early reset (NMOS, gate on sb)
+     - 0.42 um
+     - Starts the lower plate down with sb, ahead of the reset, so the upper plate never stands at
+       the input plus vdd across the transfer device
    * - Transfer device (PMOS, well on the upper plate)
      - 0.6 um
      - Narrow, so the gate charges over about 1 ns. A faster rush pulled the lower plate below vss
@@ -624,14 +747,14 @@ cross-coupled NOR pair with delay chains, early taps, and tapered drivers for ev
 - Split. An inverter (NMOS 0.42 um, PMOS 0.7 um) against an always-on pass gate of 0.6 um a device.
   The 0.7 um PMOS slows the inverter's rise to the pass gate's delay and was trimmed for zero skew at
   tt. The skew
-  is 5.1 ps at tt (schematic).
+  is 5.2 ps at tt (schematic).
 - NOR pair. Minimum clock NMOS for a light load at the sampling edge, and 1 um series PMOS.
 - Lead. The main phases follow the early taps through two inverters of L = 1.25 um, which give most
   of the lead. Long channels need no bias and draw almost no crossover current. The lead is 1.55 ns
-  at tt and 1.22 to 2.48 ns over the corners, against 1 to 3 ns (schematic).
+  at tt and 1.21 to 2.48 ns over the corners, against 1 to 3 ns (schematic).
 - Early rise. Each early phase rises about 2 ns ahead of its main phase, but only after the other
   main phase has fallen. A rise before that fall would tie the holding path's bottom plates to vbot
-  while its top plates still drive the output. The smallest delay is 0.81 ns at ff_hot against 0.5 ns
+  while its top plates still drive the output. The smallest delay is 0.87 ns at ff_hot against 0.5 ns
   (schematic).
 - Drivers. Three inverters a line, tapered about 3x a stage, with output stages of 6 um NMOS and
   15 um PMOS on p1 and p2 and 10 um and 25 um on p1b and p2b. The samplers and the CMFB put about
@@ -641,12 +764,22 @@ cross-coupled NOR pair with delay chains, early taps, and tapered drivers for ev
   summing-node fix above.
 - Gap. Each NOR takes its feedback from the other phase's loaded output, so a phase rises only after
   the other has fallen at its switch gates. The feedback inverter is 1 um long, which sets the gap
-  less the lead to about 1.5 ns at tt. The gap is 3.10 ns at tt and 2.29 to 4.89 ns over the corners,
+  less the lead to about 1.5 ns at tt. The gap is 3.11 ns at tt and 2.31 to 4.88 ns over the corners,
   against 2 to 6 ns (schematic). A planted fault that shortens this inverter to minimum length is
   caught by gap_ns.
+- Power-down. pd enters at two places. The feedback NANDs hold both feedback lines high, so both
+  NORs stay low whatever the clock does, and the stage after each lead chain is a NAND with pdb, so
+  the main phases stay low behind the slow chain. pd at the NOR nodes themselves loaded the two
+  sampling edges unequally. With the feedback NANDs alone, the lead chain came out of the supply ramp
+  in the wrong state and both main phases rose together for 11 ns near 0.93 V of supply. pdb comes
+  from one minimum inverter and also drives the bias network's pull-ups.
+- Park count. Eight master-slave flip-flops in a shift register, masters clocked by p1 and slaves by
+  p2, with the first input tied high. pd resets every latch, and the count fills eight clock periods
+  after pd falls. Its last output drives park and parkb, which hold the output park closed until
+  then. All its devices are minimum.
 
-The skew between the two sampling instants is matched only at tt. It reaches 28.5 ps at ss_cold and
-40.7 ps at ss_hot against 20 ps, and up to 138 ps at the sf crossing, because the input buffer's
+The skew between the two sampling instants is matched only at tt. It reaches 28.7 ps at ss_cold and
+40.2 ps at ss_hot against 20 ps, and up to 138 ps at the sf crossing, because the input buffer's
 threshold moves with process, supply and temperature and the split and the NOR pull-downs pass the
 two edges through unlike devices. Read stage by stage at sf_cold (plain schematic on a copy, run
 with ngspice directly), the input buffer alone makes 170 ps of it (it trips about 140 mV below vdd/2 on a clock edge of 1.6 V/ns), and the rest of the
@@ -663,17 +796,25 @@ about 280 ps.
 Bias
 ~~~~
 
-- Reference. The 10 uA at ibias flows into four NMOS units in parallel, which sets the 2.5 uA unit.
-- Legs. vbp and vbn come from one leg of 2.5 uA each. The vbn leg is kept apart from the reference,
-  so ibias and vbn are separate nets. vbnc comes from a long, narrow diode (W = 0.42 um, L = 4 um) for
-  wide-swing NMOS cascodes, and vbpc from a PMOS diode of W = 0.5 um and L = 2 um, sized so that the
-  folding nodes sit about 0.3 V below vdd.
+- Reference. The 10 uA at ibias flows into eight NMOS units in parallel, which sets the 1.25 uA
+  unit. Every mirror keeps its unit count, so halving the unit halved the OTA's and the replica's
+  currents and left the ratios that set the CM mismatch alone.
+- Legs. vbp and vbn come from one leg of 1.25 uA each. The vbn leg is kept apart from the reference,
+  so ibias and vbn are separate nets. vbnc comes from a long, narrow diode (W = 0.42 um, L = 6 um) for
+  wide-swing NMOS cascodes, and vbpc from a PMOS diode of W = 0.5 um and L = 3 um, sized so that the
+  folding nodes sit about 0.3 V below vdd. At the halved current the diodes of the earlier lengths (4
+  and 2 um) left the OTA's sinks only 0.039 V above Vdsat at ss_cold. The new lengths give 0.099 V
+  there, and vbot stays at 1.38 V at ss_cold, where the switches on it were sized.
+- Power-down pulls. NMOS of 0.42 um at L = 1 um take vbn and vbnc to vss on pd, and PMOS of the same
+  size take vbp and vbpc to vdd on pdb. They leak about 3 pA onto a line at ff_hot. vbot and vbcm have
+  no pull and rest on their capacitors.
 - Replica. vbcm and vbot come from a half-scale replica of one OTA half, built from the OTA's own
   units. Its folding node is vbot, so the summing nodes track the real folding nodes. Its sinks are
   diode-connected through its cascode, so vbcm is the gate voltage at which the OTA's sinks balance
   their leg and only random mismatch is left as CM error. The replica's own mismatch makes about four
   fifths of the spread of vcmfb less vbcm. A replica four times larger cut the worst of 30 samples
-  from 33.1 to 15.7 mV, but it costs 30 uA (54 uW), so we put every sink on vcmg instead.
+  from 33.1 to 15.7 mV, but it cost 30 uA (54 uW) at the 2.5 uA unit of the time, so we put every
+  sink on vcmg instead.
 - Decoupling. vbot takes the bottom plates' charge at every sampling edge, so it has a MIM of 30 um
   by 30 um, and vbcm one of 15 um by 15 um.
 
@@ -683,7 +824,9 @@ startup bench shows the output common mode settled 20 cycles after the supply ra
 Drawn core
 ~~~~~~~~~~
 
-The core (the OTA and its SC-CMFB) is drawn by layout/core.py and is 91.7 um by 67.2 um (6159 um²).
+The core (the OTA, its SC-CMFB and the output park) is drawn by layout/core.py and is 94.5 um by
+68.4 um (6460 um²). The park's two transmission gates sit under the sense pair, in the middle of the
+CMFB bands, with their own park and parkb gate tracks.
 The input pair is a common-centroid array of two rows, ABBA over BAAB, with a dummy at each end. In
 the other bands the p and n units alternate and the right half mirrors the left with p and n
 exchanged. The six MIM units stand in one row in the CMFB's common-centroid order, each refresh pair's
@@ -702,7 +845,7 @@ complement. With the plate outside, the plates took up to 0.12 fF more from that
 the true line, and the output CM after power-up read 2.2 mV at tt against 0.37 mV on the schematic.
 
 The core is clean in Magic's full DRC rules and in the kit's KLayout deck, matches its schematic in
-netgen (90 devices and 18 ports), and extracts to 576.2 fF of wiring (capacitance only). The CMFB's
+netgen (94 devices and 20 ports), and extracts to 611.8 fF of wiring (capacitance only). The CMFB's
 fingered devices extract as separate narrow instances, which the kit shifts at the corners by their
 own width, so their on-resistance at ss and ff may differ from the schematic's. The switch rows above
 come from the schematic CMFB.
@@ -712,39 +855,38 @@ Known limits
 
 The open items of the project's pending list, as they stand:
 
-- ``skew_ps`` is missed. It is 40.7 ps at ss_hot and 28.5 ps at ss_cold against 20 ps, 5.1 ps at
-  tt, and up to 138 ps at the sf crossing. The two paths sample on opposite clock edges, and the input
-  inverter's threshold away from vdd/2 and the unlike devices on the rising and falling paths of the
-  split and the NOR pull-downs turn into skew. Three servo attempts did not remove it (see Phase
-  generator). With mismatch the skew at tt also spreads by 20.5 ps rms. The spur row is met
-  nevertheless, and the clock duty-cycle tolerance above is what it leaves.
-- ``boot_forward_mv`` and ``boot_overstress_mv`` are missed, both from power-up. While vdd ramps
-  the phase generator holds all four phases near 0.2 V, and below about 0.75 V of supply no device
-  of the bootstrap is above threshold, so the bootstrap has no state to start from. The upper plate
-  lags vdd by about a PMOS threshold, which forward-biases the charge device's drain by 406.8 mV at
-  tt, and at ss_cold the lower plate floats up through the capacitor and forward-biases the switch's
-  source by 748.9 mV. In the first cycles the outputs start near 1.7 V before the common mode
-  settles, so the top plate stands up to 201.3 mV more than vdd above the switch's gate and body at
-  ss_cold (231.5 mV on the schematic pass). After the first 3 us the worst pair is within 77 mV of vdd and the worst junction below
-  133 mV of forward bias. Three attempts at each row are recorded in doc/attempts. What they need is
-  a defined state at power-up, which belongs with the power-down mode's wake-up.
+- ``skew_ps`` is missed. It is 40.2 ps at ss_hot and 28.7 ps at ss_cold against
+  20 ps, 5.2 ps at tt, and up to 138.2 ps at the sf crossing. The two paths sample on
+  opposite clock edges, and the input inverter's threshold away from vdd/2 and the unlike devices on
+  the rising and falling paths of the split and the NOR pull-downs turn into skew. Three servo
+  attempts did not remove it (see Phase generator). The spur row is met nevertheless, and the clock
+  duty-cycle tolerance above is what it leaves.
+- ``boot_forward_mv`` is missed at ss_cold only, with 429.5 mV against 300 mV, and
+  stands out of reach with its records (doc/attempts/boot_forward_mv-5 to 7). The worst junction
+  there is the bootstraps' lower plate over the deep n-well at t = 0 of the wake bench, while vdd is
+  still 0 V and the inputs already sit at 0.9 V. Nothing conducts at that point, so the simulator's
+  junction conductances (1 pS each) set the plate, because the kit's saturation currents at -40 C are
+  near 1e-20 A. With real junction leakage the forward-biased well junction would carry the reverse
+  leakage of the others at a few tens of millivolts, an estimate that was not simulated. From the end
+  of t = 0 on no junction exceeds 300 mV at ss_cold, and at the other three corners the row is met
+  through the ramp (247.2, 229.6 and 195.0 mV at tt, ss_hot and ff_hot, extracted pass).
 
 Also not run or not covered:
 
 - The clock-to-phase delay of the phase generator is not measured by any row.
 - The summing nodes' own kT/C is a design estimate (about 24 uV at 85 C) and is not simulated.
-- The extracted pass still reads more output CM error after power-up than the schematic (1.47 mV
-  against 0.37 mV at tt in the reruns described under Plots), from the capacitor straps' crossings of the
-  complement clock tracks in the PMOS switch band.
+- The extracted pass reads more output CM error after power-up than the schematic (3.43 against
+  2.47 mV at tt), from the capacitor straps' crossings of the complement clock tracks in the PMOS
+  switch band.
 - Antenna and density rules are not run on the core, no LEF is written, and the core's gain row is
   not run with mismatch.
+- Overload is not built. An input beyond full scale, each side near a rail, overstressed the
+  bootstrap of stage 4 and cost the first held sample after it (crest-hold plan review, Review of
+  stage 4, finding 22). No bench of this project runs it yet.
 - The gain, startup, sine, offset, noise, model and spur benches were not run at the corner
-  crossings. The nyquist bench was, and misses sfdr_db at sf_cold (68.1 dB, the image from the
-  137.5 ps of skew there) and at ff_hot_1v62 (69.5 dB, a third harmonic whose cause was not run
-  down there).
+  crossings. The nyquist bench was, and misses sfdr_db at sf_cold (68.1 dB, the image from the 138.2 ps of skew there) (Corner crossings).
 - The p-well to deep n-well junction of the bootstraps is not in the netlist, because the kit's diode
   for it stops the transient, and the sampler is not drawn yet, so its deep n-well is not extracted.
+- An unsynchronised pd edge, which can cut a phase short, is not simulated.
 - The model has no noise, so its spectra show only mismatch, settling, memory, the tracking lag and
   the static bend.
-- At ff_hot the transistors' third harmonic at 906.25 kHz (-77.1 dBc) grows steeply with frequency
-  and is not in the model, which gives -86.8 dBc there (see Behavioural model).

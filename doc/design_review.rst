@@ -202,9 +202,8 @@ again with the specification and the netlists. The findings are numbered as in t
      - The switch, the join device and the enable NMOS sit in an isolated p-well in a deep n-well
        at vdd, on the capacitor's lower plate, and the pull-down is cascoded, its cascode in a
        p-well of its own.
-     - boot_overstress_mv and boot_forward_mv from the sine deck (from power-up), every corner,
-       both passes. Both are pending: they are met after the first 3 us and missed during the
-       supply ramp and the first cycles (doc/attempts)
+     - boot_overstress_mv and boot_forward_mv, read from power-up, every corner, both passes: on
+       the sine deck at stage 4, and on the wake deck since stage 5 (findings 24 and 28)
    * - 20
      - 32 held samples at 29/64 of fs hold 14.5 cycles, so an FFT of them reads leakage and not
        distortion.
@@ -217,5 +216,109 @@ again with the specification and the netlists. The findings are numbered as in t
      - Cutting the replica's units to save power would push the CM mismatch row over its limit.
      - moderate
      - The power cut, a later stage, halves the current per unit and keeps the units.
-     - loop_dc_cm_mismatch_mv in both passes at that stage; not yet run, since the power has not
-       been cut
+     - loop_dc_cm_mismatch_mv in both passes after the cut at stage 5, which doubled the reference
+       diode's units: 16.7 mV extracted and 15.9 mV on the schematic, worst of 30 samples at tt
+
+Review of stage 4
+-----------------
+
+The circuit of stage 4 was run again as a user of a 10-bit SAR front end would run it, 64 held
+samples of a full-scale 906.25 kHz sine at four corners with the drawn core extracted, and the
+changed plan (a power state, the power cut, the CI budget and the drawing of the other blocks) was
+read with the specification, the earlier findings and the netlists. The findings are numbered as in
+the plan review (crest-hold plan review, Review of stage 4). Figures in the last column are from the
+CI run named in the README's results, unless a single-bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - An input of three times full scale, each side near a rail for a few microseconds, lifts the
+       pull-down cascode's drain 519 mV over vdd at ss_cold at each hold edge, and the first held
+       sample after the input returns is off by up to 32.6 mV at ff_hot.
+     - serious
+     - Overload is a later part of its own: inputs anywhere between the rails overstress no
+       device, and the first held sample after the input returns in range is within 0.5 mV.
+     - Not built at this stage and not run: no overload bench exists yet.
+   * - 23
+     - One CI run took 13,012 CPU-seconds, about 108 minutes on two cores against the 120-minute
+       limit, before three more blocks are drawn.
+     - serious
+     - The spur bench reads each seed's sampling instants from held samples of its own
+       whole-circuit sine and no longer runs a 21-level switches deck, the schematic pass runs
+       ``--only spec``, and the sine deck starts from ``.ic``.
+     - doc/ci_time.rst, from a timed clean-clone run: not met. The run of commit d775b02 took
+       23,459 CPU-seconds against 10,000. Whole-circuit runs take about twice as long as at stage 4,
+       and the model, spur and offset benches are the largest; see that document
+   * - 24
+     - After power-down, vbot and vbcm take time to return, and a park that lets go with the
+       phases would leave the CMFB capacitors charged against the wrong vbcm: the output CM near
+       1.5 V at ss_cold and the top plate kicked over vdd.
+     - serious
+     - An output park (a transmission gate a side to vcmref, in the drawn core) closes with pd and
+       stays closed, with the phases running, for a count of eight clock periods after pd falls.
+       Four periods were built first and were too few at ss_cold: vbcm came back only about 4 us
+       after pd fell, and vdd plus 132 mV stood across an input switch when the park let go (design failures,
+       bootstrap records).
+     - wake_cm_error_mv and boot_overstress_mv on the wake deck, every corner, both passes
+       (3.85 mV and 87.9 mV at worst)
+   * - 25
+     - A clock receiver of up to 10 uA would not fit the cut power, and one ahead of the NOR pair
+       that pd does not cut would read at least 10 uA in power-down.
+     - moderate
+     - The receiver's share is at most 5 uA within power_budget_uw, and pd cuts it. crest-hold has
+       no receiver yet: its clock input is the phase generator's input inverter, which pd does not
+       cut, and whose switching with the clock running counts in the power-down current.
+     - power_budget_uw and pd_current_ua; the receiver itself is not built at this stage
+   * - 26
+     - Once a block is drawn, a fault that patches only its SPICE no longer reaches the extracted
+       netlist that the benches simulate.
+     - serious
+     - From the stage that draws them, each circuit fault patches the block's SPICE and its layout
+       script alike.
+     - Not yet applicable: only the core is drawn, and its fault (layout_cross_strap) patches the
+       layout script. The other circuit faults patch blocks that are still schematics.
+   * - 27
+     - Magic may split an isolated p-well into floating islands when it reads GDS, leaving a switch
+       inside a deep n-well with a floating body.
+     - serious
+     - Each tub gets one p-well polygon on the p-well text layer, or every diffusion in it lies
+       within reach of a tap on its body net.
+     - Not yet applicable: the sampler, which holds the tubs, is not drawn at this stage.
+   * - 28
+     - No power-down state holds boot_forward_mv under 300 mV during a 100 ns ramp while a PMOS
+       charge device's drain sits on vdd below threshold.
+     - serious
+     - The charge device is an NMOS with its drain on vdd in a p-well of its own and its gate
+       pumped, so the ramp forward-biases no junction of the bootstrap. The phase generator's main
+       stage is a NAND with pdb, because with pd at the feedback NANDs alone both phases rose for
+       11 ns during the ramp.
+     - boot_forward_mv on the wake deck, every corner, both passes: met at tt, ss_hot and ff_hot,
+       missed at ss_cold at t = 0 (429.5 mV), where only the simulator's junction
+       conductances set the lower plate; out of reach with its records (doc/attempts)
+   * - 29
+     - The spur bench paired each seed's edge skew with another draw's tracking lag, so its image
+       at seed 1 read -93.9 dBc where the held samples gave -82.7 dBc.
+     - moderate
+     - The spur bench fits each path's gain, offset and whole sampling instant, tracking lag
+       included, from held samples of the same seed's whole-circuit sine.
+     - The spur bench against the nyquist bench at five seeds (``make nyquist-mismatch``): not met.
+       The spur bench reads 3.9 to 27.6 dB above the held samples' image, because its fits give
+       path B about 0.011 % more gain and a whole instant about 9 ps later than path A at every
+       seed, which the held samples do not show. Runs of the spur deck with the early complements
+       saved put about 5 ps rms of the lags' seed-to-seed spread on the bottom-plate switches and
+       left the mean difference unlocated (datasheet, Behavioural model)
+   * - 30
+     - With mismatch, the held samples' SFDR at tt fell to 69.6 dB, set by the tone at fs/2 from
+       the paths' offset difference, and no row showed it.
+     - minor
+     - Stated in the datasheet beside sfdr_db as the figure under mismatch, from a recorded run.
+     - ``make nyquist-mismatch`` (crossings/nyquist_mismatch.toml, 30 samples at tt, outside CI):
+       62.2 to 88.3 dB over the 30 samples (circuit of commit 2af4457), under 70 dB in 9 and set by the tone
+       at fs/2 in 24, stated in the datasheet

@@ -205,7 +205,7 @@ Xpd_invert_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * eight clock periods after pd falls. The phases run meanwhile and each track phase draws the bottom
 * plates' charge from vbot, so at ss_cold vbot and then vbcm were back only about 4 us after pd fell
 * (wake run with the bias nets saved). With four stages the park let go while vbcm was still at
-* 0.19 V, the output CM rose to 1.57 V and the next hold end lifted a top plate 132 mV over vdd.
+* 0.19 V, the output CM rose to 1.57 V and the next hold end put vdd plus 132 mV across an input switch.
 * Masters are clocked by p1 and slaves by p2, so both phase lines carry the same gates, and the
 * count stands still in power-down. pd resets each latch through its NAND (master) or NOR (slave).
 * All devices are minimum.

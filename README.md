@@ -8,17 +8,19 @@ the end of every half period, so a 1 MHz clock gives 2 MS/s. Output common mode 
 switched-capacitor CMFB with one pair of refresh capacitors per path, so the OTA sees the same load
 in both phases.
 
-``
+```
              +------------------------------ crest_hold --------------------------------+
   inp, inn ->| sampler A (tracks in p1, holds in p2)      core                          |
              |   Cs 1.02 pF a side, bottom-plate sampled  ----------------------------> |-> outp, outn
              | sampler B (tracks in p2, holds in p1) -->  ota: NMOS-input folded cascode |   (1 pF a side)
              |   top plates <---------------------------  cmfb: C2 sense, C1A and C1B    |
   vcmref  -->|                                              refresh, vcmfb = vcmg        |
-  ibias   -->| bias: vbn vbnc vbp vbpc, replica vbcm and vbot ------------------------> |
+  ibias   -->| bias: vbn vbnc vbp vbpc, replica vbcm and vbot; pulled off by pdb -----> |
   clk     -->| phases: p1 p1e p2 p2e and complements -> samplers, cmfb                  |
+  pd      -->|   pd holds every phase off and buffers pdb; park and parkb close the     |
+             |   output park (outp, outn to vcmref) until eight periods after pd falls  |
              +--------------------------------------------------------------------------+
-``
+```
 
 The bottom plates sample onto vbot, a replica of the OTA's folding node about 0.3 V below vdd, so the
 summing nodes sit there in hold and their switches are PMOS. Each path's summing-node switch opens
@@ -33,163 +35,204 @@ takes the CMFB gate, so that mismatch meets the gm of all the sinks.
 
 ## Results
 
-The two tables below come from the two runs of the same configuration that `make check` makes, in
-one `.ci/run` on a clean clone of commit 4aee75e. Only documents and the datasheet's generated files
-changed after it, no circuit, bench or script:
+The tables below come from the two runs of the same configuration that `make check` makes, in one
+`.ci/run` on a clean clone of commit d775b02 (doc/ci_time.rst). Only documents, one comment in
+spice/phases.spice, the datasheet's generated files and the plots changed after it, no device, bench
+or script:
 
 - extracted: `signoff run signoff/crest_hold.toml`, with the drawn core extracted (capacitance
   only) and the other blocks as schematics with estimated wire loads;
 - schematic: `signoff run signoff/crest_hold.toml -D pass=schematic -D core_layout= -D core_parasitics=
-  -D core_schematic=build/wired/core.spice`, every block as a schematic with estimated wire loads.
+  -D core_schematic=build/wired/core.spice --only spec`, every block as a schematic with estimated
+  wire loads. It judges every row and leaves the planted faults and the lock to the extracted pass.
 
-Both ended in SIGNOFF OPEN, with every row met but the three on the pending list. Note that signoff's
-own tables (spec/table.md and spec/values.csv) label the rows of the extracted pass "schematic" too,
-because the sampler, phases and bias are never drawn. Its run notes name those three as simulated
-from their SPICE netlists, so the core is the extracted one. "Worst" is over the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V,
-85 C), except where the row holds at tt only, and over 30 mismatch samples where it says so.
+The extracted pass ended in SIGNOFF OPEN and the schematic pass, which runs the rows alone, in
+SIGNOFF PARTIAL. In both every row is met but skew_ps and boot_forward_mv, which are on the pending
+list. Note that signoff's own tables (spec/table.md and spec/values.csv) label the rows of
+the extracted pass "schematic" too, because the sampler, phases and bias are not drawn yet. Its run
+notes name those three as simulated from their SPICE netlists, so the core is the extracted one.
+"Worst" is over the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and
+ff_hot (ff, 1.98 V, 85 C), except where the row holds at tt only, and over 30 mismatch samples where
+it says so.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
-| settle_mv, 400 ns after a full-scale step | at most 0.5 mV | 0.048 | 0.048 (tt) | 0.047 | 0.066 (ss_hot) | met |
-| gain_error_pct | at most 0.3 % | 0.050 | 0.090 (ss_hot) | 0.049 | 0.093 (ss_hot) | met |
-| cm_error_mv, 20 cycles after power-up | at most 20 mV | 0.70 | 0.70 (tt) | 1.75 | 1.75 (tt) | met |
-| pm_deg, differential loop in hold | at least 60 deg | 86.3 | 83.8 (ss_cold) | 84.9 | 82.1 (ss_cold) | met |
-| cm_pm_deg, CM loop in hold | at least 60 deg | 89.3 | 86.6 (ss_cold) | 90.1 | 85.8 (ss_cold) | met |
-| noise_uvrms, .noise estimate plus 2kT/Cs | at most 250 uV | 174.3 (27 C) | 192.7 (85 C) | 172.7 (27 C) | 190.9 (85 C) | met |
-| path_offset_mv, 30 mismatch samples at tt | at most 2 mV | | 0.40 | | 0.23 | met |
-| power_uw at 1.8 V, 27 C | at most 150 uW | 125.6 | | 125.9 | | met |
-| function_tt, held sample error, full-scale sine | at most 5 mV | 0.62 | | 0.63 | | met |
-| function, at every corner | at most 5 mV | 0.62 | 0.95 (ss_hot) | 0.63 | 0.98 (ss_hot) | met |
-| model_match_mv, model against the transistors on a 64-point ramp | at most 1 mV | 0.011 | 0.150 (ff_hot) | 0.011 | 0.152 (ff_hot) | met |
-| spur_dbc (stretch), from the model, 30 mismatch samples at tt | at most -62 dBc | | -74.8 | | -74.6 | met |
+| settle_mv, 400 ns after a full-scale step | at most 0.5 mV | 0.141 | 0.141 (tt) | 0.129 | 0.141 (ff_hot) | met |
+| gain_error_pct | at most 0.3 % | 0.062 | 0.066 (ss_hot) | 0.060 | 0.068 (ss_hot) | met |
+| cm_error_mv, 20 cycles after power-up | at most 20 mV | 2.47 | 2.51 (ff_hot) | 3.43 | 3.86 (ff_hot) | met |
+| pm_deg, differential loop in hold | at least 60 deg | 87.3 | 86.2 (ss_cold) | 86.0 | 85.4 (ss_cold) | met |
+| cm_pm_deg, CM loop in hold | at least 60 deg | 89.2 | 88.2 (ss_cold) | 90.0 | 88.4 (ss_cold) | met |
+| noise_uvrms, .noise estimate plus 2kT/Cs | at most 250 uV | 175.5 (27 C) | 194.5 (85 C) | 173.8 (27 C) | 192.7 (85 C) | met |
+| path_offset_mv, 30 mismatch samples at tt | at most 2 mV |  | 0.48 |  | 0.54 | met |
+| power_uw at 1.8 V, 27 C | at most 150 uW | 75.0 |  | 75.4 |  | met |
+| function_tt, held sample error, full-scale sine | at most 5 mV | 0.68 |  | 0.67 |  | met |
+| function, at every corner | at most 5 mV | 0.68 | 1.03 (ss_hot) | 0.67 | 1.05 (ss_hot) | met |
+| model_match_mv, model against the transistors on a 64-point ramp | at most 1 mV | 0.032 | 0.037 (ss_cold) | 0.032 | 0.038 (ss_hot) | met |
+| spur_dbc (stretch), from the model, 30 mismatch samples at tt | at most -62 dBc |  | -75.0 |  | -74.6 | met |
 
 The noise row is the specification's estimate: hold-phase `.noise` at the output plus the sampled
-2kT/Cs of the track phase, with each Cs read from its simulated capacitor (1.017 pF at tt). The
-track-phase `.noise` figure across the capacitors is printed beside it (91.5 uV at 85 C, extracted pass)
-and reads about 7 % below 2kT/Cs (98.6 uV), because the kit's model gives an on-switch too little
-thermal noise. Not in the row: the summing nodes' own kT/C, frozen when heb opens and carried into
-the next sample, about 24 uV differential at 85 C by a design estimate (not simulated). Added in
-power it would move the extracted figure at 85 C from 190.9 to 192.4 uV.
+2kT/Cs of the track phase, with each Cs read from its simulated capacitor (1.017 pF at tt). Not in
+the row: the summing nodes' own kT/C, frozen when heb opens and carried into the next sample, about
+24 uV differential at 85 C by a design estimate (not simulated).
+
+The power cut of this stage halved the bias unit from 2.5 to 1.25 uA with every unit count kept, so
+power_uw fell from 125.9 to 75.4 uW. The OTA settles more slowly at half the current, and
+settle_mv rose from 0.066 to 0.141 mV at worst, still well inside 0.5 mV.
 
 The project's own rows, from the same runs:
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
-| memory_pct, share of the previous held sample | at most 0.02 % | 0.0007 | 0.012 (ss_hot) | 0.0014 | 0.014 (ss_hot) | met |
-| sum_overshoot_v, summing node above vdd | at most 0.3 V | 0.096 | 0.180 (ss_cold) | 0.093 | 0.178 (ss_cold) | met |
-| loop_dc_cm_mismatch_mv, 30 mismatch samples at tt | at most 20 mV | | 16.3 | | 12.9 | met |
-| sfdr_db, 64 held samples of a full-scale 906.25 kHz sine | at least 70 dB | 96.4 | 74.7 (ss_hot) | 96.1 | 74.0 (ss_hot) | met |
-| boot_overstress_mv, bootstrap terminal pairs above vdd, from power-up | at most 100 mV | 151.9 | 231.5 (ss_cold) | 150.6 | 201.3 (ss_cold) | missed, pending after three attempts |
-| boot_forward_mv, bootstrap junctions, from power-up | at most 300 mV | 406.3 | 746.6 (ss_cold) | 406.8 | 748.9 (ss_cold) | missed, pending after three attempts |
-| ron_input_kohm, tracking switch over 0.65 to 1.15 V, bootstrap clocked | at most 2 kohm | 0.076 | 0.109 (ss_hot) | same | same | met |
-| lag_spread_ps, Cs (Ron max - Ron min) of the tracking switch | at most 50 ps | 0.75 | 1.54 (ss_hot) | same | same | met |
-| ron_hold_top_kohm, hold switch to output | at most 5 kohm | 0.21 | 4.49 (ss_cold) | same | same | met |
-| ron_hold_bottom_kohm, hold switch to summing node | at most 5 kohm | 2.07 | 4.21 (ss_cold) | same | same | met |
-| ron_bottom_kohm, bottom-plate switch to vbot | at most 5 kohm | 0.79 | 1.44 (ss_cold) | same | same | met |
-| ron_cmfb_out_kohm, CMFB output side and vcmref | at most 100 kohm | 3.8 | 62.7 (ss_cold) | same | same | met |
-| ron_cmfb_gate_kohm, CMFB vbcm and vcmfb side | at most 100 kohm | 3.2 | 37.3 (ss_cold) | same | same | met |
-| switch_phases_mv, plates at their ports in the real phase sequence | at most 5 mV | 5e-6 | 6e-5 (ss_cold) | same | same | met |
-| gap_ns and gap_max_ns, non-overlap of p1 and p2 | 2 to 6 ns | 3.10 | 2.29 (ff_hot), 4.89 (ss_hot) | same | same | met |
-| lead_ns and lead_max_ns, early phase ahead of its main phase | 1 to 3 ns | 1.55 | 1.22 (ff_hot), 2.48 (ss_hot) | same | same | met |
-| early_margin_ns, main phase falling to the other early phase rising | at least 0.5 ns | 1.13 | 0.81 (ff_hot) | same | same | met |
-| skew_ps, sampling instants from T/2 | at most 20 ps | 5.1 | 40.7 (ss_hot), 28.5 (ss_cold) | same | same | missed at ss, pending after three attempts |
-| loop_dc_cm_mv, loop_dc_sum_mv and the cmloop and noise twins | at most 20 mV | 0.010, 0.009 | 0.057 (ss_hot) | 0.021, 0.040 | 0.111 (ss_hot) | met |
+| memory_pct, share of the previous held sample | at most 0.02 % | 0.0163 | 0.0163 (tt) | 0.0157 | 0.0157 (tt) | met |
+| sum_overshoot_v, summing node above vdd | at most 0.3 V | 0.088 | 0.170 (ss_cold) | 0.088 | 0.168 (ss_cold) | met |
+| loop_dc_cm_mismatch_mv, 30 mismatch samples at tt | at most 20 mV |  | 15.9 |  | 16.7 | met |
+| sfdr_db, 64 held samples of a full-scale 906.25 kHz sine | at least 70 dB | 90.9 | 79.2 (ss_hot) | 90.5 | 79.1 (ss_hot) | met |
+| power_budget_uw, sine bench at 1.8 V, 27 C | at most 90 uW | 75.0 |  | 75.4 |  | met |
+| pd_current_tt_ua, pd high, clock running, reference off | at most 1 uA | 0.087 |  | 0.087 |  | met |
+| pd_current_ua, the same at every corner | at most 5 uA | 0.087 | 3.277 (ff_hot) | 0.087 | 3.277 (ff_hot) | met |
+| pd_phase_mv, p1, p2, p1e, p2e with pd high | at most 50 mV | 0.005 | 0.136 (ff_hot) | 0.005 | 0.136 (ff_hot) | met |
+| wake_cm_error_mv, 20 and 21 cycles after pd falls | at most 20 mV | 2.45 | 2.49 (ff_hot) | 3.42 | 3.85 (ff_hot) | met |
+| wake_error_mv, held samples from then on | at most 5 mV | 0.68 | 1.03 (ss_hot) | 0.68 | 1.05 (ss_hot) | met |
+| boot_overstress_mv, bootstrap terminal pairs above vdd, wake bench from power-up | at most 100 mV | 71.6 | 88.0 (ff_hot) | 67.9 | 87.9 (ff_hot) | met |
+| boot_forward_mv, bootstrap junctions, wake bench from power-up | at most 300 mV | 248.2 | 429.5 (ss_cold) | 247.2 | 429.5 (ss_cold) | missed at ss_cold (t = 0), out of reach |
+| ron_input_kohm, tracking switch over 0.65 to 1.15 V, bootstrap clocked | at most 2 kohm | 0.081 | 0.120 (ss_hot) | 0.081 | 0.120 (ss_hot) | met |
+| lag_spread_ps, Cs (Ron max - Ron min) of the tracking switch | at most 50 ps | 5.48 | 22.22 (ss_cold) | 5.48 | 22.22 (ss_cold) | met |
+| ron_hold_top_kohm, hold switch to output | at most 5 kohm | 0.21 | 4.49 (ss_cold) | 0.21 | 4.49 (ss_cold) | met |
+| ron_hold_bottom_kohm, hold switch to summing node | at most 5 kohm | 1.54 | 3.89 (ss_cold) | 1.54 | 3.89 (ss_cold) | met |
+| ron_bottom_kohm, bottom-plate switch to vbot | at most 5 kohm | 0.83 | 1.68 (ss_cold) | 0.83 | 1.68 (ss_cold) | met |
+| ron_cmfb_out_kohm, CMFB output side and vcmref | at most 100 kohm | 3.8 | 62.7 (ss_cold) | 3.8 | 62.7 (ss_cold) | met |
+| ron_cmfb_gate_kohm, CMFB vbcm and vcmfb side | at most 100 kohm | 3.2 | 37.3 (ss_cold) | 3.2 | 37.3 (ss_cold) | met |
+| switch_phases_mv, plates at their ports in the real phase sequence | at most 5 mV | 5.1e-06 | 6e-05 (ss_cold) | 5.1e-06 | 6e-05 (ss_cold) | met |
+| gap_ns, non-overlap of p1 and p2 | at least 2 ns | 3.11 | 2.31 (ff_hot) | 3.11 | 2.31 (ff_hot) | met |
+| gap_max_ns | at most 6 ns | 3.11 | 4.88 (ss_hot) | 3.11 | 4.88 (ss_hot) | met |
+| lead_ns, early phase ahead of its main phase | at least 1 ns | 1.55 | 1.21 (ff_hot) | 1.55 | 1.21 (ff_hot) | met |
+| lead_max_ns | at most 3 ns | 1.55 | 2.48 (ss_hot) | 1.55 | 2.48 (ss_hot) | met |
+| early_margin_ns, main phase falling to the other early phase rising | at least 0.5 ns | 1.20 | 0.87 (ff_hot) | 1.20 | 0.87 (ff_hot) | met |
+| skew_ps, sampling instants from T/2 | at most 20 ps | 5.2 | 40.2 (ss_hot) | 5.2 | 40.2 (ss_hot) | missed at ss, pending after three attempts |
+| loop_dc_cm_mv, frozen decks at the switched operating point | at most 20 mV | 0.0005 | 0.019 (ss_hot) | 0.028 | 0.070 (ss_hot) | met |
+| loop_dc_sum_mv | at most 20 mV | 0.018 | 0.094 (ss_hot) | 0.046 | 0.144 (ss_hot) | met |
+| cmloop_dc_cm_mv | at most 20 mV | 0.0005 | 0.019 (ss_hot) | 0.028 | 0.070 (ss_hot) | met |
+| cmloop_dc_sum_mv | at most 20 mV | 0.018 | 0.094 (ss_hot) | 0.046 | 0.144 (ss_hot) | met |
+| noise_dc_cm_mv | at most 20 mV | 0.0005 | 0.019 (ss_hot) | 0.028 | 0.070 (ss_hot) | met |
+
+The switches and phases benches simulate the sampler, the CMFB's schematic and the phase generator
+alone, so both runs give them the same figures. The rows with the least margin are
+ron_hold_top_kohm (4.49 of 5 kohm at ss_cold), loop_dc_cm_mismatch_mv (16.7 of 20 mV, extracted)
+and memory_pct (0.0163 % of 0.02 % at tt on the schematic). memory_pct at tt is ten times its
+stage-4 figure, after the power cut and the longer switches on the summing nodes; which of the two
+moved it was not run down.
+
+### Power-down
+
+pd high holds every phase low, pulls the bias lines off and parks the outputs at vcmref. With the
+clock running and the 10 uA reference off, the IP draws 0.087 uA at tt and at most 3.28 uA
+at ff_hot, almost all of it in the phase generator, whose clock input pd does not cut. The system
+must hold pd high while vdd ramps. When pd falls, the phases resume at once, but the output park
+stays closed for eight clock periods, until vbot and vbcm are back and the CMFB capacitors have
+settled on them, which took about 4 us at ss_cold. The wake bench starts at power-up with pd high
+for 3 us after the ramp and reads the output common mode 20 and 21 cycles after pd falls (at most
+3.85 mV from vcmref) and the held samples of a full-scale sine from then on (at most
+1.05 mV of error). The datasheet gives the sequence in full.
+
+### Linearity near fs/2
 
 The SFDR of the held samples near fs/2 at each corner, from the nyquist bench on the transistors and
 from the model bench's model of the extracted pass, in the same runs:
 
 | SFDR at 906.25 kHz (dB) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| transistors, extracted core (sfdr_db) | 96.1 | 82.6 | 74.0 | 77.1 |
-| transistors, schematic (sfdr_db) | 96.4 | 82.2 | 74.7 | 77.2 |
-| model, fitted on the extracted pass (model_sfdr_db) | 96.5 | 81.8 | 74.6 | 85.3 |
+| transistors, extracted core (sfdr_db) | 90.5 | 82.4 | 79.1 | 95.4 |
+| transistors, schematic (sfdr_db) | 90.9 | 82.7 | 79.2 | 94.5 |
+| model, fitted on the extracted pass (model_sfdr_db) | 89.8 | 81.7 | 78.8 | 95.7 |
 
-The image at fs/2 - fin from the paths' skew sets it at tt and ss_cold, and a third harmonic at
-ss_hot and ff_hot. At ss_hot the model has that harmonic from the static bend that it fits to the
-gain deck. At ff_hot it gives 8 dB too little. A copy of the nyquist bench with the tone at
-156.25 kHz (5 cycles in 64 samples, `signoff sim` on the extracted pass) reads the third harmonic at
--75.4 dBc at ss_hot but -105.6 dBc at ff_hot, so at ss_hot it is the static bend, while at ff_hot it
-grows with frequency and is neither the bend nor anything else that the model has. Its cause is not
-located. The tracking switch's lag spread is 1.5 ps at most, which puts a third harmonic below
--110 dBc.
+The model lies within 0.7 dB of the transistors at every corner. The third harmonic of the static
+bend sets both at tt, and the image at fs/2 - fin from the paths' skew sets both at the other three
+corners. Until this stage a third harmonic of -77.1 dBc at ff_hot grew steeply with frequency and
+was in no term of the model. Copies of the nyquist deck located it in the PMOS switches that join a
+summing node to vbot: at the start of a hold after a large step the summing node is kicked up to
+vdd, and at minimum length those switches leaked charge off the holding Cs in deep subthreshold.
+At L = 0.25 um it is -102.3 dBc at ff_hot (design failures).
+
+With mismatch the SFDR at tt is lower. `make nyquist-mismatch` (30 samples at tt, extracted core,
+outside CI) read 62.2 to 88.3 dB, under 70 dB in 9 samples, set in 24 of them by the tone at fs/2
+from the two paths' offset difference. No row judges it, and the datasheet states it beside sfdr_db.
+The spur bench, which lets the model compute the image from each sample's fitted path gains, offsets
+and whole sampling instants, reads 3.9 to 27.6 dB more image than the held samples at the first
+five samples, so it does not yet stand for them (datasheet, Behavioural model).
 
 ![SFDR against corner](doc/plots/corners_sfdr.png)
 
-The switches and phases benches simulate the sampler, the CMFB's schematic and the phase generator
-alone, so both runs give them the same figures. The phases bench also runs the clock at 49.9 % and
-50.1 % and reads 1000 ps of skew per 0.1 % of duty cycle at every corner, so the incoming clock's
-duty error goes straight into skew. After the phase generator's own skew (up to 40.7 ps at the
-corners and 137.5 ps at the sf crossing) and mismatch (up to 64.7 ps in the spur bench's 30 samples),
-the -62 dBc spur row leaves the clock a duty-cycle tolerance of 50 % within 0.017 % at the four
-corners and within 0.008 % at the sf crossing, as worked out in the datasheet. The last row checks that the frozen small-signal
-decks stand at the switched circuit's operating point: output common mode at vcmref and summing
-nodes at vbot.
+### Drawn core
 
 The drawn core is judged by `signoff run signoff/core.toml`, which ended in SIGNOFF PASS: no error
-in Magic's full DRC rules or the kit's KLayout deck, a netgen LVS match, capacitance-only
-extraction, and the core's differential DC gain (core_gain_db, at least 60 dB) of 70.1 dB at tt and
-67.3 dB at ss_hot on the extracted core. Its area (core.area_um2) is 6159 um², 91.7 um by 67.2 um.
-How it is drawn is in doc/layout.rst.
+in Magic's full DRC rules or the kit's KLayout deck, a netgen LVS match of 94 devices and 20 ports,
+capacitance-only extraction (611.8 fF of wiring), and the core's differential DC gain (core_gain_db,
+at least 60 dB) of 72.7 dB at tt and 70.1 dB at ss_hot on the extracted core. Its area
+(core.area_um2) is 6460 um², 94.5 um by 68.4 um, with the output park under the sense pair. How it
+is drawn is in doc/layout.rst.
 
 ![Core layout](doc/plots/core_layout.png)
 
 The picture is generated by layout/plot.py from build/gds/core.gds (`make layout-png`).
 
-The shortest bench of each block and the nyquist bench were also run at the corner crossings that
-the supply and temperature ranges allow, outside CI, with `make crossings`. Every row is met there
-except skew_ps, and sfdr_db at two crossings: 68.1 dB at sf_cold, where the 137.5 ps of skew sets
-the image, and 69.5 dB at ff_hot_1v62, where a third harmonic of -69.5 dBc sets it. Both are
-recorded with their figures in doc/crossings.rst.
+### Open items
+
+The shortest bench of each block, the nyquist bench and the power-down and wake benches were also
+run at the corner crossings that the supply and temperature ranges allow, outside CI, with
+`make crossings` (doc/crossings.rst). Every row is met there except skew_ps at six of seven
+crossings, sfdr_db at sf_cold (68.1 dB, the image from 138.2 ps of skew) and boot_forward_mv at the
+four cold crossings.
 
 skew_ps stays open. Three servos that trim the input inverter's threshold from samples of a slowed
 clock were tried and not kept, because the sampling switches of the servo lag a falling and a rising
 slope differently, an offset of about 160 ps at tt. They are recorded in doc/attempts/skew_ps-1 to 3
 and doc/failures.rst.
 
-boot_forward_mv and boot_overstress_mv stay open too. Both are judged from power-up, and both are
-met once the circuit has run for 3 us. While vdd ramps, the phase generator holds all four phases
-near 0.2 V and no device of the bootstrap is above threshold, so the capacitor's plates drift: the
-upper plate lags vdd by about a PMOS threshold (406.8 mV of forward bias on the charge device's
-drain at tt) and at ss_cold the lower plate floats above the input (748.9 mV). In the first cycles
-the outputs start near 1.7 V, and the top plate stands up to 201.3 mV more than vdd above the
-switch's gate and body at ss_cold (231.5 mV on the schematic pass). Three attempts at each are in doc/attempts/boot_forward_mv-1 to 3
-and boot_overstress_mv-1 to 3. Both need a defined state at power-up, which belongs with the
-power-down mode's wake-up.
+boot_forward_mv is out of reach at ss_cold and stays printed as unmet. The bootstrap's charge device
+is now an NMOS with its drain on vdd and its gate pumped, and the phase generator holds both phases
+low through the supply ramp, so the row is met through the ramp at tt, ss_hot and ff_hot and
+boot_overstress_mv is met everywhere. At ss_cold the worst junction is a lower plate over its deep
+n-well at t = 0 of the wake bench, 429.5 mV, while vdd is still 0 V and the inputs already sit at
+0.9 V. Nothing conducts there, and only the simulator's junction conductances set the plate. The
+records and the analysis are in doc/attempts/boot_forward_mv-5 to 7, which the row's out_of_reach
+entry names.
+
+### Model and faults
 
 The behavioural model of both paths is crest_hold/model.py. The model bench fits its parameters at
 each corner from block simulations (the core's DC gain, the loop's feedback factor and time constant,
 each path's gain, offset, static bend, memory and slew rate from the gain deck, each path's sampling
 instant from the phases deck, and each side's tracking lag against its level from the switches
 bench) and compares it with the whole circuit on a 64-point ramp, which it never uses for the fit.
-It also prints the model's SFDR of a full-scale sine at 29/64 of fs, which the table above gives
-beside the transistors'. The spur bench takes each mismatch sample's path gains, offsets, sampling
-instants and tracking lags from two short transistor decks and lets the model compute the spur at
-fs/2 - fin of a sine at 29/64 of fs. `make spectrum` (outside CI) computes SNDR, ENOB and SFDR from the model with each corner's
+`make spectrum` (outside CI) computes SNDR, ENOB and SFDR from the model with each corner's
 parameters (doc/spectrum.rst). The parameters, the agreement and the spectra are in the datasheet,
 doc/datasheet.rst, together with the reasoning behind every size.
 
-Everything still open is listed in `signoff/pending`, which CI prints. Five planted faults prove
-that the rows catch what they guard: a CMFB refresh pair on one phase (caught by switch_phases_mv),
-the gap feedback at minimum length (gap_ns), an input-pair unit strapped to the other half's
-folding node in the layout (LVS), the bootstrap capacitor's lower plate tied to vss, which leaves the
-tracking switch's gate at a fixed level (lag_spread_ps, 2435 ps at tt against 50 ps on a patched
-copy), and the vbnc diode drawn as a plain bias unit (W = 1 um, L = 2 um
-instead of W = 0.42 um, L = 4 um). The last leaves the OTA's sinks with about 50 mV across them, in
-triode, and moves the model's OTA gain from 3215 to about 309 at tt (70.1 to 49.8 dB, core_gain deck
-on a patched copy, extracted core). gain_error_pct catches it at all four corners, from 0.37 % at tt
-to 1.17 % at ss_cold against 0.3 %. model_match_mv does not, because the model is fitted to the same
-circuit and still follows it (0.044 mV at tt).
+Everything still open is listed in `signoff/pending`, which CI prints. Six planted faults prove that
+the rows catch what they guard, each caught in the CI run above:
+
+| Fault | Caught by | Figure |
+|---|---|---|
+| a CMFB refresh pair's output gate on the wrong phase | switch_phases_mv | 637.3 mV at ss_cold |
+| the gap feedback's first inverters at minimum length | gap_ns | 1.89 ns at ff_hot |
+| an input-pair unit strapped to the other half's folding node in the layout | LVS of the core | device and net mismatch |
+| each bootstrap capacitor's lower plate tied to vss | lag_spread_ps | 35,253 ps at ss_cold |
+| the vbnc diode drawn as a plain bias unit, the OTA's sinks in triode | gain_error_pct | 0.62 % at ss_hot |
+| pd at only one of the two feedback NANDs | pd_phase_mv | 2003 mV at ff_hot |
+
+model_match_mv does not catch the vbnc fault, because the model is fitted to the same circuit and
+still follows it.
 
 crest-hold has no synthesizable logic: the phase generator is a transistor-level circuit, as the
 specification asks, so no OpenROAD flow applies.
 
 ![Held output at tt](doc/plots/held_tt.png)
 
-The plot shows sixteen held samples of the full-scale 156.25 kHz sine, 20 cycles after power-up, at
-tt with the drawn core extracted. It is generated by scripts/held_samples.py from the sine bench's
-raw file of the last CI run's extracted pass (`make sim` makes the same plot in build/sim/held_tt.png).
-The largest error there is 0.63 mV. It follows the input's slope and is largest near the zero crossings, as a lag of about
-1.3 ns would be.
+The plot shows sixteen held samples of the full-scale 156.25 kHz sine after four warm-up periods
+from `.ic`, at tt with the drawn core extracted. It is generated by scripts/held_samples.py from the
+sine bench's raw file of the CI run's extracted pass (`make sim` makes the same plot in
+build/sim/held_tt.png). The largest error there is 0.67 mV. It follows the input's slope and is
+largest near the zero crossings, as a lag of about 1.3 ns would be.
 
 ## Ports
 
@@ -201,6 +244,7 @@ The largest error there is 0.63 mV. It follows the input's slope and is largest 
 | clk | input | 1 MHz, path A tracks while it is high |
 | ibias | input | 10 uA into the bias reference |
 | vcmref | input | 0.9 V output common-mode reference |
+| pd | input | high powers the IP down: phases off, bias lines pulled off, outputs parked at vcmref; hold high while vdd ramps |
 
 ## Setting up and running
 
@@ -211,18 +255,21 @@ failed is on the pending list.
 
 On a fresh machine:
 
-``
+```
 make setup sim   # Python packages into build/venv, the drawn core, then the whole sample-and-hold
                  # at tt: prints the held samples and writes build/sim/held_tt.png
 make check       # the test command: pytest, then signoff run on each configuration in signoff/
                  # and the schematic pass of crest_hold.toml
-make crossings   # outside CI: the shortest benches and the nyquist bench at the corner crossings
+make crossings   # outside CI: the shortest benches, the nyquist bench and the power-down and wake
+                 # benches at the corner crossings (doc/crossings.rst)
+make nyquist-mismatch  # outside CI: the nyquist bench with 30 mismatch samples at tt
 make spectrum    # outside CI: SNDR, ENOB and SFDR of the model from the last run (doc/spectrum.rst)
 make datasheet   # the datasheet's table and corner plots from the last runs
-``
+```
 
 CI runs `bash .ci/run`, which installs make and patch if they are missing, checks that the tools are
-on PATH, and runs `make setup` and `make check`. Its time is in doc/ci_time.rst.
+on PATH, and runs `make setup` and `make check`. Its time is in doc/ci_time.rst: the last run took
+23,459 CPU-seconds, over the budget of 10,000 that this stage set, which is still open.
 
 ## Layout of the repository
 
