@@ -80,9 +80,12 @@ benches at four corners.
 Whole-circuit runs now take about twice as long as at stage 4: the nyquist bench took 212 s at tt
 here (37,114 time points, 5.7 ms a point) against 93 to 101 CPU-seconds a corner then. This stage
 added the bootstrap's charge path and pump, the power-down devices and the eight-stage park count
-(160 transistors) to every whole-circuit deck. Which of them costs the most was not measured. The
-count does nothing once it has filled, so a count of fewer devices is the first candidate (a ripple
-divider of three stages counts eight periods with about a third of them). The model bench also runs
+(160 transistors) to every whole-circuit deck. The count is 160 of the whole circuit's 526
+transistors, and it costs a third of each whole-circuit run: ``signoff sim signoff/crest_hold.toml
+nyquist --corner tt`` alone on the machine took 213.5 CPU-seconds on commit ec4d0d8, and 142.7 on a
+scratch copy with the count removed and the park held open (the same figure within 0.3 dB of
+sfdr_db). The count does nothing once it has filled, so a count of fewer devices is the first
+candidate (a ripple divider of three stages counts eight periods with about a third of them). The model bench also runs
 the whole phases deck, with the duty-cycle and power-down runs that it does not use, and the spur
 bench, which no longer runs a switches deck, still runs a loop deck and a whole-circuit sine for
 each sample. The crossings run (``make crossings``, doc/crossings.rst) and ``make nyquist-mismatch``
