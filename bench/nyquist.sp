@@ -14,15 +14,7 @@ vinp inp_src 0 sin(0.9 0.25 906.25k)
 vinn inn_src 0 sin(0.9 -0.25 906.25k)
 
 .ic v(xdut.sump)={vdd-0.32} v(xdut.sumn)={vdd-0.32} v(xdut.vcmfb)=0.75
-* The park count starts filled, as after eight clock periods with pd low, so the output park is
-* open. Masters and slaves are both set, because the slaves are transparent while p2 is high and
-* would copy a master that the operating point left empty.
-.ic v(xdut.xphases.master1)={vdd} v(xdut.xphases.master2)={vdd} v(xdut.xphases.master3)={vdd}
-.ic v(xdut.xphases.master4)={vdd} v(xdut.xphases.master5)={vdd} v(xdut.xphases.master6)={vdd}
-.ic v(xdut.xphases.master7)={vdd} v(xdut.xphases.master8)={vdd}
-.ic v(xdut.xphases.count1)={vdd} v(xdut.xphases.count2)={vdd} v(xdut.xphases.count3)={vdd}
-.ic v(xdut.xphases.count4)={vdd} v(xdut.xphases.count5)={vdd} v(xdut.xphases.count6)={vdd}
-.ic v(xdut.xphases.count7)={vdd} v(xdut.xphases.count8)={vdd}
+.include count_filled.spice
 
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e)
