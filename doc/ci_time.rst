@@ -1,17 +1,18 @@
 CI time
 =======
 
-One ``.ci/run`` on a clean clone of commit d775b02, beside a copy of the shared folder, with an empty
-HOME, took 1 h 12 min 35 s of wall time and 23,459 CPU-seconds (23,342 s user, 117 s system) on the
-8-core machine, timed by ``/usr/bin/time -v``. It ended with exit 0: 279 tests passed,
-signoff/core.toml gave SIGNOFF PASS, the extracted pass of signoff/crest_hold.toml SIGNOFF OPEN and
-its schematic pass (``--only spec``) SIGNOFF PARTIAL, with only skew_ps and boot_forward_mv failing,
-which are on the pending list. For the first 20 minutes or so of it, four single-thread runs of the
-spur deck outside CI shared the machine, which slowed the extracted pass's wall time. ngspice runs at
-one thread, so CPU time is what a slower machine pays in proportion to its cores.
+One ``.ci/run`` on a clean clone of commit c13510f, beside a copy of the shared folder, with an empty
+HOME, took 59 min 47 s of wall time and 21,931 CPU-seconds (21,819 s user, 112 s system) on the
+8-core machine, timed by ``/usr/bin/time -v`` with nothing else running. It ended with exit 0: 279
+tests passed, signoff/core.toml gave SIGNOFF PASS, the extracted pass of signoff/crest_hold.toml
+SIGNOFF OPEN and its schematic pass (``--only spec``) SIGNOFF PARTIAL, with only skew_ps and
+boot_forward_mv failing, which are on the pending list. An earlier run on commit d775b02, before the
+decks' count lines moved into one include, gave the same figure in every row in 23,459
+CPU-seconds, with four runs of the spur deck outside CI sharing the machine for its first part.
+ngspice runs at one thread, so CPU time is what a slower machine pays in proportion to its cores.
 
 This misses the stage's budget of 10,000 CPU-seconds by more than a factor of two. On a two-core
-machine the run would take about 195 minutes, over the 120-minute limit. The stage-4 run took
+machine the run would take about 183 minutes, over the 120-minute limit. The stage-4 run took
 13,012 CPU-seconds.
 
 The wall time of each check, as signoff's own report.json of that run gives it:
@@ -26,15 +27,15 @@ The wall time of each check, as signoff's own report.json of that run gives it:
      - 1.4 (DRC 3.3, LVS 0.7, extraction 0.7)
      - 1
    * - ``signoff run signoff/crest_hold.toml`` (extracted core)
-     - 2,167
-     - 865
+     - 1,409
+     - 849
    * - the same with ``-D pass=schematic``, the core's layout blanked and ``--only spec``
-     - 1,297
+     - 1,305
      - not run
 
 Each bench's share, as the sum over its runs of the time from a run folder's first file to its last
 (a run's wall time; on 8 cores with 8 runs at once this is close to its CPU time), in the schematic
-pass, which nothing else shared:
+pass:
 
 .. list-table::
    :header-rows: 1
@@ -44,38 +45,37 @@ pass, which nothing else shared:
      - Seconds
    * - model (core gain, loop, gain, phases, switches and ramp decks at each corner)
      - 4
-     - 2,360
+     - 2,380
    * - spur (loop deck and an 8.6 us sine for each mismatch sample)
      - 30
-     - 1,862
+     - 1,847
    * - offset
      - 30
-     - 1,255
-   * - phases
-     - 4
-     - 893
+     - 1,166
    * - nyquist
      - 4
-     - 856
+     - 966
+   * - phases
+     - 4
+     - 948
    * - wake
      - 4
-     - 637
+     - 650
    * - startup
      - 4
-     - 520
-   * - sine and gain
+     - 547
+   * - gain and sine
      - 8
-     - 724
+     - 631
    * - settle
      - 4
-     - 291
+     - 237
    * - switches, loop, powerdown, noise and cmloop
      - 52
-     - 391
+     - 387
 
-That is 9,796 s for the schematic pass. The extracted pass gave the same order with 16,732 s, slowed
-by the runs that shared the machine, and its faults rerun the switches, phases, gain and powerdown
-benches at four corners.
+That is 9,766 s for the schematic pass. The extracted pass gave the same order with 10,563 s, and
+its faults rerun the switches, phases, gain and powerdown benches at four corners.
 
 Whole-circuit runs now take about twice as long as at stage 4: the nyquist bench took 212 s at tt
 here (37,114 time points, 5.7 ms a point) against 93 to 101 CPU-seconds a corner then. This stage

@@ -206,8 +206,8 @@ benches follow that sequence: a 100 ns ramp from 0 V with pd high, then pd low a
 When pd falls, the bias restarts from the reference and the phases resume at the next clock edge.
 vbot and vbcm have no pull-downs. They discharge in power-down and must recharge from the replica's
 5 uA while every track phase draws the bottom plates' charge from vbot, which at ss_cold took about
-4 us. The output park therefore stays closed, with the phases running, for eight clock periods after
-pd falls (7.76 periods at tt in the phases bench), so that the CMFB capacitors settle on the
+4 us (a copy of the wake deck with the bias nets saved, extracted core). The output park therefore stays closed, with the phases running, for eight clock periods after
+pd falls (7.75 to 7.76 periods at the four corners, phases bench of the CI run, schematic), so that the CMFB capacitors settle on the
 restored vbcm before the loop takes over. The held samples are ready within 20 clock periods of pd
 falling. At the ends of the phases 20 and 21 cycles after pd falls the output common mode is within
 3.85 mV of vcmref, and from then on the held samples of a full-scale sine are within

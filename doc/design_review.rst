@@ -253,8 +253,8 @@ CI run named in the README's results, unless a single-bench run is named.
      - The spur bench reads each seed's sampling instants from held samples of its own
        whole-circuit sine and no longer runs a 21-level switches deck, the schematic pass runs
        ``--only spec``, and the sine deck starts from ``.ic``.
-     - doc/ci_time.rst, from a timed clean-clone run: not met. The run of commit d775b02 took
-       23,459 CPU-seconds against 10,000. Whole-circuit runs take about twice as long as at stage 4,
+     - doc/ci_time.rst, from a timed clean-clone run: not met. The run of commit c13510f took
+       21,931 CPU-seconds against 10,000. Whole-circuit runs take about twice as long as at stage 4,
        and the model, spur and offset benches are the largest; see that document
    * - 24
      - After power-down, vbot and vbcm take time to return, and a park that lets go with the

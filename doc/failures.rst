@@ -287,3 +287,24 @@ and at sf_cold, fs_cold and ff_hot_rc_high the operating point had left the mast
 count emptied at t = 0, the park held the outputs on vcmref for 8 us, and the nyquist bench read 20.3
 to 22.3 dB of SFDR there (``make crossings``), while the settle bench at ff_hot_1v62 found no step.
 The decks now set the masters as well.
+
+Park released before vbcm was back
+----------------------------------
+
+The first park count held the outputs for four clock periods after pd fell. In the wake run at
+ss_cold vbot came back within about 1 us, but vbcm stayed near 0.04 V until about 3.3 us after pd
+fell, because every track phase draws the bottom plates' charge from vbot while the park holds the
+outputs (a copy of the wake deck with the bias nets saved, extracted core). The park let go with
+vbcm at 0.19 V, the output common mode rose to 1.57 V, and at the next hold end vdd plus 132 mV stood
+across an input switch (boot_overstress_mv). The count has eight stages now, and the row reads
+76.6 mV at ss_cold.
+
+Spur bench against the held samples
+-----------------------------------
+
+The spur bench now fits each mismatch sample's path gains, offsets and whole sampling instants from
+held samples of that sample's own whole circuit. Checked against the nyquist bench with the same 30
+samples at tt, it reads 3.9 to 27.6 dB more image at the first five, because its fits give path B
+about 0.011 % more gain and about 9 ps more lag than path A at every sample, which the held samples
+near fs/2 do not show. Its cause was not found, and the bench stands as it is, with the spur row met
+by a wide margin (datasheet, Behavioural model).

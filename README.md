@@ -36,9 +36,9 @@ takes the CMFB gate, so that mismatch meets the gm of all the sinks.
 ## Results
 
 The tables below come from the two runs of the same configuration that `make check` makes, in one
-`.ci/run` on a clean clone of commit d775b02 (doc/ci_time.rst). Only documents, one comment in
-spice/phases.spice, the datasheet's generated files and the plots changed after it, no device, bench
-or script:
+`.ci/run` on a clean clone of commit c13510f (doc/ci_time.rst). Only documents changed after it, no
+circuit, bench or script. The datasheet's generated files and the plots come from an earlier run on
+d775b02, which gave the same figure in every row:
 
 - extracted: `signoff run signoff/crest_hold.toml`, with the drawn core extracted (capacitance
   only) and the other blocks as schematics with estimated wire loads;
@@ -126,10 +126,11 @@ moved it was not run down.
 
 pd high holds every phase low, pulls the bias lines off and parks the outputs at vcmref. With the
 clock running and the 10 uA reference off, the IP draws 0.087 uA at tt and at most 3.28 uA
-at ff_hot, almost all of it in the phase generator, whose clock input pd does not cut. The system
+at ff_hot (powerdown bench, both passes), almost all of it in the phase generator, whose clock input pd does not cut. The system
 must hold pd high while vdd ramps. When pd falls, the phases resume at once, but the output park
 stays closed for eight clock periods, until vbot and vbcm are back and the CMFB capacitors have
-settled on them, which took about 4 us at ss_cold. The wake bench starts at power-up with pd high
+settled on them, which took about 4 us at ss_cold (a copy of the wake deck with the bias nets
+saved, extracted core). The wake bench starts at power-up with pd high
 for 3 us after the ramp and reads the output common mode 20 and 21 cycles after pd falls (at most
 3.85 mV from vcmref) and the held samples of a full-scale sine from then on (at most
 1.05 mV of error). The datasheet gives the sequence in full.
@@ -151,7 +152,7 @@ corners. Until this stage a third harmonic of -77.1 dBc at ff_hot grew steeply w
 was in no term of the model. Copies of the nyquist deck located it in the PMOS switches that join a
 summing node to vbot: at the start of a hold after a large step the summing node is kicked up to
 vdd, and at minimum length those switches leaked charge off the holding Cs in deep subthreshold.
-At L = 0.25 um it is -102.3 dBc at ff_hot (design failures).
+At L = 0.25 um it is -102.3 dBc at ff_hot (nyquist bench, extracted pass; design failures).
 
 With mismatch the SFDR at tt is lower. `make nyquist-mismatch` (30 samples at tt, extracted core,
 outside CI) read 62.2 to 88.3 dB, under 70 dB in 9 samples, set in 24 of them by the tone at fs/2
@@ -269,7 +270,7 @@ make datasheet   # the datasheet's table and corner plots from the last runs
 
 CI runs `bash .ci/run`, which installs make and patch if they are missing, checks that the tools are
 on PATH, and runs `make setup` and `make check`. Its time is in doc/ci_time.rst: the last run took
-23,459 CPU-seconds, over the budget of 10,000 that this stage set, which is still open.
+21,931 CPU-seconds, over the budget of 10,000 that this stage set, which is still open.
 
 ## Layout of the repository
 
