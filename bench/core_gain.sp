@@ -6,7 +6,7 @@ crest-hold core: differential DC gain with the SC-CMFB frozen in hold
 vsup vdd 0 {vdd}
 iref vdd ibias 10u
 vcmref vcmref 0 0.9
-xbias ibias vbn vbnc vbp vbpc vbcm vbot 0 vdd vdd 0 bias
+xbias ibias vbn vbnc vbp vbpc vbcm vbot 0 vdd ready vdd 0 bias
 
 * phases held static, clk high: p1 on, p2 off
 vp1 p1 0 {vdd}

@@ -12,15 +12,11 @@ rinp inp_src inp 200
 vinn inn_src 0 0.9
 rinn inn_src inn 200
 
-xbias ibias vbn vbnc vbp vbpc vbcm vbot pd pdb vdd 0 bias
-xphases clk pd pdb p1 p1b p2 p2b p1e p1eb p2e p2eb park_count parkb_count vdd 0 phases
+xbias ibias vbn vbnc vbp vbpc vbcm vbot pd pdb ready vdd 0 bias
+xphases clk pd pdb ready p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd 0 phases
 xcore sump sumn outp outn vcmfb vcmg vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b park parkb vdd 0 core
-
-* The output park is open, as it is once the park count has filled after pd falls. With the clock
-* stopped the count has no DC state of its own: at ff_hot the operating point left its last latch at
-* 0.9 V, the park closed and the loop gain at 0.02.
-vpark park 0 0
-vparkb parkb 0 {vdd}
+* The output park is open: with pd low the release delay's sink holds its capacitor at vss at the
+* operating point, as it stands once the delay has run out after pd falls.
 xsa inp inn outf outnf sump sumn vbot p1 p1b p1e p1eb p2 p2b p2eb vdd 0 sampler
 xsb inp inn outf outnf sump sumn vbot p2 p2b p2e p2eb p1 p1b p1eb vdd 0 sampler
 xloadp outf 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

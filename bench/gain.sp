@@ -26,7 +26,6 @@ vinn inn_src 0 pwl(0 0.9 4.25u 0.9 4.251u 0.79286 4.75u 0.79286 4.751u 1.07857 5
 + 11.751u 0.93571)
 
 .ic v(xdut.sump)={vdd-0.32} v(xdut.sumn)={vdd-0.32} v(xdut.vcmfb)=0.75
-.include count_filled.spice
 
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) i(vsup)

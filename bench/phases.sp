@@ -5,9 +5,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vclock clock 0 pulse(0 {vdd} 249.5n 1n 1n 499n 1u)
 rclock clock clk 100
-vpd pd 0 pwl(0 0)
+vpd pd 0 0
+* the bias network's release delay has run out, so the park is open
+vready ready 0 {vdd}
 
-xphases clk pd pdb p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd vss phases
+xphases clk pd pdb ready p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd vss phases
 
 * Loads as at the top level: the gates of both samplers' and the CMFB's switches on each line,
 * plus wiring. p1 and p2 carry about 75 um of lvt NMOS gate (the hold switches to the outputs and
@@ -53,21 +55,12 @@ xp2e_wire p2e vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 xp1eb_wire p1eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 xp2eb_wire p2eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 
-* The park count starts filled, as after eight clock periods with pd low. Masters and slaves are
-* both set, because a slave copies its master while p2 is high.
-.ic v(xphases.master1)={vdd} v(xphases.master2)={vdd} v(xphases.master3)={vdd} v(xphases.master4)={vdd}
-.ic v(xphases.master5)={vdd} v(xphases.master6)={vdd} v(xphases.master7)={vdd} v(xphases.master8)={vdd}
-.ic v(xphases.count1)={vdd} v(xphases.count2)={vdd} v(xphases.count3)={vdd} v(xphases.count4)={vdd}
-.ic v(xphases.count5)={vdd} v(xphases.count6)={vdd} v(xphases.count7)={vdd} v(xphases.count8)={vdd}
-
 .control
 save v(vdd) i(vdd) v(park) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
 * A 50 ps step limit is enough, because error control already shortens the step on
 * every edge. Against a 10 ps limit no figure moved by more than 5 ps (skew by 1.3 ps),
 * at a fifth of the run time.
-* The park count starts filled (.ic above), as it stands in normal operation, because its switching
-* while it fills moved skew_ps by 0.8 ps at tt. The generator is periodic from its second clock edge,
-* so figures are read from 2 us on.
+* The generator is periodic from its second clock edge, so figures are read from 2 us on.
 tran 10p 4u 0 50p
 let level = 0.5 * v(vdd)[0]
 let begin = 2u
@@ -227,70 +220,39 @@ else
   echo "power_uw = $&power_uw"
 end
 
-* power-down and the park's release
-* pd is high for 3 us with the clock running, then low. While it is high every phase must stay
-* low (pd_phase_mv, the highest of p1, p2, p1e and p2e over the last 2 us of it), and the
-* generator's current over its last microsecond is pd_supply_ua. park_periods is the time from
-* pd falling to park falling, in clock periods.
-let supply_v = v(vdd)[0]
-set high = $&supply_v
-alter @vpd[pwl] = [ 0 $high 3u $high 3.001u 0 ]
-tran 10p 12.5u 0 500p
-let level = 0.5 * v(vdd)[0]
-meas tran p1_peak max v(p1) from=1u to=3u
-meas tran p2_peak max v(p2) from=1u to=3u
-meas tran p1e_peak max v(p1e) from=1u to=3u
-meas tran p2e_peak max v(p2e) from=1u to=3u
-let peaks = vector(4)
-let peaks[0] = p1_peak
-let peaks[1] = p2_peak
-let peaks[2] = p1e_peak
-let peaks[3] = p2e_peak
-let pd_phase_mv = vecmax(peaks) * 1e3
-echo "pd_phase_mv = $&pd_phase_mv"
-let supply_current = -i(vdd)
-let pd_supply = -1
-meas tran pd_supply avg supply_current from=2u to=3u
-let pd_supply_ua = pd_supply * 1e6
-echo "pd_supply_ua = $&pd_supply_ua"
-let release = -1
-meas tran release when v(park)=$&level fall=1 td=3u
-if release < 0
-  echo "error: park never fell after pd"
-else
-  let park_periods = (release - 3u) / 1u
-  echo "park_periods = $&park_periods"
-end
-alter @vpd[pwl] = [ 0 0 ]
-
 * clock duty-cycle cases
 * Each path samples on its own clock edge, so the clock's high time less T/2 goes straight into the
 * interval between the two sampling instants. 498 ns and 500 ns of pulse width give 49.9 % and 50.1 %.
 * Every tran starts a plot of its own, so the levels are set again in each. The generator is periodic
-* from its second clock edge, so a short run will do, with the count filled from the start. A 200 ps step limit
-* moved them by 1.5 ps against 50 ps, at half the run time.
-set duty_skews = ( )
-foreach width 498n 500n
-  alter @vclock[pulse] = [ 0 $high 249.5n 1n 1n $width 1u ]
-  tran 10p 1.9u 0 200p
-  let level = 0.5 * v(vdd)[0]
-  let begin = 1.2u
-  let interval = -1
-  meas tran interval trig v(p2e) val=$&level td=$&begin fall=1 targ v(p1e) val=$&level td=$&begin fall=1
-  if interval < 0
-    echo "error: no sampling interval at a pulse width of $width"
-  else
-    let skew = (interval - 500n) * 1e12
-    set duty_skews = ( $duty_skews $&skew )
+* from its second clock edge, so a short run will do. A 200 ps step limit moved them by 1.5 ps against
+* 50 ps, at half the run time. The model bench reads only the first transient, and turns these off.
+let duty_cases = 1
+if duty_cases = 1
+  let supply_v = v(vdd)[0]
+  set high = $&supply_v
+  set duty_skews = ( )
+  foreach width 498n 500n
+    alter @vclock[pulse] = [ 0 $high 249.5n 1n 1n $width 1u ]
+    tran 10p 1.9u 0 200p
+    let level = 0.5 * v(vdd)[0]
+    let begin = 1.2u
+    let interval = -1
+    meas tran interval trig v(p2e) val=$&level td=$&begin fall=1 targ v(p1e) val=$&level td=$&begin fall=1
+    if interval < 0
+      echo "error: no sampling interval at a pulse width of $width"
+    else
+      let skew = (interval - 500n) * 1e12
+      set duty_skews = ( $duty_skews $&skew )
+    end
   end
-end
-if $#duty_skews = 2
-  let skew_duty_low_ps = $duty_skews[1]
-  let skew_duty_high_ps = $duty_skews[2]
-  let skew_per_duty_ps = (skew_duty_high_ps - skew_duty_low_ps) / 2
-  echo "skew_duty_low_ps = $&skew_duty_low_ps"
-  echo "skew_duty_high_ps = $&skew_duty_high_ps"
-  echo "skew_per_duty_ps = $&skew_per_duty_ps"
+  if $#duty_skews = 2
+    let skew_duty_low_ps = $duty_skews[1]
+    let skew_duty_high_ps = $duty_skews[2]
+    let skew_per_duty_ps = (skew_duty_high_ps - skew_duty_low_ps) / 2
+    echo "skew_duty_low_ps = $&skew_duty_low_ps"
+    echo "skew_duty_high_ps = $&skew_duty_high_ps"
+    echo "skew_per_duty_ps = $&skew_per_duty_ps"
+  end
 end
 .endc
 

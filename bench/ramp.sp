@@ -17,7 +17,6 @@ vinp inp_src 0 pwl(0 0.65 4.2505u 0.65 36.2505u 1.15)
 vinn inn_src 0 pwl(0 1.15 4.2505u 1.15 36.2505u 0.65)
 
 .ic v(xdut.sump)={vdd-0.32} v(xdut.sumn)={vdd-0.32} v(xdut.vcmfb)=0.75
-.include count_filled.spice
 
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(clk_src) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e)

@@ -20,7 +20,6 @@ vinn inn_src 0 pwl(0 0.65 0.25u 0.65 0.251u 1.15 0.75u 1.15 0.751u 0.65 1.25u 0.
 + 6.751u 1.15 7.25u 1.15 7.251u 0.65 7.75u 0.65 7.751u 1.15 8.25u 1.15 8.251u 0.65)
 
 .ic v(xdut.sump)={vdd-0.32} v(xdut.sumn)={vdd-0.32} v(xdut.vcmfb)=0.75
-.include count_filled.spice
 
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) v(xdut.sump) v(xdut.sumn) i(vsup)

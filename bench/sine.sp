@@ -13,7 +13,6 @@ vinp inp_src 0 sin(0.9 0.25 156.25k)
 vinn inn_src 0 sin(0.9 -0.25 156.25k)
 
 .ic v(xdut.sump)={vdd-0.32} v(xdut.sumn)={vdd-0.32} v(xdut.vcmfb)=0.75
-.include count_filled.spice
 
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) i(vsup)

@@ -16,7 +16,7 @@ vinn inn_src 0 sin(0.9 -0.25 156.25k)
 .control
 save v(outp) v(outn) v(inp_src) v(inn_src) v(vcmref_src) v(vdd) v(pd) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e) i(vsup)
 * every terminal of the bootstraps and the switch NMOS, for their overstress and forward bias
-save v(inp) v(inn) v(xdut.p1b) v(xdut.p2b)
+save v(inp) v(inn) v(xdut.p1b) v(xdut.p2b) v(xdut.park)
 save v(xdut.xsa.top_p) v(xdut.xsa.boot_gate_p) v(xdut.xsa.boot_lower_p) v(xdut.xsa.boot_upper_p)
 save v(xdut.xsa.boot_pump_gate_p) v(xdut.xsa.boot_tub_p) v(xdut.xsa.boot_pump_p) v(xdut.xsa.boot_enable_p)
 save v(xdut.xsa.boot_clear_p) v(xdut.xsa.boot_mid_p) v(xdut.xsa.top_n) v(xdut.xsa.boot_gate_n)
@@ -28,6 +28,16 @@ save v(xdut.xsb.boot_clear_p) v(xdut.xsb.boot_mid_p) v(xdut.xsb.top_n) v(xdut.xs
 save v(xdut.xsb.boot_lower_n) v(xdut.xsb.boot_upper_n) v(xdut.xsb.boot_pump_gate_n) v(xdut.xsb.boot_tub_n)
 save v(xdut.xsb.boot_pump_n) v(xdut.xsb.boot_enable_n) v(xdut.xsb.boot_clear_n) v(xdut.xsb.boot_mid_n)
 tran 1n 31.6u 0 2n
+* the park's release, from pd falling to park falling, for the datasheet
+let level = 0.5 * v(vdd)[length(v(vdd)) - 1]
+let release = -1
+meas tran release when v(xdut.park)=$&level fall=1 td=3.101u
+if release < 0
+  echo "error: the park never opened after pd fell"
+else
+  let park_release_us = (release - 3.101u) * 1e6
+  echo "park_release_us = $&park_release_us"
+end
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
 let p1e = v(xdut.p1e)

@@ -493,10 +493,16 @@ def run_gain(environment):
     return level_figures(record, GAIN_AFTER, GAIN_SAMPLES)
 
 
+DUTY_CASES = "let duty_cases = 1\n"
+
+
 def run_phases(environment):
-    # The deck's duty-cycle cases run after its main transient, which is plot tran1.
+    # Only the deck's main transient gives the sampling delays, so its duty-cycle cases are turned off.
     text = deck(BENCH / "phases.sp", environment, first=["save v(clock)"],
-                last=["setplot tran1", "write model_phases.raw v(clock) v(p1e) v(p2e) v(vdd)"])
+                last=["write model_phases.raw v(clock) v(p1e) v(p2e) v(vdd)"])
+    if text.count(DUTY_CASES) != 1:
+        raise BenchError(f"phases.sp sets its duty-cycle cases {text.count(DUTY_CASES)} times, not once")
+    text = text.replace(DUTY_CASES, "let duty_cases = 0\n")
     simulate("phases", text, environment)
     plot = transient(environment.folder, "model_phases", 4e-6)
     level = 0.5 * float(np.mean(plot["vdd"]))

@@ -14,10 +14,12 @@ from .model_bench import (
 from .post import FULL_SCALE, PATHS, PERIOD, Record, of_path, require
 from .spectrum import spur_dbc
 
-AFTER = 4e-6
-STOP = 8.6e-6
-HELD = 4
-TONE_HZ = 750e3
+AFTER = 3e-6
+STOP = 11.2e-6
+HELD = 8
+# the nyquist bench's tone, 29/64 of fs, because the image at fs/2 - fin is set by each path's gain
+# and instant at fin itself
+TONE_HZ = 906.25e3
 
 # 29/64 of fs, full scale, in a record of 16 times 64 samples
 CYCLES = 29
@@ -30,10 +32,17 @@ EDGES = {"a": "fall", "b": "rise"}
 
 
 def sine_fit(times, values, frequency):
-    """Amplitude, phase and mean of values = R sin(w t + phase) + c at times."""
+    """Amplitude, phase and mean of values = R sin(w t + phase) + c at times, fitted beside a third harmonic.
+
+    A path's third harmonic is about -90 dBc at tt. Fitted without it, four samples a path of the nyquist
+    bench's record at tt gave a difference of the paths' gains from -2.8e-5 to 1.1e-4 and of their
+    instants from -12 to 2 ps, depending on where the samples fell, against 1.4e-6 and -5.1 ps from all
+    32 samples a path.
+    """
     w = 2 * math.pi * frequency
     times = np.asarray(times, dtype=float)
-    sine, cosine, mean = linear_fit([np.sin(w * times), np.cos(w * times)], values)
+    sine, cosine, _, _, mean = linear_fit(
+        [np.sin(w * times), np.cos(w * times), np.sin(3 * w * times), np.cos(3 * w * times)], values)
     return math.hypot(sine, cosine), math.atan2(cosine, sine), mean
 
 

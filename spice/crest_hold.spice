@@ -5,8 +5,8 @@
 .include sampler.spice
 
 .subckt crest_hold vdd vss inp inn outp outn clk ibias vcmref pd
-xbias ibias vbn vbnc vbp vbpc vbcm vbot pd pdb vdd vss bias
-xphases clk pd pdb p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd vss phases
+xbias ibias vbn vbnc vbp vbpc vbcm vbot pd pdb ready vdd vss bias
+xphases clk pd pdb ready p1 p1b p2 p2b p1e p1eb p2e p2eb park parkb vdd vss phases
 xcore sump sumn outp outn vcmfb vcmfb vcmref vbn vbnc vbp vbpc vbcm p1 p1b p2 p2b park parkb vdd vss core
 
 * path A tracks in p1 and holds in p2, path B the other way round

@@ -32,9 +32,9 @@ def clock(t, fall=CLOCK_FALL, rise=CLOCK_RISE):
     return np.interp(t, *zip(*corners))
 
 
-def spur_record(tmp_path, frequency=TONE_HZ, **changes):
-    columns, holds = bench(9, lambda t: 0.5 * np.sin(2 * np.pi * frequency * t), gain=GAIN, offset=OFFSET,
-                           tau={"a": 20e-9, "b": 20e-9})
+def spur_record(tmp_path, frequency=TONE_HZ, bend=0.0, **changes):
+    columns, holds = bench(11, lambda t: 0.5 * np.sin(2 * np.pi * frequency * t), gain=GAIN, offset=OFFSET,
+                           tau={"a": 20e-9, "b": 20e-9}, bend=bend)
     columns["clk_src"] = clock(columns["time"], **changes)
     write_raw(tmp_path / "spur.raw", columns)
     return Record(read(tmp_path / "spur.raw")), holds
@@ -45,6 +45,18 @@ def test_each_path_gain_offset_and_whole_instant(tmp_path):
     figures = path_figures(record, after=1e-6)
     for path in ("a", "b"):
         assert figures[f"slope_{path}"] == pytest.approx(GAIN[path], rel=1e-6)
+        assert figures[f"offset_{path}"] == pytest.approx(OFFSET[path], abs=1e-8)
+        assert figures[f"delay_{path}"] == pytest.approx(DELAY[path], abs=1e-13)
+
+
+def test_a_third_harmonic_leaves_the_gain_at_fin_and_the_instant(tmp_path):
+    # A cubic bend b puts 3/4 b A^2 into the fundamental's gain and b A^3 / 4 into the third harmonic,
+    # here -58 dBc, far above the circuit's, so a fit that took it for the fundamental would show.
+    bend = 0.02
+    record, _ = spur_record(tmp_path, bend=bend)
+    figures = path_figures(record, after=1e-6)
+    for path in ("a", "b"):
+        assert figures[f"slope_{path}"] == pytest.approx(GAIN[path] + 0.75 * bend * 0.5 ** 2, rel=1e-6)
         assert figures[f"offset_{path}"] == pytest.approx(OFFSET[path], abs=1e-8)
         assert figures[f"delay_{path}"] == pytest.approx(DELAY[path], abs=1e-13)
 
@@ -66,11 +78,11 @@ def test_swapped_edges_fail(tmp_path):
 def test_too_few_held_samples_fail(tmp_path):
     record, _ = spur_record(tmp_path)
     with pytest.raises(MeasureError, match="held samples of path"):
-        path_figures(record, after=5.5e-6)
+        path_figures(record, after=3.5e-6)
 
 
 def test_missing_clock_or_truncated_file_fails(tmp_path):
-    columns, _ = bench(9, lambda t: 0.5 * np.sin(2 * np.pi * TONE_HZ * t))
+    columns, _ = bench(11, lambda t: 0.5 * np.sin(2 * np.pi * TONE_HZ * t))
     write_raw(tmp_path / "spur.raw", columns)
     with pytest.raises((MeasureError, RawFileError), match="clk_src"):
         path_figures(Record(read(tmp_path / "spur.raw")), after=1e-6)
