@@ -60,11 +60,11 @@ save v(vdd) i(vdd) v(park) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2e
 * A 50 ps step limit is enough, because error control already shortens the step on
 * every edge. Against a 10 ps limit no figure moved by more than 5 ps (skew by 1.3 ps),
 * at a fifth of the run time.
-* The generator is periodic from its second clock edge, so figures are read from 2 us on.
-tran 10p 4u 0 50p
+* The generator is periodic from its second clock edge, so figures are read from 1 us on.
+tran 10p 3u 0 50p
 let level = 0.5 * v(vdd)[0]
-let begin = 2u
-let finish = 4u
+let begin = 1u
+let finish = 3u
 let period = 1u
 
 * Every timing figure is a trig-targ difference, because meas keeps absolute

@@ -1,5 +1,10 @@
 * Bench sources and loads shared by the transient decks
 
+* KLU solves the whole circuit about a fifth faster than the default solver: the nyquist deck at tt
+* took 129 CPU-seconds against 164 (run side by side), with sfdr_db at 90.68 against 90.52 dB and the
+* image at -96.55 against -96.78 dBc. The noise deck, whose .noise KLU breaks, does not include this.
+.options klu
+
 * Vcmref and clock behind their source resistances
 vcmref vcmref_src 0 0.9
 rcmref vcmref_src vcmref 200

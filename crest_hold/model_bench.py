@@ -33,7 +33,7 @@ FAILURE = re.compile(r"^\s*error\b|timestep too small|aborted|fatal", re.IGNOREC
 
 GAIN_AFTER = 4.4e-6
 GAIN_SAMPLES = 8
-PHASES_AFTER = 2e-6
+PHASES_AFTER = 1e-6
 RAMP_AFTER = 4.4e-6
 RAMP_SAMPLES = 64
 
@@ -504,7 +504,7 @@ def run_phases(environment):
         raise BenchError(f"phases.sp sets its duty-cycle cases {text.count(DUTY_CASES)} times, not once")
     text = text.replace(DUTY_CASES, "let duty_cases = 0\n")
     simulate("phases", text, environment)
-    plot = transient(environment.folder, "model_phases", 4e-6)
+    plot = transient(environment.folder, "model_phases", 3e-6)
     level = 0.5 * float(np.mean(plot["vdd"]))
     return sampling_delays(plot.scale, plot["clock"], plot["p1e"], plot["p2e"], level, PHASES_AFTER)
 

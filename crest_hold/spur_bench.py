@@ -15,8 +15,8 @@ from .post import FULL_SCALE, PATHS, PERIOD, Record, of_path, require
 from .spectrum import spur_dbc
 
 AFTER = 3e-6
-STOP = 11.2e-6
-HELD = 8
+STOP = 9.2e-6
+HELD = 6
 # the nyquist bench's tone, 29/64 of fs, because the image at fs/2 - fin is set by each path's gain
 # and instant at fin itself
 TONE_HZ = 906.25e3

@@ -78,7 +78,7 @@ def test_swapped_edges_fail(tmp_path):
 def test_too_few_held_samples_fail(tmp_path):
     record, _ = spur_record(tmp_path)
     with pytest.raises(MeasureError, match="held samples of path"):
-        path_figures(record, after=3.5e-6)
+        path_figures(record, after=5.5e-6)
 
 
 def test_missing_clock_or_truncated_file_fails(tmp_path):
