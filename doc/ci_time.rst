@@ -1,21 +1,20 @@
 CI time
 =======
 
-One ``.ci/run`` on a clean clone of commit c13510f, beside a copy of the shared folder, with an empty
-HOME, took 59 min 47 s of wall time and 21,931 CPU-seconds (21,819 s user, 112 s system) on the
-8-core machine, timed by ``/usr/bin/time -v`` with nothing else running. It ended with exit 0: 279
+One ``.ci/run`` on a clean clone of commit 54a7cb0, beside a copy of the shared folder, with an empty
+HOME, took 22 min 21 s of wall time and 9,536 CPU-seconds (9,466 s user, 70 s system) on the
+8-core machine, timed by ``/usr/bin/time -v`` with nothing else running. It ended with exit 0: 280
 tests passed, signoff/core.toml gave SIGNOFF PASS, the extracted pass of signoff/crest_hold.toml
 SIGNOFF OPEN and its schematic pass (``--only spec``) SIGNOFF PARTIAL, with only skew_ps and
-boot_forward_mv failing, which are on the pending list. An earlier run on commit d775b02, before the
-decks' count lines moved into one include, gave the same figure in every row in 23,459
-CPU-seconds, with four runs of the spur deck outside CI sharing the machine for its first part.
-ngspice runs at one thread, so CPU time is what a slower machine pays in proportion to its cores.
+boot_forward_mv failing, which are on the pending list. ngspice runs at one thread, so CPU time is
+what a slower machine pays in proportion to its cores: about 80 minutes on two cores, within the
+120-minute limit.
 
-This misses the stage's budget of 10,000 CPU-seconds by more than a factor of two. On a two-core
-machine the run would take about 183 minutes, over the 120-minute limit. The stage-4 run took
-13,012 CPU-seconds.
+That meets the stage's budget of 10,000 CPU-seconds, with 4.6 % to spare. The run before it, on
+commit b9649f3 (the park count replaced and the full-scale replica, without the solver change and the
+two trims below), took 11,893 CPU-seconds, and the stage-5 run on commit c13510f 21,931.
 
-The wall time of each check, as signoff's own report.json of that run gives it:
+The wall time of each check, as signoff's own report.json of the run gives it:
 
 .. list-table::
    :header-rows: 1
@@ -24,69 +23,108 @@ The wall time of each check, as signoff's own report.json of that run gives it:
      - Rows, wall s
      - Faults, wall s
    * - ``signoff run signoff/core.toml``
-     - 1.4 (DRC 3.3, LVS 0.7, extraction 0.7)
-     - 1
+     - 2 (DRC 3, LVS 1, extraction 1)
+     - 2
    * - ``signoff run signoff/crest_hold.toml`` (extracted core)
-     - 1,409
-     - 849
+     - 607
+     - 197
    * - the same with ``-D pass=schematic``, the core's layout blanked and ``--only spec``
-     - 1,305
+     - 512
      - not run
 
 Each bench's share, as the sum over its runs of the time from a run folder's first file to its last
-(a run's wall time; on 8 cores with 8 runs at once this is close to its CPU time), in the schematic
-pass:
+(a run's wall time; on 8 cores with 8 runs at once this is close to its CPU time):
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - Seconds
+     - Runs a pass
+     - Extracted pass, s
+     - Schematic pass, s
+   * - spur (loop deck and a 9.2 us sine for each mismatch sample)
+     - 30
+     - 1,068
+     - 880
    * - model (core gain, loop, gain, phases, switches and ramp decks at each corner)
      - 4
-     - 2,380
-   * - spur (loop deck and an 8.6 us sine for each mismatch sample)
-     - 30
-     - 1,847
-   * - offset
-     - 30
-     - 1,166
+     - 974
+     - 871
    * - nyquist
      - 4
-     - 966
-   * - phases
-     - 4
-     - 948
+     - 515
+     - 409
+   * - offset
+     - 30
+     - 461
+     - 387
    * - wake
      - 4
-     - 650
+     - 421
+     - 331
    * - startup
      - 4
-     - 547
-   * - gain and sine
-     - 8
-     - 631
+     - 294
+     - 246
+   * - phases
+     - 4
+     - 203
+     - 194
+   * - switches
+     - 4
+     - 181
+     - 171
+   * - gain
+     - 4
+     - 177
+     - 147
+   * - sine
+     - 4
+     - 162
+     - 141
    * - settle
      - 4
-     - 237
-   * - switches, loop, powerdown, noise and cmloop
-     - 52
-     - 387
+     - 133
+     - 109
+   * - loop, noise, powerdown and cmloop
+     - 48
+     - 169
+     - 120
+   * - all benches
+     -
+     - 4,758
+     - 4,007
 
-That is 9,766 s for the schematic pass. The extracted pass gave the same order with 10,563 s, and
-its faults rerun the switches, phases, gain and powerdown benches at four corners.
+The five planted faults of the extracted pass rerun the switches bench twice and the phases, gain
+and powerdown benches once, at four corners each, 1,322 s more by the same count. These spans add
+up to 10,087 s against the 9,536 CPU-seconds measured, because a run folder's span also holds the
+time its run waited for the machine. The extracted core's wiring capacitance makes the extracted
+pass about a fifth slower than the schematic pass.
 
-Whole-circuit runs now take about twice as long as at stage 4: the nyquist bench took 212 s at tt
-here (37,114 time points, 5.7 ms a point) against 93 to 101 CPU-seconds a corner then. This stage
-added the bootstrap's charge path and pump, the power-down devices and the eight-stage park count
-(160 transistors) to every whole-circuit deck. The count is 160 of the whole circuit's 526
-transistors, and it costs a third of each whole-circuit run: ``signoff sim signoff/crest_hold.toml
-nyquist --corner tt`` alone on the machine took 213.5 CPU-seconds on commit ec4d0d8, and 142.7 on a
-scratch copy with the count removed and the park held open (the same figure within 0.3 dB of
-sfdr_db). The count does nothing once it has filled, so a count of fewer devices is the first
-candidate (a ripple divider of three stages counts eight periods with about a third of them). The model bench also runs
-the whole phases deck, with the duty-cycle and power-down runs that it does not use, and the spur
-bench, which no longer runs a switches deck, still runs a loop deck and a whole-circuit sine for
-each sample. The crossings run (``make crossings``, doc/crossings.rst) and ``make nyquist-mismatch``
-are not part of CI.
+What brought the run from 21,931 to 9,536 CPU-seconds, in the order it was done:
+
+- The park count, eight master-slave stages and 160 of the circuit's 526 transistors, went. A
+  delay in the bias network, seven devices, releases the output park instead (datasheet, Bias).
+  Every whole-circuit run lost about a third of its time: ``signoff sim signoff/crest_hold.toml
+  nyquist --corner tt`` took 213.5 CPU-seconds with the count and 136 without it, with the same
+  sfdr_db.
+- The phases deck lost its power-down run, which the powerdown bench covers on the whole circuit,
+  and the model bench turns off the deck's duty-cycle cases, which it does not read. The phases
+  deck reads its figures from 1 us to 3 us instead of 2 us to 4 us, with the same figures at tt
+  (50 CPU-seconds against 62).
+- The offset deck warms up for two periods instead of four (4.2 us against 6.2 us). Each path's mean
+  of its two holds from 2 us on lies within 8 uV of its mean from 4 us on, and the path offset within
+  4.2 uV, over the 30 samples at tt of the run on commit c13510f.
+- The whole-circuit decks use the KLU solver (bench/stimulus.spice). Run side by side on one
+  nyquist deck at tt, it took 117 CPU-seconds against 147 for the default solver, with sfdr_db
+  90.68 against 90.52 dB; in CI the whole-circuit benches ran 12 to 16 % faster by the table above
+  against the run on b9649f3. The noise deck, whose ``.noise`` KLU breaks, keeps the default solver.
+- The spur bench's sine became the nyquist bench's tone with six held samples a path after three
+  warm-up periods (9.2 us), where it had been a 750 kHz tone with four samples a path after four
+  (8.6 us); the change was made to mend its figure (design failures, Spur bench against the held
+  samples), and the sample count was chosen for time.
+
+A step limit of 5 ns in place of 2 ns in the nyquist deck saved 18 % at tt and moved its second
+harmonic from -126.8 to -120.1 dBc and its image from -96.8 to -95.9 dBc; it was not adopted.
+The crossings run (``make crossings``, doc/crossings.rst) and ``make nyquist-mismatch`` are not part
+of CI.

@@ -7,7 +7,7 @@ converts at 2 MS/s. Two sampling paths share one fully differential folded-casco
 tracks the input, path B's capacitors are flipped around the OTA and hold its last sample, and on the
 next half period the roles swap. The output common mode is held at vcmref by a switched-capacitor
 CMFB with one pair of refresh capacitors per path, so the OTA sees the same load in both phases. The
-whole circuit draws 75.4 uW at 1.8 V and 27 C (extracted pass of the last CI run), and under 0.1 uA
+whole circuit draws 84.0 uW at 1.8 V and 27 C (extracted pass of the last CI run), and under 0.1 uA
 at tt with pd high.
 
 ::
@@ -18,10 +18,10 @@ at tt with pd high.
                 | sampler B (tracks in p2, holds in p1) -->  ota: NMOS-input folded cascode |   (1 pF a side)
                 |   top plates <---------------------------  cmfb: C2 sense, C1A and C1B    |
      vcmref  -->|                                              refresh, vcmfb = vcmg        |
-     ibias   -->| bias: vbn vbnc vbp vbpc, replica vbcm and vbot; pulled off by pdb -----> |
+     ibias   -->| bias: vbn vbnc vbp vbpc, replica vbcm and vbot, ready; off on pd ------> |
      clk     -->| phases: p1 p1e p2 p2e and complements -> samplers, cmfb                  |
      pd      -->|   pd holds every phase off and buffers pdb; park and parkb close the     |
-                |   output park (outp, outn to vcmref) until eight periods after pd falls  |
+                |   output park (outp, outn to vcmref) until the bias's delay releases it  |
                 +--------------------------------------------------------------------------+
 
 Pins
@@ -38,7 +38,7 @@ Pins
    * - vdd
      - supply
      - 1.62 to 1.98 V
-     - 75.4 uW at 1.8 V and 27 C, the 10 uA into ibias included (extracted pass)
+     - 84.0 uW at 1.8 V and 27 C, the 10 uA into ibias included (extracted pass)
    * - vss
      - supply
      - 0 V
@@ -59,7 +59,7 @@ Pins
        while clk is high.
    * - ibias
      - input
-     - the gate of four diode-connected NMOS units (W = 1 um, L = 2 um)
+     - the gate of eight diode-connected NMOS units (W = 1 um, L = 2 um)
      - 10 uA sunk, from a source referred to vdd
    * - vcmref
      - input
@@ -69,8 +69,8 @@ Pins
    * - pd
      - input
      - 0 to vdd, high is off
-     - the pdb inverter, the park count's resets and the bias network's two pull-downs, about 9 um
-       of gate. Must be high while vdd ramps (see Power-down and power-up)
+     - the pdb inverter and the bias network's two pull-downs, about 2.3 um of gate. Must be high
+       while vdd ramps (see Power-down and power-up)
 
 Operating conditions
 --------------------
@@ -104,11 +104,11 @@ every corner (skew_per_duty_ps, phase generator schematic with wire loads, last 
 the phase generator corrects it. The tolerance
 follows from the spur row. A skew dt puts a tone at fs/2 - fin of 20 log10(pi fin dt) below the
 signal, so -62 dBc at fin = 906.25 kHz allows 279 ps in all. The phase generator itself uses up to
-40.2 ps of that at the four corners (ss_hot, phases bench of the last CI run) and 138.2 ps at the sf
-crossing (Corner crossings), and mismatch up to 63.3 ps between the paths' whole sampling instants
-in the worst of the spur bench's 30 samples at tt (extracted pass of the last CI run). What is left,
-175 ps at the corners and 77 ps at the sf crossing, is the clock's share: 0.017 % and 0.008 % of duty
-cycle. A clock divided by two
+40.3 ps of that at the four corners (ss_hot, phases bench of the last CI run) and 138.2 ps at the sf
+crossing (Corner crossings, run on the eight-stage count's circuit), and mismatch up to 64.9 ps
+between the paths' whole sampling instants in the worst of the spur bench's 30 samples at tt
+(extracted pass of the last CI run). What is left, 174 ps at the corners and 76 ps at the sf
+crossing, is the clock's share: 0.017 % and 0.008 % of duty cycle. A clock divided by two
 from twice its rate has both edges on the same edge of its source, so its duty error is only the
 difference between the divider's rising and falling output delays.
 
@@ -167,7 +167,7 @@ paths exchanged.
    outputs and path B starts to track.
 
 These figures are from the schematic of the phase generator with estimated wire loads, loaded as at
-the top level, in the last CI run. The two sampling instants are 5.2 ps from T/2 at tt but 40.2 ps
+the top level, in the last CI run. The two sampling instants are 5.2 ps from T/2 at tt but 40.3 ps
 at ss_hot, which misses the 20 ps row (see Known limits).
 
 The SAR sees path B's sample on outp and outn while clk is high and path A's while it is low. A
@@ -204,18 +204,23 @@ benches follow that sequence: a 100 ns ramp from 0 V with pd high, then pd low a
 (startup) or 3 us later (wake), with the reference switched on as pd falls.
 
 When pd falls, the bias restarts from the reference and the phases resume at the next clock edge.
-vbot and vbcm have no pull-downs. They discharge in power-down and must recharge from the replica's
-5 uA while every track phase draws the bottom plates' charge from vbot, which at ss_cold took about
-4 us (a copy of the wake deck with the bias nets saved, extracted core). The output park therefore stays closed, with the phases running, for eight clock periods after
-pd falls (7.75 to 7.76 periods at the four corners, phases bench of the CI run, schematic), so that the CMFB capacitors settle on the
-restored vbcm before the loop takes over. The held samples are ready within 20 clock periods of pd
+vbot and vbcm have no pull-downs. They discharge in power-down and must recharge from the replica
+while every track phase draws the bottom plates' charge from vbot, which at ss_cold took about 4 us
+with the half-scale replica of the time (a copy of the wake deck with the bias nets saved, extracted
+core). The output park therefore stays closed, with the phases running, until a delay taken from
+the bias runs out (see Bias, release delay): 7.4 to 9.0 us after pd falls, 8.4 us at ss_cold (park_release_us, wake bench of the
+CI run), so that the CMFB capacitors settle on the restored vbcm before the loop takes over. The held samples are ready within 20 clock periods of pd
 falling. At the ends of the phases 20 and 21 cycles after pd falls the output common mode is within
 3.85 mV of vcmref, and from then on the held samples of a full-scale sine are within
 1.05 mV of the input (wake_cm_error_mv and wake_error_mv, every corner, both passes of the CI run).
 
 A pd edge that is not synchronised to the clock can cut a phase short. The design review found that
-no bootstrap node leaves the rails when that happens, by reading and calculation. It was not
-simulated.
+no bootstrap node leaves the rails when that happens, by reading and calculation. The wake bench now
+raises pd again at 31.25 us, in the middle of a p1 phase, after the samples its rows read. The
+bootstrap rows, which cover the whole run, read the same figures as without that edge, and the
+park closes again 12 to 61 ns after pd rises, so the release delay's precharge overrides its
+feedback (park_close_ns; scratch runs of the wake bench at the four corners on commit 54a7cb0 with
+the edge added, then the CI run). A pd edge in a p2 phase was not simulated.
 
 Electrical characteristics
 --------------------------
@@ -265,7 +270,7 @@ the schematic before this stage. Reruns of the startup deck with groups of extra
 removed traced it to the C1 plates on the vcmfb side, which took more charge from the share phase's
 complement line than from its true line. The vcmfb switch now keeps the plate on its inner strip,
 which brought the rerun to 1.47 mV (see Drawn core below, and Core layout, The drawn core in the
-whole circuit). The last CI run reads 3.43 mV there, against 2.47 mV on the schematic pass. At
+whole circuit). The last CI run reads 2.96 mV there, against 2.09 mV on the schematic pass. At
 stage 4, before the power cut and the power-up sequence with pd, it was 1.75 and 0.70 mV.
 
 .. image:: plots/corners_model.png
@@ -365,10 +370,10 @@ judged on. The parameters below are from the model bench of the extracted pass o
      - +0.028, +0.028
    * - Third-order bend A, B (1/V^2)
      - gain deck, fitted with gain and offset
-     - +0.00080, +0.00023
-     - +0.00072, +0.00021
-     - -0.00144, -0.00171
-     - -0.00012, -0.00008
+     - +0.00080, +0.00022
+     - +0.00075, +0.00021
+     - -0.00137, -0.00165
+     - -0.00013, -0.00008
    * - Sampling delay A, B (ns)
      - phases deck, early phase falling after its clock edge
      - 0.601, 0.595
@@ -390,15 +395,15 @@ judged on. The parameters below are from the model bench of the extracted pass o
    * - Memory (%)
      - gain deck, fitted with the input, x^2 and x^3
      - -0.0156
-     - -0.0068
+     - -0.0069
      - +0.0051
      - -0.0033
    * - Common-mode error (mV)
      - gain deck, end of each hold
-     - 3.06
-     - 2.36
-     - 1.98
-     - 3.51
+     - 2.61
+     - 2.15
+     - 1.67
+     - 3.00
 
 The OTA's gain is read from the core's DC deck, because the loop deck's 10 Mohm DC fixtures load the
 outputs and read its DC loop gain about 8 dB low (1260 against 3215 at tt at stage 3). With the loaded
@@ -406,8 +411,8 @@ figure the path gain mismatch read +0.044 %, which was the loading and not the p
 
 The bench then runs the whole circuit on a continuous ramp from -0.5 V to +0.5 V differential over
 32 periods, from ``.ic`` after four periods at -0.5 V, and compares its 64 held samples with the
-model's. model_match_mv is the worst difference: 0.032 mV at tt, 0.036 mV at ss_cold, 0.038 mV at
-ss_hot and 0.006 mV at ff_hot, against 1 mV (extracted pass of the CI run named in the README). A
+model's. model_match_mv is the worst difference: 0.032 mV at tt, 0.037 mV at ss_cold, 0.037 mV at
+ss_hot and 0.005 mV at ff_hot, against 1 mV (extracted pass of the CI run named in the README). A
 straight line through the input would miss by 0.28 to 0.43 mV. With the tracking lag and the bend in it, the model
 now follows the paths' common lag and the bend at ss_hot, which left up to 0.16 mV before.
 
@@ -425,26 +430,26 @@ the nyquist bench takes them, and prints the model's SFDR beside the transistors
    * - transistors, nyquist bench (sfdr_db)
      - 90.5
      - 82.4
-     - 79.1
-     - 95.4
-   * - model, model bench (model_sfdr_db)
-     - 89.8
-     - 81.7
      - 78.8
-     - 95.7
+     - 94.8
+   * - model, model bench (model_sfdr_db)
+     - 89.9
+     - 82.5
+     - 78.8
+     - 95.4
 
 Both are from the extracted pass of the CI run named in the README, and the model lies within
-0.7 dB of the transistors at every corner. At tt the third harmonic sets both (-90.5 dBc on the
-transistors, -89.8 dBc on the model), from the static bend that the model fits to the gain deck, whose
+0.6 dB of the transistors at every corner. At tt the third harmonic sets both (-90.5 dBc on the
+transistors, -89.9 dBc on the model), from the static bend that the model fits to the gain deck, whose
 third-order term is four times that of stage 4 at the halved bias current. At ss_cold, ss_hot and
 ff_hot the image at fs/2 - fin sets both, from the paths' skew, with the third harmonic of the bend
 within 1 dB of it at ss_hot.
 
 These are corners without mismatch, and with mismatch the SFDR at tt is lower. The nyquist bench with
 30 mismatch samples at tt on the extracted core (``make nyquist-mismatch``, outside CI, run on
-the circuit of commit 2af4457) read 62.2 to 88.3 dB, under 70 dB in 9 of the 30 samples. In 24 samples the tone
-at fs/2 sets it, from the two paths' offset difference, and in the other six the image at
-fs/2 - fin (-73.6 dBc at worst). The third harmonic stays between -92.3 and -89.6 dBc. No row
+commit 54a7cb0, 3,555 CPU-seconds) read 62.8 to 85.9 dB, under 70 dB in 9 of the 30 samples. In 26
+samples the tone at fs/2 sets it, from the two paths' offset difference, and in the other four the
+image at fs/2 - fin (-74.6 dBc at worst). The third harmonic stays between -92.7 and -89.4 dBc. No row
 judges this figure, because sfdr_db holds at the corners without mismatch. An SFDR above 70 dB under
 mismatch would need the paths' offset difference trimmed or cancelled, which the circuit does not do.
 
@@ -455,7 +460,7 @@ end, a stiff source on vbot left it alone, and the voltage across each Cs was cl
 switch opened but carried it from the first 100 ns of the hold. The summing node is kicked up to vdd
 at the start of a hold after a large step, and the minimum-length PMOS switches that join it to vbot
 leaked charge off the holding Cs in deep subthreshold. Those switches are now 0.25 um long (see
-Sampler), and the harmonic is -102.2 dBc at ff_hot (nyquist bench, extracted core).
+Sampler), and the harmonic is -105.3 dBc at ff_hot (nyquist bench, extracted core, last CI run).
 
 .. image:: plots/corners_sfdr.png
 
@@ -463,41 +468,27 @@ sfdr_db of the extracted and schematic passes at each corner against its 70 dB l
 SFDR beside them (generated by scripts/datasheet.py from the last CI run).
 
 The spur bench runs, for each of 30 mismatch samples at tt, the loop deck for the shared OTA's terms
-and one 8.6 us whole-circuit deck with a full-scale 750 kHz sine. Each path's four held samples after
-four warm-up periods fit its gain, offset and whole sampling instant, the clock edge, the phase
-generator's delay and the tracking lag together, from that sample's own circuit. The model then
-computes a coherent full-scale sine at 29/64 of fs. The spur at fs/2 - fin is -74.6 dBc in
-the worst sample against the -62 dBc stretch row (extracted pass of the CI run named in the
-README), sample 18, where the paths' whole instants are 63.3 ps apart.
+and one 9.2 us whole-circuit deck with the nyquist bench's full-scale 906.25 kHz sine. Each path's six
+held samples after three warm-up periods fit its gain, offset and whole sampling instant, the clock
+edge, the phase generator's delay and the tracking lag together, beside a third harmonic, from that
+sample's own circuit. The model then computes a coherent full-scale sine at 29/64 of fs. The spur
+at fs/2 - fin is -74.7 dBc in the worst sample against the -62 dBc stretch row (extracted pass of
+the CI run named in the README), sample 23, where the paths' whole instants are 64.9 ps apart.
 
-The spur bench was checked against the nyquist bench with the same mismatch samples (``make
-nyquist-mismatch``), and the two do not agree within 3 dB. At the first five samples the spur bench
-gives -80.1, -82.8, -82.8, -84.6 and -79.0 dBc, and the held samples' image is -83.9, -92.4, -95.8,
--112.2 and -83.6 dBc, so the spur bench reads 3.9 to 27.6 dB high, most where the held samples' image
-is smallest. Its fits give path B's gain about 0.011 % over path A's at every sample, and path B's
-whole instant about 9 ps later than its edge alone would give (see below). The gain deck reads
-nearly the same gain difference without mismatch (-0.047 % and -0.038 % at tt in the table above),
-but the nyquist bench's image at tt without mismatch, -96.7 dBc, allows at most about 0.003 %. So
-the spur row's figure is pessimistic by an amount that was not located, and the spur bench does not
-yet stand for the held samples.
-
-We ran the spur deck with the early complements saved to separate the two paths' tracking lags
-from their edges (24 samples at tt, extracted core, scratch copies of the project). Path B's lag,
-its whole instant less the rise of its early complement at vdd/2, exceeds path A's by 9.3 ps on
-average, with 6.0 ps standard deviation and -2.1 to 24.4 ps over the samples, on a lag of 1.25 ns. A
-copy at reltol = 1e-5 and a 0.5 ns step limit agreed within 4 ps at ten samples, so these are not
-numerical. With plain capacitors for Cs the spread stayed (7.9 ps), as the kit's MIM mismatch of
-0.02 % at this size predicts. With ideal switches of 800 ohm in place of the bottom-plate switches,
-switching at vdd/2, it fell to 2.7 ps, so the bottom-plate switches' own mismatch makes about 5 ps
-rms of the spread. A mean difference of about 7 ps remained in both copies and was not located.
-The copies change the circuit around the switches, and their edge skews moved by up to 2 ps at
-the same sample, so they are compared as statistics and not sample by sample.
+The spur bench was checked against the nyquist bench with the same 30 mismatch samples (``make
+nyquist-mismatch`` on the same commit, extracted core). It lies within 3 dB of the held samples'
+image at 25 of the 30, and within 2.1 dB at all 21 whose image is above -90 dBc; in the worst sample
+the two read -74.7 and -74.6 dBc. The five that miss 3 dB have images from -90.0 to -111.6 dBc, where
+six samples a path leave the fit about as far off as the image itself (up to 9.4 dB). Before, the
+bench fitted four samples a path of a 750 kHz tone without the third harmonic and read 3.9 to
+27.6 dB high at the first five samples; those fits were the fault, not the circuit (design
+failures, Spur bench against the held samples).
 
 ``make spectrum`` uses each corner's parameters from the last run for long records at three input
 frequencies, with and without an ideal 10-bit quantiser. Its tables are in doc/spectrum.rst. With
 the quantiser every corner gives 61.8 to 62.0 dB of SNDR (9.98 to 10.01 bits) at all three
 frequencies. Without it the model alone gives its lowest SFDR, 78.8 dB, at ss_hot near fs/2, where
-the skew's image and the static bend's third harmonic lie within 1.5 dB of each other, and 81.7 dB
+the skew's image and the static bend's third harmonic lie within 2 dB of each other, and 82.5 dB
 at ss_cold near fs/2, where the skew sets the image. These are model figures with no noise in them, from the CI run of the extracted pass.
 
 Design and sizing
@@ -509,11 +500,12 @@ Unit current and power
 We built every current source from one unit of 1.25 uA, an NMOS of W = 1 um and L = 2 um or a PMOS of
 W = 2 um and L = 1 um. The 10 uA at ibias flows into eight NMOS units, so each mirror unit copies
 1.25 uA. The OTA draws 20 uA from vdd through its two folding sources of 10 uA. The bias network
-draws 20 uA: the 10 uA reference, four legs of 1.25 uA (vbp, vbn, vbnc, vbpc) and 5 uA in the
-replica of one OTA half. That is 40 uA, or 72 uW at 1.8 V, and the phase generator's switching adds
-about 4 uW (4.2 uW in the phases bench at tt). The sine bench measured 75.4 uW with the clock
-running and the four bootstraps in (power_budget_uw, extracted pass), against the project's 90 uW and the
-specification's 150 uW.
+draws 25 uA: the 10 uA reference, four legs of 1.25 uA (vbp, vbn, vbnc, vbpc) and 10 uA in the
+full-scale replica of one OTA half. That is 45 uA, or 81 uW at 1.8 V, and the phase generator's
+switching adds about 4 uW (4.15 uW in the phases bench at tt). The sine bench measured 84.0 uW with the clock running and
+the four bootstraps in (power_budget_uw, extracted pass of the CI run), against the project's 90 uW
+and the specification's 150 uW. The replica was at half scale, and the whole at 75.4 uW, until the
+mismatch samples were redrawn (see Bias, replica).
 
 Stage 4 used a unit of 2.5 uA and drew 125.9 uW. Halving the unit with the same unit counts halved
 every current of the OTA and the replica and kept every ratio. Settling at half the current still
@@ -552,9 +544,10 @@ nodes.
 - Sinks. Four bias units a side, 5 uA, and every one of them takes the CMFB gate vcmg. The SC-CMFB is
   proportional, so its static error is the folding current's mismatch over the gm of the sinks that
   it drives. With only half of the sinks on vcmg, a mismatch run at tt left 33 mV of output CM error
-  in the worst of 30 samples. With all of them it is 16.7 mV in the extracted pass and
-  15.9 mV in the schematic pass, against 20 mV. Halving the unit current kept the ratios, and
-  the figure stayed under 20 mV (12.9 and 16.3 mV at stage 4).
+  in the worst of 30 samples. With all of them it was 16.7 mV in the extracted pass at stage 5
+  with the half-scale replica, and 21.5 mV once the park count's removal had redrawn the samples.
+  With the full-scale replica it is 8.9 mV in the extracted pass and 9.2 mV in the schematic pass,
+  against 20 mV (see Bias, Replica).
 
 The design review showed that 60 dB of gain gives about 0.12 % of gain error. The drawn core reaches
 72.7 dB at tt and 70.1 dB at ss_hot (core.toml run, extracted core), and the gain error of the whole
@@ -580,9 +573,10 @@ about the centre for a common-centroid array.
   minimum fingers let one finger serve as an exact half-size dummy on the vcmfb side, gated by the
   complement.
 - Output park. A transmission gate from each output to vcmref, 8 um of lvt NMOS in two fingers on
-  park and 3.3 um of PMOS in six fingers on parkb. It holds the outputs at vcmref in power-down and for
-  eight clock periods after it, while the OTA's bias comes back, and it sits under the sense pair in
-  the drawn core. It is off in normal operation, with its gates at the rails.
+  park and 3.3 um of PMOS in six fingers on parkb. It holds the outputs at vcmref in power-down and
+  until the bias network's release delay runs out after it, while the OTA's bias comes back, and it
+  sits under the sense pair in the drawn core. It is off in normal operation, with its gates at the
+  rails.
 
 Sampler
 ~~~~~~~
@@ -772,14 +766,14 @@ cross-coupled NOR pair with delay chains, early taps, and tapered drivers for ev
   the main phases stay low behind the slow chain. pd at the NOR nodes themselves loaded the two
   sampling edges unequally. With the feedback NANDs alone, the lead chain came out of the supply ramp
   in the wrong state and both main phases rose together for 11 ns near 0.93 V of supply. pdb comes
-  from one minimum inverter and also drives the bias network's pull-ups.
-- Park count. Eight master-slave flip-flops in a shift register, masters clocked by p1 and slaves by
-  p2, with the first input tied high. pd resets every latch, and the count fills eight clock periods
-  after pd falls. Its last output drives park and parkb, which hold the output park closed until
-  then. All its devices are minimum.
+  from one minimum inverter and also drives the bias network's pull-ups and the release delay's
+  precharge.
+- Park drivers. Two minimum inverters from the bias network's ready line drive park and parkb. An
+  eight-stage count of clock periods did this job before, with 160 transistors that cost a third of
+  every whole-circuit simulation (see Bias, release delay).
 
-The skew between the two sampling instants is matched only at tt. It reaches 28.7 ps at ss_cold and
-40.2 ps at ss_hot against 20 ps, and up to 138 ps at the sf crossing, because the input buffer's
+The skew between the two sampling instants is matched only at tt. It reaches 26.2 ps at ss_cold and
+40.3 ps at ss_hot against 20 ps, and up to 138 ps at the sf crossing, because the input buffer's
 threshold moves with process, supply and temperature and the split and the NOR pull-downs pass the
 two edges through unlike devices. Read stage by stage at sf_cold (plain schematic on a copy, run
 with ngspice directly), the input buffer alone makes 170 ps of it (it trips about 140 mV below vdd/2 on a clock edge of 1.6 V/ns), and the rest of the
@@ -808,15 +802,31 @@ Bias
 - Power-down pulls. NMOS of 0.42 um at L = 1 um take vbn and vbnc to vss on pd, and PMOS of the same
   size take vbp and vbpc to vdd on pdb. They leak about 3 pA onto a line at ff_hot. vbot and vbcm have
   no pull and rest on their capacitors.
-- Replica. vbcm and vbot come from a half-scale replica of one OTA half, built from the OTA's own
-  units. Its folding node is vbot, so the summing nodes track the real folding nodes. Its sinks are
-  diode-connected through its cascode, so vbcm is the gate voltage at which the OTA's sinks balance
-  their leg and only random mismatch is left as CM error. The replica's own mismatch makes about four
-  fifths of the spread of vcmfb less vbcm. A replica four times larger cut the worst of 30 samples
-  from 33.1 to 15.7 mV, but it cost 30 uA (54 uW) at the 2.5 uA unit of the time, so we put every
-  sink on vcmg instead.
-- Decoupling. vbot takes the bottom plates' charge at every sampling edge, so it has a MIM of 30 um
-  by 30 um, and vbcm one of 15 um by 15 um.
+- Replica. vbcm and vbot come from a full-scale replica of one OTA half, built from the OTA's own
+  units: eight PMOS sources, four input devices on a tail of four units, four PMOS and four NMOS
+  cascodes and four sinks. Its folding node is vbot, so the summing nodes track the real folding
+  nodes. Its sinks are diode-connected through its cascode, so vbcm is the gate voltage at which the
+  OTA's sinks balance their leg and only random mismatch is left as CM error. At half scale the
+  replica's own mismatch made about four fifths of the spread of vcmfb less vbcm. At the 2.5 uA unit
+  of stage 3 a larger replica cost too much power, so we put every sink on vcmg instead. After the
+  park count's removal redrew the mismatch samples, the half-scale replica's worst of 30 at tt came to
+  21.5 mV (sigma 4.7 mV) against the 20 mV row. At the 1.25 uA unit the full-scale replica costs
+  5 uA (9 uW), and the worst of 30 fell to 8.9 mV (sigma 2.6 mV, loop bench at tt, drawn core).
+- Release delay. The output park must stay closed after pd falls until vbot and vbcm are back
+  (finding 24 of the design review; at ss_cold they were back about 4 us after pd fell). In
+  power-down a minimum PMOS on pdb precharges a 1.25 pF MIM (25 um by 25 um) to vdd. When pd falls, an
+  NMOS of W = 0.5 um and L = 14 um on vbn, a 28th of a unit's W/L, discharges it,
+  and a detector of L = 1 um raises ready, which opens the park. An NMOS of L = 2 um on ready pulls
+  the capacitor to vss as soon as ready starts to rise, so the detector switches once and cleanly, and
+  is weak enough that the precharge overrides it when pd rises. The delay starts only when vbn is
+  back, and it scales with the current that recharges vbot. It released the park 7.44 us (ff_hot) to 8.97 us (ss_hot) after pd fell, 8.41 us at ss_cold
+  (park_release_us, wake bench, CI run). With pd low the sink holds the capacitor at vss, so the
+  delay has a DC state, which the frozen small-signal decks rely on.
+- Decoupling. vbot takes the bottom plates' charge at every sampling edge, so it has a MIM of 42.4 um
+  by 42.4 um, and vbcm one of 15 um by 15 um. vbot's capacitor was 30 um by 30 um with the half-scale
+  replica and doubled with it, so that vbot still returns after power-down no faster than the
+  summing nodes can follow; at the ff_cold_1v62 crossing a vbot twice as fast kicked a holding
+  path's top plates to 1.86 V (design failures).
 
 The bias network has no self-biased loop. It follows the external 10 uA from power-up, and the
 startup bench shows the output common mode settled 20 cycles after the supply ramp.
@@ -855,7 +865,7 @@ Known limits
 
 The open items of the project's pending list, as they stand:
 
-- ``skew_ps`` is missed. It is 40.2 ps at ss_hot and 28.7 ps at ss_cold against
+- ``skew_ps`` is missed. It is 40.3 ps at ss_hot and 26.2 ps at ss_cold against
   20 ps, 5.2 ps at tt, and up to 138.2 ps at the sf crossing. The two paths sample on
   opposite clock edges, and the input inverter's threshold away from vdd/2 and the unlike devices on
   the rising and falling paths of the split and the NOR pull-downs turn into skew. Three servo
@@ -869,14 +879,14 @@ The open items of the project's pending list, as they stand:
   near 1e-20 A. With real junction leakage the forward-biased well junction would carry the reverse
   leakage of the others at a few tens of millivolts, an estimate that was not simulated. From the end
   of t = 0 on no junction exceeds 300 mV at ss_cold, and at the other three corners the row is met
-  through the ramp (247.2, 229.6 and 195.0 mV at tt, ss_hot and ff_hot, extracted pass).
+  through the ramp (243.9, 226.7 and 190.7 mV at tt, ss_hot and ff_hot, extracted pass).
 
 Also not run or not covered:
 
 - The clock-to-phase delay of the phase generator is not measured by any row.
 - The summing nodes' own kT/C is a design estimate (about 24 uV at 85 C) and is not simulated.
-- The extracted pass reads more output CM error after power-up than the schematic (3.43 against
-  2.47 mV at tt), from the capacitor straps' crossings of the complement clock tracks in the PMOS
+- The extracted pass reads more output CM error after power-up than the schematic (2.96 against
+  2.09 mV at tt), from the capacitor straps' crossings of the complement clock tracks in the PMOS
   switch band.
 - Antenna and density rules are not run on the core, no LEF is written, and the core's gain row is
   not run with mismatch.
@@ -887,6 +897,6 @@ Also not run or not covered:
   crossings. The nyquist bench was, and misses sfdr_db at sf_cold (68.1 dB, the image from the 138.2 ps of skew there) (Corner crossings).
 - The p-well to deep n-well junction of the bootstraps is not in the netlist, because the kit's diode
   for it stops the transient, and the sampler is not drawn yet, so its deep n-well is not extracted.
-- An unsynchronised pd edge, which can cut a phase short, is not simulated.
+- An unsynchronised pd edge is simulated only in a p1 phase (wake bench), not in a p2 phase.
 - The model has no noise, so its spectra show only mismatch, settling, memory, the tracking lag and
   the static bend.

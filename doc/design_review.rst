@@ -92,7 +92,7 @@ core) and its schematic pass with ``-D pass=schematic``, at tt unless a corner i
        slope differently (about 160 ps of offset at tt, doc/attempts/skew_ps-1 to 3). The phases
        bench now runs 49.9 % and 50.1 % clocks, and the datasheet states the clock duty-cycle
        tolerance that the spur row leaves.
-     - skew_ps row, pending (40.2 ps at ss_hot); spur_dbc; skew_per_duty_ps in the phases bench
+     - skew_ps row, pending (40.3 ps at ss_hot); spur_dbc; skew_per_duty_ps in the phases bench
    * - 11
      - A full-scale step lifts a summing node above the supply (1.866 V at tt, 1.99 V at ff_hot in
        the review), which could forward-bias the PMOS switch junctions at another crossing.
@@ -253,21 +253,24 @@ CI run named in the README's results, unless a single-bench run is named.
      - The spur bench reads each seed's sampling instants from held samples of its own
        whole-circuit sine and no longer runs a 21-level switches deck, the schematic pass runs
        ``--only spec``, and the sine deck starts from ``.ic``.
-     - doc/ci_time.rst, from a timed clean-clone run: not met. The run of commit c13510f took
-       21,931 CPU-seconds against 10,000. Whole-circuit runs take about twice as long as at stage 4,
-       and the model, spur and offset benches are the largest; see that document
+     - doc/ci_time.rst, from a timed clean-clone run: met. The run of commit 54a7cb0 took 9,536
+       CPU-seconds against 10,000, after the park count's 160 transistors gave way to a delay from
+       the bias, the whole-circuit decks took the KLU solver, and the phases, offset and model
+       benches were trimmed; the run of commit c13510f had taken 21,931
    * - 24
      - After power-down, vbot and vbcm take time to return, and a park that lets go with the
        phases would leave the CMFB capacitors charged against the wrong vbcm: the output CM near
        1.5 V at ss_cold and the top plate kicked over vdd.
      - serious
      - An output park (a transmission gate a side to vcmref, in the drawn core) closes with pd and
-       stays closed, with the phases running, for a count of eight clock periods after pd falls.
-       Four periods were built first and were too few at ss_cold: vbcm came back only about 4 us
-       after pd fell, and vdd plus 132 mV stood across an input switch when the park let go (design failures,
-       bootstrap records).
+       stays closed, with the phases running, until a delay taken from the bias runs out: a
+       capacitor precharged in power-down and discharged from a vbn-mirrored sink, 7.4 to 9.0 us after pd
+       falls. A count of four clock periods was built first and was too few at ss_cold: vbcm came
+       back only about 4 us after pd fell, and vdd plus 132 mV stood across an input switch when the
+       park let go. A count of eight periods then met the rows but cost a third of every
+       whole-circuit run (design failures, bootstrap records).
      - wake_cm_error_mv and boot_overstress_mv on the wake deck, every corner, both passes
-       (3.85 mV and 87.9 mV at worst)
+       (3.32 mV and 89.3 mV at worst); park_release_us printed by the wake deck
    * - 25
      - A clock receiver of up to 10 uA would not fit the cut power, and one ahead of the NOR pair
        that pd does not cut would read at least 10 uA in power-down.
@@ -308,17 +311,17 @@ CI run named in the README's results, unless a single-bench run is named.
      - moderate
      - The spur bench fits each path's gain, offset and whole sampling instant, tracking lag
        included, from held samples of the same seed's whole-circuit sine.
-     - The spur bench against the nyquist bench at five seeds (``make nyquist-mismatch``): not met.
-       The spur bench reads 3.9 to 27.6 dB above the held samples' image, because its fits give
-       path B about 0.011 % more gain and a whole instant about 9 ps later than path A at every
-       seed, which the held samples do not show. Runs of the spur deck with the early complements
-       saved put about 5 ps rms of the lags' seed-to-seed spread on the bottom-plate switches and
-       left the mean difference unlocated (datasheet, Behavioural model)
+     - The spur bench against the nyquist bench at the same 30 samples (``make nyquist-mismatch``,
+       commit 54a7cb0): within 3 dB at 25 of 30 and within 2.1 dB at all 21 whose image is above
+       -90 dBc; at the first five 2.0, 0.9, 0.2, 3.5 and 1.0 dB off, so one of the five misses the
+       3 dB asked for, at an image of -90.0 dBc. The earlier fits, four samples a path of a 750 kHz
+       tone without the third harmonic, read 3.9 to 27.6 dB high and were the fault (design
+       failures, Spur bench against the held samples)
    * - 30
      - With mismatch, the held samples' SFDR at tt fell to 69.6 dB, set by the tone at fs/2 from
        the paths' offset difference, and no row showed it.
      - minor
      - Stated in the datasheet beside sfdr_db as the figure under mismatch, from a recorded run.
      - ``make nyquist-mismatch`` (crossings/nyquist_mismatch.toml, 30 samples at tt, outside CI):
-       62.2 to 88.3 dB over the 30 samples (circuit of commit 2af4457), under 70 dB in 9 and set by the tone
-       at fs/2 in 24, stated in the datasheet
+       62.8 to 85.9 dB over the 30 samples (commit 54a7cb0), under 70 dB in 9 and set by the tone
+       at fs/2 in 26, stated in the datasheet

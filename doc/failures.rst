@@ -274,8 +274,10 @@ Frozen decks closed the output park
 The small-signal decks hold the clock high, so the park count, a shift register clocked by the
 phases, has no defined DC state. At ff_hot the operating point left its last latch at 0.9 V and the
 park closed, so the outputs sat on vcmref and the model bench refused a loop gain of 0.02 at 1 kHz.
-The frozen decks now hold the core's park open and its complement high from sources, as the filled
-count does, and leave the phase generator's park outputs unloaded.
+The frozen decks then held the core's park open and its complement high from sources, as the filled
+count did. The count has since given way to the bias network's release delay, which has a DC state
+(its sink holds its capacitor at vss with pd low), and the frozen decks take park and parkb from the
+phase generator again.
 
 Park count emptied at the start of the decks from .ic
 -----------------------------------------------------
@@ -286,7 +288,8 @@ cut set only the slaves' outputs. The clock starts with p2 high, when every slav
 and at sf_cold, fs_cold and ff_hot_rc_high the operating point had left the masters empty. The
 count emptied at t = 0, the park held the outputs on vcmref for 8 us, and the nyquist bench read 20.3
 to 22.3 dB of SFDR there (``make crossings``), while the settle bench at ff_hot_1v62 found no step.
-The decks now set the masters as well.
+The decks then set the masters as well. The count is gone since (Park count a third of every
+whole-circuit run), and the release delay that replaced it needs no initial condition.
 
 Park released before vbcm was back
 ----------------------------------
@@ -296,15 +299,75 @@ ss_cold vbot came back within about 1 us, but vbcm stayed near 0.04 V until abou
 fell, because every track phase draws the bottom plates' charge from vbot while the park holds the
 outputs (a copy of the wake deck with the bias nets saved, extracted core). The park let go with
 vbcm at 0.19 V, the output common mode rose to 1.57 V, and at the next hold end vdd plus 132 mV stood
-across an input switch (boot_overstress_mv). The count has eight stages now, and the row reads
-76.6 mV at ss_cold.
+across an input switch (boot_overstress_mv). A count of eight stages then met the row (76.6 mV at
+ss_cold), and the release delay that replaced it holds the park 8.4 us at ss_cold, where the row
+reads 77.8 mV (wake bench, extracted pass of the CI run on commit 54a7cb0).
 
 Spur bench against the held samples
 -----------------------------------
 
-The spur bench now fits each mismatch sample's path gains, offsets and whole sampling instants from
-held samples of that sample's own whole circuit. Checked against the nyquist bench with the same 30
-samples at tt, it reads 3.9 to 27.6 dB more image at the first five, because its fits give path B
-about 0.011 % more gain and about 9 ps more lag than path A at every sample, which the held samples
-near fs/2 do not show. Its cause was not found, and the bench stands as it is, with the spur row met
-by a wide margin (datasheet, Behavioural model).
+The spur bench fitted each mismatch sample's path gains, offsets and whole sampling instants from
+four held samples a path of a 750 kHz sine on that sample's own whole circuit. Checked against the
+nyquist bench with the same samples at tt, it read 3.9 to 27.6 dB more image at the first five,
+because its fits gave path B about 0.011 % more gain and about 9 ps more lag than path A, which the
+held samples near fs/2 did not show.
+
+The fits were at fault. A path's third harmonic, about -90 dBc, lands on its fundamental when four
+samples a quarter cycle apart are all that a path gives, and four samples leave a fit of gain, phase
+and offset badly conditioned. Fitted the same way, four samples a path of the nyquist bench's own
+record at tt gave a difference of the paths' gains from -2.8e-5 to 1.1e-4 and of their instants from
+-12 to 2 ps, depending on where the four fell, against 1.4e-6 and -5.1 ps from all 32 samples a path,
+whose image, -96.8 dBc, is the one that the bench's spectrum gives. Eight samples a path at the
+nyquist bench's own tone, fitted beside a third harmonic, gave -94.5 to -97.2 dBc from any window
+after 2 us (scratch fits of the nyquist bench's record at tt on the schematic). The spur deck now runs
+that tone, 906.25 kHz, for three warm-up periods and six held samples a path (six for CI time; at
+five seeds of the nyquist bench's records eight did no better). Against ``make nyquist-mismatch``
+on the same circuit and samples (commit 54a7cb0, extracted core, spur bench of that commit's CI
+run), it now lies within 3 dB of the held samples' image at 25 of the 30 samples, and within 2.1 dB
+at all 21 whose image is above -90 dBc, the worst -74.7 against -74.6 dBc. At the first five it is
+2.0, 0.9, 0.2, 3.5 and 1.0 dB off, so the fourth, at -93.6 against -90.0 dBc, misses the 3 dB that
+was asked. The five misses all have an image below -90 dBc, where six samples a path leave the fit
+about as far off as the image itself (up to 9.4 dB at -111.6 dBc).
+
+Park count a third of every whole-circuit run
+---------------------------------------------
+
+The eight-stage park count held the output park for eight clock periods after pd fell with 160
+transistors, which every whole-circuit deck carried, and which switch on every phase edge. It was
+160 of the circuit's 526 transistors and a third of each run's time (the nyquist bench at tt took
+213.5 CPU-seconds with it and 142.7 on a copy without it), and CI took 21,931 CPU-seconds against a
+budget of 10,000. The park's release now comes from a delay in the bias network: a capacitor
+precharged in power-down and discharged from a vbn-mirrored sink, read by a detector with feedback,
+seven devices in all. It is taken from the bias, as the park must wait for vbot and vbcm, and it
+releases the park 8.4 us after pd falls at ss_cold (wake bench); the nyquist bench at tt then took
+136 s with the same sfdr_db, 90.5 dB. The frozen decks no longer need sources on the park, because
+the delay has a DC state: with pd low its sink holds the capacitor at vss.
+
+Replica's mismatch over the row once the samples were redrawn
+-------------------------------------------------------------
+
+Removing the park count changed the order in which the simulator draws each device's mismatch, so
+every mismatch sample was a new draw. loop_dc_cm_mismatch_mv, met at 16.7 mV before, read 21.5 mV in
+its worst of 30 samples at tt (sigma 4.7 mV), over its 20 mV. The half-scale replica was still about
+four fifths of the variance: with the replica's mismatch turned off in a copy of that sample's deck
+the error fell to 7.7 mV, with the core's turned off to 14.1 mV. At the 1.25 uA unit a full-scale
+replica costs 5 uA, which the power budget now leaves, and the worst of 30 samples fell to 8.9 mV
+(sigma 2.6 mV, loop bench at tt on the drawn core). power_budget_uw rose to 84.0 uW at tt (sine
+bench on the drawn core), against its 90.
+
+
+vbot back too fast for the summing nodes at a cold fast crossing
+----------------------------------------------------------------
+
+With the full-scale replica and the release delay, ``make crossings`` read boot_overstress_mv at
+285 mV at ff_cold_1v62, where the eight-stage count's circuit had read 67 mV. A copy of the wake deck
+there with vbot, the summing nodes and the top plates saved showed why. With twice the current, vbot
+rose from 0.02 to 0.88 V within 250 ns of pd falling, while the summing nodes, which come back only
+with the sampling, stayed near 0.14 V. When path A's hold ended and its early phase took its bottom
+plates from the summing nodes to vbot, they rose by about 1 V, and the floating top plates went to
+1.86 V for the few nanoseconds before the input switch closed. The release delay played no part: the
+kick came 0.9 us after pd fell, with the park closed, and a longer delay (L = 14 um for the sink in
+place of 8 um) left it at 288 mV. vbot's decoupling capacitor now doubles with the replica, 42.4 um
+square, so vbot returns at the rate it did from the half-scale replica, and the crossing reads
+67.5 mV (wake bench at ff_cold_1v62, scratch run). The longer sink stays, for margin on vbcm's
+return there (release 9.6 us at ff_cold_1v62, 5.7 us with the shorter sink).

@@ -85,22 +85,28 @@ XPP_2 vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * back about 4 us after pd fell, with the phases running and each track phase drawing the bottom
 * plates' charge from vbot (wake run with the bias nets saved); with a park held for four clock
 * periods the output CM rose to 1.57 V and the next hold end put vdd plus 132 mV across an input
-* switch. The delay is about 9 us at tt.
-* sink: a sixteenth of a unit's W/L, about 80 nA; off in power-down with vbn at vss
-XDS release vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* switch. The delay came to 12.8 us (ff_hot) to 15.0 us (ss_hot) at the four corners and 9.6 us at the
+* ff_cold_1v62 crossing (wake bench).
+* sink: a 28th of a unit's W/L; off in power-down with vbn at vss. At L = 8 the delay was 5.7 us at
+* the ff_cold_1v62 crossing, too short for vbcm there (boot_overstress_mv 285 mV, make crossings).
+XDS release vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * precharge: minimum, acts only in power-down and overrides the detector's feedback
 XDP release pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * timing capacitor, about 1.25 pF
 XDC release vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* detector: long channels keep its crossover current to a few uA while release passes its threshold
+* detector: long channels limit its crossover current while release passes its threshold
 XDI_n ready release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDI_p ready release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * feedback: once ready starts to rise it pulls release to vss, so ready switches once and cleanly;
 * long, so the precharge still wins when pd rises
 XDF release ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* decoupling: vbot takes the bottom plates' charge at every sampling edge
-XCB vbot vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* decoupling: vbot takes the bottom plates' charge at every sampling edge. Its capacitor doubled
+* with the replica, so vbot returns after power-down no faster than it did from the half-scale one:
+* the summing nodes come back only with the sampling, and a vbot that rose within 250 ns left them
+* 1 V below it at the first track edge, which kicked a holding path's floating top plates to 1.86 V
+* (boot_overstress_mv 288 mV at the ff_cold_1v62 crossing, wake bench).
+XCB vbot vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
 XCC vbcm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .ends bias

@@ -15,10 +15,10 @@ in both phases.
              | sampler B (tracks in p2, holds in p1) -->  ota: NMOS-input folded cascode |   (1 pF a side)
              |   top plates <---------------------------  cmfb: C2 sense, C1A and C1B    |
   vcmref  -->|                                              refresh, vcmfb = vcmg        |
-  ibias   -->| bias: vbn vbnc vbp vbpc, replica vbcm and vbot; pulled off by pdb -----> |
+  ibias   -->| bias: vbn vbnc vbp vbpc, replica vbcm and vbot, ready; off on pd ------> |
   clk     -->| phases: p1 p1e p2 p2e and complements -> samplers, cmfb                  |
   pd      -->|   pd holds every phase off and buffers pdb; park and parkb close the     |
-             |   output park (outp, outn to vcmref) until eight periods after pd falls  |
+             |   output park (outp, outn to vcmref) until the bias's delay releases it  |
              +--------------------------------------------------------------------------+
 ```
 
@@ -29,16 +29,15 @@ node that the other path inherits. Signal switches are transmission gates with l
 tracking switch's NMOS half is bootstrapped: while tracking, its gate sits about one vdd above the
 input on a capacitor charged in the hold, and its body, an isolated p-well in a deep n-well, follows
 the input, so its Ron and the tracking lag barely move with the level.
-vbcm, the CMFB reference, comes from a half-scale replica of one OTA half with its sinks
+vbcm, the CMFB reference, comes from a full-scale replica of one OTA half with its sinks
 diode-connected, so only random mismatch is left in the output common mode. Every sink of the OTA
 takes the CMFB gate, so that mismatch meets the gm of all the sinks.
 
 ## Results
 
 The tables below come from the two runs of the same configuration that `make check` makes, in one
-`.ci/run` on a clean clone of commit c13510f (doc/ci_time.rst). Only documents changed after it, no
-circuit, bench or script. The datasheet's generated files and the plots come from an earlier run on
-d775b02, which gave the same figure in every row:
+`.ci/run` on a clean clone of commit 54a7cb0 (doc/ci_time.rst). Only documents changed after it, no
+circuit, bench or script. The datasheet's generated files and the plots come from the same run:
 
 - extracted: `signoff run signoff/crest_hold.toml`, with the drawn core extracted (capacitance
   only) and the other blocks as schematics with estimated wire loads;
@@ -57,18 +56,18 @@ it says so.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
-| settle_mv, 400 ns after a full-scale step | at most 0.5 mV | 0.141 | 0.141 (tt) | 0.129 | 0.141 (ff_hot) | met |
-| gain_error_pct | at most 0.3 % | 0.062 | 0.066 (ss_hot) | 0.060 | 0.068 (ss_hot) | met |
-| cm_error_mv, 20 cycles after power-up | at most 20 mV | 2.47 | 2.51 (ff_hot) | 3.43 | 3.86 (ff_hot) | met |
+| settle_mv, 400 ns after a full-scale step | at most 0.5 mV | 0.140 | 0.140 (tt) | 0.128 | 0.140 (ff_hot) | met |
+| gain_error_pct | at most 0.3 % | 0.062 | 0.065 (ss_hot) | 0.060 | 0.067 (ss_hot) | met |
+| cm_error_mv, 20 cycles after power-up | at most 20 mV | 2.09 | 2.09 (tt) | 2.96 | 3.31 (ff_hot) | met |
 | pm_deg, differential loop in hold | at least 60 deg | 87.3 | 86.2 (ss_cold) | 86.0 | 85.4 (ss_cold) | met |
-| cm_pm_deg, CM loop in hold | at least 60 deg | 89.2 | 88.2 (ss_cold) | 90.0 | 88.4 (ss_cold) | met |
+| cm_pm_deg, CM loop in hold | at least 60 deg | 89.3 | 88.2 (ss_cold) | 90.0 | 88.4 (ss_cold) | met |
 | noise_uvrms, .noise estimate plus 2kT/Cs | at most 250 uV | 175.5 (27 C) | 194.5 (85 C) | 173.8 (27 C) | 192.7 (85 C) | met |
-| path_offset_mv, 30 mismatch samples at tt | at most 2 mV |  | 0.48 |  | 0.54 | met |
-| power_uw at 1.8 V, 27 C | at most 150 uW | 75.0 |  | 75.4 |  | met |
+| path_offset_mv, 30 mismatch samples at tt | at most 2 mV |  | 0.49 |  | 0.50 | met |
+| power_uw at 1.8 V, 27 C | at most 150 uW | 83.6 |  | 84.0 |  | met |
 | function_tt, held sample error, full-scale sine | at most 5 mV | 0.68 |  | 0.67 |  | met |
-| function, at every corner | at most 5 mV | 0.68 | 1.03 (ss_hot) | 0.67 | 1.05 (ss_hot) | met |
-| model_match_mv, model against the transistors on a 64-point ramp | at most 1 mV | 0.032 | 0.037 (ss_cold) | 0.032 | 0.038 (ss_hot) | met |
-| spur_dbc (stretch), from the model, 30 mismatch samples at tt | at most -62 dBc |  | -75.0 |  | -74.6 | met |
+| function, at every corner | at most 5 mV | 0.68 | 1.02 (ss_hot) | 0.67 | 1.05 (ss_hot) | met |
+| model_match_mv, model against the transistors on a 64-point ramp | at most 1 mV | 0.032 | 0.038 (ss_cold) | 0.032 | 0.037 (ss_hot) | met |
+| spur_dbc (stretch), from the model, 30 mismatch samples at tt | at most -62 dBc |  | -74.8 |  | -74.7 | met |
 
 The noise row is the specification's estimate: hold-phase `.noise` at the output plus the sampled
 2kT/Cs of the track phase, with each Cs read from its simulated capacitor (1.017 pF at tt). Not in
@@ -76,49 +75,51 @@ the row: the summing nodes' own kT/C, frozen when heb opens and carried into the
 24 uV differential at 85 C by a design estimate (not simulated).
 
 The power cut of this stage halved the bias unit from 2.5 to 1.25 uA with every unit count kept, so
-power_uw fell from 125.9 to 75.4 uW. The OTA settles more slowly at half the current, and
-settle_mv rose from 0.066 to 0.141 mV at worst, still well inside 0.5 mV.
+power_uw fell from 125.9 to 75.4 uW. The replica then went from half to full scale, 5 uA more, when
+its mismatch broke loop_dc_cm_mismatch_mv (datasheet, Bias), and the whole draws 84.0 uW at tt (extracted pass).
+The OTA settles more slowly at half the current, and settle_mv rose from 0.066 to 0.141 mV at worst, still well inside 0.5 mV.
 
 The project's own rows, from the same runs:
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
 | memory_pct, share of the previous held sample | at most 0.02 % | 0.0163 | 0.0163 (tt) | 0.0157 | 0.0157 (tt) | met |
-| sum_overshoot_v, summing node above vdd | at most 0.3 V | 0.088 | 0.170 (ss_cold) | 0.088 | 0.168 (ss_cold) | met |
-| loop_dc_cm_mismatch_mv, 30 mismatch samples at tt | at most 20 mV |  | 15.9 |  | 16.7 | met |
-| sfdr_db, 64 held samples of a full-scale 906.25 kHz sine | at least 70 dB | 90.9 | 79.2 (ss_hot) | 90.5 | 79.1 (ss_hot) | met |
-| power_budget_uw, sine bench at 1.8 V, 27 C | at most 90 uW | 75.0 |  | 75.4 |  | met |
-| pd_current_tt_ua, pd high, clock running, reference off | at most 1 uA | 0.087 |  | 0.087 |  | met |
-| pd_current_ua, the same at every corner | at most 5 uA | 0.087 | 3.277 (ff_hot) | 0.087 | 3.277 (ff_hot) | met |
+| sum_overshoot_v, summing node above vdd | at most 0.3 V | 0.088 | 0.168 (ss_cold) | 0.088 | 0.167 (ss_cold) | met |
+| loop_dc_cm_mismatch_mv, 30 mismatch samples at tt | at most 20 mV |  | 9.2 |  | 8.9 | met |
+| sfdr_db, 64 held samples of a full-scale 906.25 kHz sine | at least 70 dB | 90.7 | 79.1 (ss_hot) | 90.5 | 78.8 (ss_hot) | met |
+| power_budget_uw, sine bench at 1.8 V, 27 C | at most 90 uW | 83.6 |  | 84.0 |  | met |
+| pd_current_tt_ua, pd high, clock running, reference off | at most 1 uA | 0.087 |  | 0.088 |  | met |
+| pd_current_ua, the same at every corner | at most 5 uA | 0.087 | 3.239 (ff_hot) | 0.088 | 3.239 (ff_hot) | met |
 | pd_phase_mv, p1, p2, p1e, p2e with pd high | at most 50 mV | 0.005 | 0.136 (ff_hot) | 0.005 | 0.136 (ff_hot) | met |
-| wake_cm_error_mv, 20 and 21 cycles after pd falls | at most 20 mV | 2.45 | 2.49 (ff_hot) | 3.42 | 3.85 (ff_hot) | met |
+| wake_cm_error_mv, 20 and 21 cycles after pd falls | at most 20 mV | 2.07 | 2.07 (ff_hot) | 2.95 | 3.32 (ff_hot) | met |
 | wake_error_mv, held samples from then on | at most 5 mV | 0.68 | 1.03 (ss_hot) | 0.68 | 1.05 (ss_hot) | met |
-| boot_overstress_mv, bootstrap terminal pairs above vdd, wake bench from power-up | at most 100 mV | 71.6 | 88.0 (ff_hot) | 67.9 | 87.9 (ff_hot) | met |
-| boot_forward_mv, bootstrap junctions, wake bench from power-up | at most 300 mV | 248.2 | 429.5 (ss_cold) | 247.2 | 429.5 (ss_cold) | missed at ss_cold (t = 0), out of reach |
-| ron_input_kohm, tracking switch over 0.65 to 1.15 V, bootstrap clocked | at most 2 kohm | 0.081 | 0.120 (ss_hot) | 0.081 | 0.120 (ss_hot) | met |
+| boot_overstress_mv, bootstrap terminal pairs above vdd, wake bench from power-up | at most 100 mV | 72.4 | 89.2 (ff_hot) | 68.9 | 89.3 (ff_hot) | met |
+| boot_forward_mv, bootstrap junctions, wake bench from power-up | at most 300 mV | 242.8 | 429.5 (ss_cold) | 243.9 | 429.5 (ss_cold) | missed at ss_cold (t = 0), out of reach |
+| ron_input_kohm, tracking switch over 0.65 to 1.15 V, bootstrap clocked | at most 2 kohm | 0.081 | 0.119 (ss_hot) | 0.081 | 0.119 (ss_hot) | met |
 | lag_spread_ps, Cs (Ron max - Ron min) of the tracking switch | at most 50 ps | 5.48 | 22.22 (ss_cold) | 5.48 | 22.22 (ss_cold) | met |
 | ron_hold_top_kohm, hold switch to output | at most 5 kohm | 0.21 | 4.49 (ss_cold) | 0.21 | 4.49 (ss_cold) | met |
 | ron_hold_bottom_kohm, hold switch to summing node | at most 5 kohm | 1.54 | 3.89 (ss_cold) | 1.54 | 3.89 (ss_cold) | met |
 | ron_bottom_kohm, bottom-plate switch to vbot | at most 5 kohm | 0.83 | 1.68 (ss_cold) | 0.83 | 1.68 (ss_cold) | met |
 | ron_cmfb_out_kohm, CMFB output side and vcmref | at most 100 kohm | 3.8 | 62.7 (ss_cold) | 3.8 | 62.7 (ss_cold) | met |
 | ron_cmfb_gate_kohm, CMFB vbcm and vcmfb side | at most 100 kohm | 3.2 | 37.3 (ss_cold) | 3.2 | 37.3 (ss_cold) | met |
-| switch_phases_mv, plates at their ports in the real phase sequence | at most 5 mV | 5.1e-06 | 6e-05 (ss_cold) | 5.1e-06 | 6e-05 (ss_cold) | met |
+| switch_phases_mv, plates at their ports in the real phase sequence | at most 5 mV | 5.12e-06 | 5.98e-05 (ss_cold) | 5.12e-06 | 5.98e-05 (ss_cold) | met |
 | gap_ns, non-overlap of p1 and p2 | at least 2 ns | 3.11 | 2.31 (ff_hot) | 3.11 | 2.31 (ff_hot) | met |
 | gap_max_ns | at most 6 ns | 3.11 | 4.88 (ss_hot) | 3.11 | 4.88 (ss_hot) | met |
 | lead_ns, early phase ahead of its main phase | at least 1 ns | 1.55 | 1.21 (ff_hot) | 1.55 | 1.21 (ff_hot) | met |
 | lead_max_ns | at most 3 ns | 1.55 | 2.48 (ss_hot) | 1.55 | 2.48 (ss_hot) | met |
 | early_margin_ns, main phase falling to the other early phase rising | at least 0.5 ns | 1.20 | 0.87 (ff_hot) | 1.20 | 0.87 (ff_hot) | met |
-| skew_ps, sampling instants from T/2 | at most 20 ps | 5.2 | 40.2 (ss_hot) | 5.2 | 40.2 (ss_hot) | missed at ss, pending after three attempts |
-| loop_dc_cm_mv, frozen decks at the switched operating point | at most 20 mV | 0.0005 | 0.019 (ss_hot) | 0.028 | 0.070 (ss_hot) | met |
-| loop_dc_sum_mv | at most 20 mV | 0.018 | 0.094 (ss_hot) | 0.046 | 0.144 (ss_hot) | met |
-| cmloop_dc_cm_mv | at most 20 mV | 0.0005 | 0.019 (ss_hot) | 0.028 | 0.070 (ss_hot) | met |
-| cmloop_dc_sum_mv | at most 20 mV | 0.018 | 0.094 (ss_hot) | 0.046 | 0.144 (ss_hot) | met |
-| noise_dc_cm_mv | at most 20 mV | 0.0005 | 0.019 (ss_hot) | 0.028 | 0.070 (ss_hot) | met |
+| skew_ps, sampling instants from T/2 | at most 20 ps | 5.2 | 40.3 (ss_hot) | 5.2 | 40.3 (ss_hot) | missed at ss, pending after three attempts |
+| loop_dc_cm_mv, frozen decks at the switched operating point | at most 20 mV | 0.000518 | 0.0193 (ss_hot) | 0.028 | 0.0699 (ss_hot) | met |
+| loop_dc_sum_mv | at most 20 mV | 0.0177 | 0.094 (ss_hot) | 0.0463 | 0.145 (ss_hot) | met |
+| cmloop_dc_cm_mv | at most 20 mV | 0.000518 | 0.0193 (ss_hot) | 0.028 | 0.0699 (ss_hot) | met |
+| cmloop_dc_sum_mv | at most 20 mV | 0.0177 | 0.094 (ss_hot) | 0.0463 | 0.145 (ss_hot) | met |
+| noise_dc_cm_mv | at most 20 mV | 0.000518 | 0.0193 (ss_hot) | 0.028 | 0.0699 (ss_hot) | met |
 
 The switches and phases benches simulate the sampler, the CMFB's schematic and the phase generator
 alone, so both runs give them the same figures. The rows with the least margin are
-ron_hold_top_kohm (4.49 of 5 kohm at ss_cold), loop_dc_cm_mismatch_mv (16.7 of 20 mV, extracted)
-and memory_pct (0.0163 % of 0.02 % at tt on the schematic). memory_pct at tt is ten times its
+ron_hold_top_kohm (4.49 of 5 kohm at ss_cold) and memory_pct (0.0163 % of 0.02 % at tt on the
+schematic). loop_dc_cm_mismatch_mv, at 21.5 mV with the half-scale replica once the park count's
+removal had redrawn the mismatch samples, is 8.9 mV with the full-scale one. memory_pct at tt is ten times its
 stage-4 figure, after the power cut and the longer switches on the summing nodes; which of the two
 moved it was not run down.
 
@@ -128,9 +129,11 @@ pd high holds every phase low, pulls the bias lines off and parks the outputs at
 clock running and the 10 uA reference off, the IP draws 0.087 uA at tt and at most 3.28 uA
 at ff_hot (powerdown bench, both passes), almost all of it in the phase generator, whose clock input pd does not cut. The system
 must hold pd high while vdd ramps. When pd falls, the phases resume at once, but the output park
-stays closed for eight clock periods, until vbot and vbcm are back and the CMFB capacitors have
-settled on them, which took about 4 us at ss_cold (a copy of the wake deck with the bias nets
-saved, extracted core). The wake bench starts at power-up with pd high
+stays closed until vbot and vbcm are back and the CMFB capacitors have settled on them, which took
+about 4 us at ss_cold (a copy of the wake deck with the bias nets saved, extracted core). A delay
+taken from the bias, a capacitor discharged from a vbn-mirrored sink, opens it 7.4 to 9.0 us after pd falls (8.4 us at ss_cold)
+(park_release_us, wake bench). An eight-stage count of clock periods did this before, with 160
+transistors that cost a third of every whole-circuit run. The wake bench starts at power-up with pd high
 for 3 us after the ramp and reads the output common mode 20 and 21 cycles after pd falls (at most
 3.85 mV from vcmref) and the held samples of a full-scale sine from then on (at most
 1.05 mV of error). The datasheet gives the sequence in full.
@@ -142,11 +145,11 @@ from the model bench's model of the extracted pass, in the same runs:
 
 | SFDR at 906.25 kHz (dB) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| transistors, extracted core (sfdr_db) | 90.5 | 82.4 | 79.1 | 95.4 |
-| transistors, schematic (sfdr_db) | 90.9 | 82.7 | 79.2 | 94.5 |
-| model, fitted on the extracted pass (model_sfdr_db) | 89.8 | 81.7 | 78.8 | 95.7 |
+| transistors, extracted core (sfdr_db) | 90.5 | 82.4 | 78.8 | 94.8 |
+| transistors, schematic (sfdr_db) | 90.7 | 82.8 | 79.1 | 94.2 |
+| model, fitted on the extracted pass (model_sfdr_db) | 89.9 | 82.5 | 78.8 | 95.4 |
 
-The model lies within 0.7 dB of the transistors at every corner. The third harmonic of the static
+The model lies within 0.6 dB of the transistors at every corner. The third harmonic of the static
 bend sets both at tt, and the image at fs/2 - fin from the paths' skew sets both at the other three
 corners. Until this stage a third harmonic of -77.1 dBc at ff_hot grew steeply with frequency and
 was in no term of the model. Copies of the nyquist deck located it in the PMOS switches that join a
@@ -155,11 +158,13 @@ vdd, and at minimum length those switches leaked charge off the holding Cs in de
 At L = 0.25 um it is -102.3 dBc at ff_hot (nyquist bench, extracted pass; design failures).
 
 With mismatch the SFDR at tt is lower. `make nyquist-mismatch` (30 samples at tt, extracted core,
-outside CI) read 62.2 to 88.3 dB, under 70 dB in 9 samples, set in 24 of them by the tone at fs/2
-from the two paths' offset difference. No row judges it, and the datasheet states it beside sfdr_db.
-The spur bench, which lets the model compute the image from each sample's fitted path gains, offsets
-and whole sampling instants, reads 3.9 to 27.6 dB more image than the held samples at the first
-five samples, so it does not yet stand for them (datasheet, Behavioural model).
+outside CI, commit 54a7cb0) read 62.8 to 85.9 dB, under 70 dB in 9 samples, set in 26 of them by the
+tone at fs/2 from the two paths' offset difference. No row judges it, and the datasheet states it
+beside sfdr_db. The spur bench, which lets the model compute the image from each sample's fitted
+path gains, offsets and whole sampling instants, now fits six held samples a path at the nyquist
+tone beside a third harmonic, and lies within 3 dB of the held samples' image at 25 of the 30
+samples and within 2.1 dB at every sample whose image is above -90 dBc (datasheet, Behavioural
+model).
 
 ![SFDR against corner](doc/plots/corners_sfdr.png)
 
@@ -270,7 +275,7 @@ make datasheet   # the datasheet's table and corner plots from the last runs
 
 CI runs `bash .ci/run`, which installs make and patch if they are missing, checks that the tools are
 on PATH, and runs `make setup` and `make check`. Its time is in doc/ci_time.rst: the last run took
-21,931 CPU-seconds, over the budget of 10,000 that this stage set, which is still open.
+9,536 CPU-seconds, within the budget of 10,000 that this stage set.
 
 ## Layout of the repository
 
