@@ -1,18 +1,20 @@
 CI time
 =======
 
-One ``.ci/run`` on a clean clone of commit 54a7cb0, beside a copy of the shared folder, with an empty
-HOME, took 22 min 21 s of wall time and 9,536 CPU-seconds (9,466 s user, 70 s system) on the
+One ``.ci/run`` on a clean clone of commit 12f525d, beside a copy of the shared folder, with an empty
+HOME, took 22 min 0 s of wall time and 9,339 CPU-seconds (9,271 s user, 67 s system) on the
 8-core machine, timed by ``/usr/bin/time -v`` with nothing else running. It ended with exit 0: 280
 tests passed, signoff/core.toml gave SIGNOFF PASS, the extracted pass of signoff/crest_hold.toml
 SIGNOFF OPEN and its schematic pass (``--only spec``) SIGNOFF PARTIAL, with only skew_ps and
 boot_forward_mv failing, which are on the pending list. ngspice runs at one thread, so CPU time is
-what a slower machine pays in proportion to its cores: about 80 minutes on two cores, within the
+what a slower machine pays in proportion to its cores: about 78 minutes on two cores, within the
 120-minute limit.
 
-That meets the stage's budget of 10,000 CPU-seconds, with 4.6 % to spare. The run before it, on
-commit b9649f3 (the park count replaced and the full-scale replica, without the solver change and the
-two trims below), took 11,893 CPU-seconds, and the stage-5 run on commit c13510f 21,931.
+That meets the stage's budget of 10,000 CPU-seconds, with 6.6 % to spare. The run before it, on
+commit 54a7cb0 (before the longer release sink, the larger vbot capacitor and the wake deck's second
+pd edge), took 9,536 CPU-seconds; the one on commit b9649f3 (the park count replaced and the
+full-scale replica, without the solver change and the two trims below) 11,893, and the stage-5 run
+on commit c13510f 21,931.
 
 The wall time of each check, as signoff's own report.json of the run gives it:
 
@@ -24,12 +26,12 @@ The wall time of each check, as signoff's own report.json of the run gives it:
      - Faults, wall s
    * - ``signoff run signoff/core.toml``
      - 2 (DRC 3, LVS 1, extraction 1)
-     - 2
+     - 1
    * - ``signoff run signoff/crest_hold.toml`` (extracted core)
-     - 607
-     - 197
+     - 593
+     - 195
    * - the same with ``-D pass=schematic``, the core's layout blanked and ``--only spec``
-     - 512
+     - 507
      - not run
 
 Each bench's share, as the sum over its runs of the time from a run folder's first file to its last
@@ -44,64 +46,64 @@ Each bench's share, as the sum over its runs of the time from a run folder's fir
      - Schematic pass, s
    * - spur (loop deck and a 9.2 us sine for each mismatch sample)
      - 30
-     - 1,068
-     - 880
+     - 1,053
+     - 870
    * - model (core gain, loop, gain, phases, switches and ramp decks at each corner)
      - 4
-     - 974
-     - 871
+     - 970
+     - 855
    * - nyquist
      - 4
-     - 515
+     - 479
      - 409
    * - offset
      - 30
-     - 461
-     - 387
+     - 453
+     - 383
    * - wake
      - 4
-     - 421
-     - 331
+     - 387
+     - 328
    * - startup
      - 4
-     - 294
-     - 246
+     - 290
+     - 244
    * - phases
      - 4
-     - 203
-     - 194
+     - 192
+     - 193
    * - switches
      - 4
-     - 181
-     - 171
+     - 170
+     - 169
    * - gain
      - 4
-     - 177
-     - 147
+     - 171
+     - 145
    * - sine
      - 4
-     - 162
-     - 141
+     - 163
+     - 136
    * - settle
      - 4
-     - 133
-     - 109
+     - 130
+     - 110
    * - loop, noise, powerdown and cmloop
      - 48
-     - 169
-     - 120
+     - 159
+     - 119
    * - all benches
      -
-     - 4,758
-     - 4,007
+     - 4,617
+     - 3,962
 
 The five planted faults of the extracted pass rerun the switches bench twice and the phases, gain
-and powerdown benches once, at four corners each, 1,322 s more by the same count. These spans add
-up to 10,087 s against the 9,536 CPU-seconds measured, because a run folder's span also holds the
+and powerdown benches once, at four corners each, 1,302 s more by the same count. These spans add
+up to 9,881 s against the 9,339 CPU-seconds measured, because a run folder's span also holds the
 time its run waited for the machine. The extracted core's wiring capacitance makes the extracted
 pass about a fifth slower than the schematic pass.
 
-What brought the run from 21,931 to 9,536 CPU-seconds, in the order it was done:
+What brought the run from 21,931 to 9,339 CPU-seconds, in the order it was done:
 
 - The park count, eight master-slave stages and 160 of the circuit's 526 transistors, went. A
   delay in the bias network, seven devices, releases the output park instead (datasheet, Bias).

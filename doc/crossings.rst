@@ -102,13 +102,25 @@ then runs::
 
    signoff run crossings/crest_hold_crossings.toml
 
-The run of stage 5, on commit 2af4457, took 15 min 5 s of wall time and 6,525 CPU-seconds
-(6,479 s user, 47 s system), timed by ``/usr/bin/time`` around ``make crossings`` on the 8-core
-machine with ngspice at one thread. It ended with SIGNOFF FAIL, because the pending list does not
-cover boot_forward_mv under this configuration's name. A first run of stage 5 on the same day read
-20.3 to 22.3 dB of SFDR at sf_cold, fs_cold and ff_hot_rc_high, because the decks from ``.ic`` set
-only the slaves of the new park count (design failures, "Park count emptied at the start of the decks
-from .ic"). Its figures are not used here.
+The run on commit 12f525d took 7 min 8 s of wall time and 3,022 CPU-seconds (2,992 s user, 30 s
+system), timed by ``/usr/bin/time`` around ``make crossings`` on the 8-core machine with ngspice at
+one thread. It ended with SIGNOFF OPEN: every row is met but skew_ps, sfdr_db at sf_cold and
+boot_forward_mv at the four cold crossings, which are on the pending list. The table below is from
+that run.
+
+The run before it, on commit 54a7cb0, read boot_overstress_mv at 285 mV at ff_cold_1v62: with the
+full-scale replica, vbot came back within 250 ns of pd falling, far ahead of the summing nodes, and the
+first track edge kicked a holding path's top plates to 1.86 V (design failures, "vbot back too fast
+for the summing nodes at a cold fast crossing"). vbot's capacitor now doubles with the replica. The
+park's release delay runs 9.6 us (ff_cold_1v62) to 16.2 us (ff_hot_rc_high) at the crossings
+(park_release_us, wake bench), and the park closes again 15 to 77 ns after pd rises in a p1 phase
+(park_close_ns).
+
+The run of stage 5 with the eight-stage park count, on commit 2af4457, took 15 min 5 s of wall time
+and 6,525 CPU-seconds. A first run of stage 5 on the same day read 20.3 to 22.3 dB of SFDR at
+sf_cold, fs_cold and ff_hot_rc_high, because the decks from ``.ic`` set only the slaves of the park
+count of the time (design failures, "Park count emptied at the start of the decks from .ic"). Neither
+run's figures are used here.
 
 Every row of the file, worst value at each crossing:
 
@@ -127,17 +139,17 @@ Every row of the file, worst value at each crossing:
      - Verdict
    * - ``settle_mv``
      - at most 0.5 mV
-     - 0.235
-     - 0.075
-     - 0.112
-     - 0.151
+     - 0.233
+     - 0.074
+     - 0.111
+     - 0.148
      - 0.104
      - not run
      - not run
      - met
    * - ``sum_overshoot_v``
      - at most 0.3 V
-     - 0.153
+     - 0.151
      - 0.046
      - 0.155
      - 0.029
@@ -157,24 +169,24 @@ Every row of the file, worst value at each crossing:
      - met
    * - ``cm_pm_deg``
      - at least 60 deg
-     - 90.0
+     - 89.9
      - 89.9
      - 89.7
      - 89.7
-     - 90.1
+     - 90.0
      - not run
      - not run
      - met
-   * - ``loop_dc_cm_mismatch_mv``, worst of 30 samples
+   * - ``loop_dc_cm_mismatch_mv``
      - at most 20 mV
-     - 17.4
-     - 16.1
-     - 16.9
-     - 16.1
-     - 16.6
      - not run
      - not run
-     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``loop_dc_cm_mv``
      - at most 20 mV
      - 0.056
@@ -190,7 +202,7 @@ Every row of the file, worst value at each crossing:
      - 0.071
      - 0.118
      - 0.034
-     - 0.144
+     - 0.145
      - 0.132
      - not run
      - not run
@@ -210,7 +222,7 @@ Every row of the file, worst value at each crossing:
      - 0.071
      - 0.118
      - 0.034
-     - 0.144
+     - 0.145
      - 0.132
      - not run
      - not run
@@ -307,20 +319,20 @@ Every row of the file, worst value at each crossing:
      - met
    * - ``gap_ns``
      - at least 2 ns
-     - 2.63
+     - 2.62
      - 3.45
      - 3.62
-     - 4.88
+     - 4.87
      - 2.31
-     - 4.70
+     - 4.69
      - 3.78
      - met
    * - ``gap_max_ns``
      - at most 6 ns
-     - 2.63
+     - 2.62
      - 3.45
-     - 3.63
-     - 4.88
+     - 3.62
+     - 4.87
      - 2.31
      - 4.70
      - 3.78
@@ -328,7 +340,7 @@ Every row of the file, worst value at each crossing:
    * - ``lead_ns``
      - at least 1 ns
      - 1.28
-     - 1.77
+     - 1.76
      - 1.71
      - 2.50
      - 1.20
@@ -338,9 +350,9 @@ Every row of the file, worst value at each crossing:
    * - ``lead_max_ns``
      - at most 3 ns
      - 1.28
-     - 1.77
+     - 1.76
      - 1.71
-     - 2.51
+     - 2.50
      - 1.20
      - 2.12
      - 1.87
@@ -351,38 +363,38 @@ Every row of the file, worst value at each crossing:
      - 1.28
      - 1.39
      - 1.88
-     - 0.880
+     - 0.879
      - 1.83
      - 1.51
      - met
    * - ``skew_ps``
      - at most 20 ps
      - 44.3
-     - 43.2
+     - 42.9
      - 25.6
      - 40.3
-     - 6.00
+     - 5.70
      - 138.2
-     - 73.0
+     - 73.7
      - missed
    * - ``sfdr_db``
      - at least 70 dB
-     - 77.5
-     - 78.0
-     - 82.9
-     - 78.8
-     - 94.5
+     - 77.7
+     - 77.9
+     - 82.7
+     - 79.1
+     - 95.0
      - 68.1
      - 73.9
      - missed
    * - ``pd_current_ua``
      - at most 5 uA
      - 0.064
-     - 1.53
+     - 1.50
      - 0.049
-     - 0.077
-     - 3.28
-     - 0.045
+     - 0.076
+     - 3.24
+     - 0.044
      - 0.043
      - met
    * - ``pd_phase_mv``
@@ -397,52 +409,51 @@ Every row of the file, worst value at each crossing:
      - met
    * - ``wake_cm_error_mv``
      - at most 20 mV
-     - 3.94
-     - 3.03
-     - 2.69
-     - 2.33
+     - 3.95
+     - 3.01
+     - 2.71
+     - 2.32
      - 3.59
-     - 2.43
+     - 2.44
      - 3.08
      - met
    * - ``wake_error_mv``
      - at most 5 mV
      - 0.682
      - 0.665
-     - 0.676
-     - 0.874
+     - 0.675
+     - 0.873
      - 0.569
      - 0.937
-     - 0.687
+     - 0.686
      - met
    * - ``boot_overstress_mv``
      - at most 100 mV
-     - 77.6
-     - 67.4
-     - 67.4
-     - 69.6
-     - 88.5
-     - 65.1
-     - 81.9
+     - 78.4
+     - 69.5
+     - 67.5
+     - 70.4
+     - 88.9
+     - 65.6
+     - 82.3
      - met
    * - ``boot_forward_mv``
      - at most 300 mV
      - 429.5
-     - 188.3
+     - 183.9
      - 397.7
-     - 229.1
-     - 195.5
+     - 226.2
+     - 191.2
      - 441.8
      - 381.5
      - missed
-
 
 The misses are those of the pending list. ``skew_ps`` is missed at six of the seven crossings and
 sets the image that takes ``sfdr_db`` under 70 dB at sf_cold. ``boot_forward_mv`` is missed at the
 four cold crossings, each time on a bootstraps' lower plate over the deep n-well at t = 0, where
 the simulator's junction conductances set it (the same item as at ss_cold, Known limits of the
 datasheet). The third harmonic that set ``sfdr_db`` at ff_hot_1v62 in stage 4 (69.5 dB) is gone with
-the summing-node switches at L = 0.25 um: 78.0 dB there now, set by the image. The power-down and
+the summing-node switches at L = 0.25 um: 77.9 dB there now, set by the image. The power-down and
 wake rows are met at every crossing.
 
 The sections below hold the tables and analysis of the stage-4 run, 6 min 12 s of wall time and
@@ -978,24 +989,23 @@ case. The table is from the same ``make crossings`` run (phase generator schemat
 The skew moves by the change of the clock's high time at every crossing, within 2 ps, and the
 generator's own skew adds to it unchanged. Nothing in the generator corrects the incoming clock's duty cycle, so
 its tolerance is what the spur row leaves after the generator and mismatch. The datasheet works it
-out (about 0.008 % of duty at the sf crossing).
+out (about 0.007 % of duty at the sf crossing).
 
 SFDR under mismatch
 -------------------
 
 ``make nyquist-mismatch`` runs crossings/nyquist_mismatch.toml: the nyquist bench with 30 fixed-seed
-mismatch samples at tt, on the extracted core, outside CI. Its run on the circuit of commit 2af4457
-took 20 min 55 s of wall time and 8,003 CPU-seconds (7,989 s user, 14 s system), timed by
-``/usr/bin/time`` with the crossings run just ended and three single-thread spur runs sharing the
-machine for its last part.
+mismatch samples at tt, on the extracted core, outside CI. Its run on commit 12f525d took 8 min 2 s
+of wall time and 3,581 CPU-seconds (3,574 s user, 7 s system), timed by ``/usr/bin/time`` right
+after the crossings run, with nothing else on the machine.
 
-The SFDR of the 64 held samples ranged from 62.2 to 88.3 dB and was under 70 dB in 9 of the 30
-samples. The tone at fs/2, from the two paths' offset difference, set it in 24 samples, and the image
-at fs/2 - fin in the other six (-73.6 dBc at worst, sample 18). The third harmonic lay between -92.3
-and -89.6 dBc in every sample. The datasheet states this beside sfdr_db.
+The SFDR of the 64 held samples ranged from 62.9 to 85.7 dB and was under 70 dB in 9 of the 30
+samples, so the configuration's own row (sfdr_mismatch_db, at least 70 dB) fails and the run ends in
+SIGNOFF FAIL; it gates nothing in CI. The tone at fs/2, from the two paths' offset difference, set
+the SFDR in 26 samples, and the image at fs/2 - fin in the other four (-74.6 dBc at worst, sample
+23). The third harmonic lay between -92.9 and -89.6 dBc in every sample. The datasheet states this
+beside sfdr_db, and the spur bench's image is compared with these samples' in the datasheet
+(Behavioural model).
 
-That run had the configuration's row as a stretch row. signoff then judged no binding row, reported
-the Liberty checks of kind models as errors ("no [[corner]] has a lib") and ended in SIGNOFF FAIL,
-while its values were written as usual. The row binds since (commit d775b02), so the configuration
-has a verdict of its own, which would be SIGNOFF FAIL on these figures. It was not rerun after that
-change.
+The stage-5 run of the eight-stage count's circuit, on commit 2af4457, read 62.2 to 88.3 dB with
+the same shape; its figures are not used here.

@@ -87,7 +87,7 @@ Operating conditions
    * - Clock
      - 1 MHz, 0 to vdd, 1 ns edges
    * - Clock duty cycle
-     - 50 % within 0.017 % (high time 500 ns within 175 ps), 0.008 % at the sf crossing
+     - 50 % within 0.017 % (high time 500 ns within 172 ps), 0.007 % at the sf crossing
    * - vcmref
      - 0.9 V
    * - ibias
@@ -105,10 +105,10 @@ the phase generator corrects it. The tolerance
 follows from the spur row. A skew dt puts a tone at fs/2 - fin of 20 log10(pi fin dt) below the
 signal, so -62 dBc at fin = 906.25 kHz allows 279 ps in all. The phase generator itself uses up to
 40.3 ps of that at the four corners (ss_hot, phases bench of the last CI run) and 138.2 ps at the sf
-crossing (Corner crossings, run on the eight-stage count's circuit), and mismatch up to 64.9 ps
-between the paths' whole sampling instants in the worst of the spur bench's 30 samples at tt
-(extracted pass of the last CI run). What is left, 174 ps at the corners and 76 ps at the sf
-crossing, is the clock's share: 0.017 % and 0.008 % of duty cycle. A clock divided by two
+crossing (Corner crossings), and mismatch up to 66.4 ps between the paths' whole sampling instants
+in the worst of the spur bench's 30 samples at tt (extracted pass of the last CI run). What is
+left, 172 ps at the corners and 74 ps at the sf crossing, is the clock's share: 0.017 % and 0.007 %
+of duty cycle. A clock divided by two
 from twice its rate has both edges on the same edge of its source, so its duty error is only the
 difference between the divider's rising and falling output delays.
 
@@ -191,10 +191,11 @@ complements high, so every switch of both samplers and of the CMFB is open. The 
 vbn and vbnc to vss and vbp and vbpc to vdd, which turns off every current source, and the output
 park closes a transmission gate from each output to vcmref (8 um of lvt NMOS and 3.3 um of PMOS a
 side), so the SAR sees a defined level. The clock may keep running, and the 10 uA reference may be
-switched off with pd as a system's reference would be. The IP then draws 0.087 uA at tt and at
-most 3.28 uA at the corners (pd_current_tt_ua and pd_current_ua, powerdown bench, extracted pass),
-almost all of it in the phase generator (0.089 uA in the phases bench at tt), whose clock input
-inverter pd does not cut. No phase line
+switched off with pd as a system's reference would be. The IP then draws 0.090 uA at tt and at
+most 3.24 uA at the corners (pd_current_tt_ua and pd_current_ua, powerdown bench, extracted pass),
+almost all of it in the phase generator, whose clock input inverter pd does not cut (0.089 uA in
+the phases bench's power-down run at tt on commit c13510f, a run that the phases bench no longer
+makes). No phase line
 rises more than 0.14 mV above vss meanwhile (pd_phase_mv).
 
 The system must hold pd high while vdd ramps and until vdd is within its range, as a power-on reset
@@ -208,10 +209,10 @@ vbot and vbcm have no pull-downs. They discharge in power-down and must recharge
 while every track phase draws the bottom plates' charge from vbot, which at ss_cold took about 4 us
 with the half-scale replica of the time (a copy of the wake deck with the bias nets saved, extracted
 core). The output park therefore stays closed, with the phases running, until a delay taken from
-the bias runs out (see Bias, release delay): 7.4 to 9.0 us after pd falls, 8.4 us at ss_cold (park_release_us, wake bench of the
+the bias runs out (see Bias, release delay): 12.8 to 15.0 us after pd falls, 13.1 us at ss_cold (park_release_us, wake bench of the
 CI run), so that the CMFB capacitors settle on the restored vbcm before the loop takes over. The held samples are ready within 20 clock periods of pd
 falling. At the ends of the phases 20 and 21 cycles after pd falls the output common mode is within
-3.85 mV of vcmref, and from then on the held samples of a full-scale sine are within
+3.87 mV of vcmref, and from then on the held samples of a full-scale sine are within
 1.05 mV of the input (wake_cm_error_mv and wake_error_mv, every corner, both passes of the CI run).
 
 A pd edge that is not synchronised to the clock can cut a phase short. The design review found that
@@ -219,8 +220,8 @@ no bootstrap node leaves the rails when that happens, by reading and calculation
 raises pd again at 31.25 us, in the middle of a p1 phase, after the samples its rows read. The
 bootstrap rows, which cover the whole run, read the same figures as without that edge, and the
 park closes again 12 to 61 ns after pd rises, so the release delay's precharge overrides its
-feedback (park_close_ns; scratch runs of the wake bench at the four corners on commit 54a7cb0 with
-the edge added, then the CI run). A pd edge in a p2 phase was not simulated.
+feedback (park_close_ns, wake bench, both passes of the CI run). A pd edge in a p2 phase was not
+simulated.
 
 Electrical characteristics
 --------------------------
@@ -270,7 +271,7 @@ the schematic before this stage. Reruns of the startup deck with groups of extra
 removed traced it to the C1 plates on the vcmfb side, which took more charge from the share phase's
 complement line than from its true line. The vcmfb switch now keeps the plate on its inner strip,
 which brought the rerun to 1.47 mV (see Drawn core below, and Core layout, The drawn core in the
-whole circuit). The last CI run reads 2.96 mV there, against 2.09 mV on the schematic pass. At
+whole circuit). The last CI run reads 3.42 mV there, against 2.53 mV on the schematic pass. At
 stage 4, before the power cut and the power-up sequence with pd, it was 1.75 and 0.70 mV.
 
 .. image:: plots/corners_model.png
@@ -361,19 +362,19 @@ judged on. The parameters below are from the model bench of the extracted pass o
      - -0.047, -0.038
      - -0.042, -0.034
      - -0.005, -0.001
-     - -0.026, -0.027
+     - -0.026, -0.026
    * - Path offset A, B (mV)
      - gain deck
-     - +0.006, +0.007
-     - -0.025, -0.027
-     - -0.025, -0.024
+     - +0.006, +0.008
+     - -0.024, -0.025
+     - -0.024, -0.024
      - +0.028, +0.028
    * - Third-order bend A, B (1/V^2)
      - gain deck, fitted with gain and offset
      - +0.00080, +0.00022
-     - +0.00075, +0.00021
-     - -0.00137, -0.00165
-     - -0.00013, -0.00008
+     - +0.00073, +0.00021
+     - -0.00141, -0.00169
+     - -0.00013, -0.00007
    * - Sampling delay A, B (ns)
      - phases deck, early phase falling after its clock edge
      - 0.601, 0.595
@@ -400,10 +401,10 @@ judged on. The parameters below are from the model bench of the extracted pass o
      - -0.0033
    * - Common-mode error (mV)
      - gain deck, end of each hold
-     - 2.61
-     - 2.15
-     - 1.67
-     - 3.00
+     - 3.06
+     - 2.29
+     - 1.94
+     - 3.55
 
 The OTA's gain is read from the core's DC deck, because the loop deck's 10 Mohm DC fixtures load the
 outputs and read its DC loop gain about 8 dB low (1260 against 3215 at tt at stage 3). With the loaded
@@ -411,7 +412,7 @@ figure the path gain mismatch read +0.044 %, which was the loading and not the p
 
 The bench then runs the whole circuit on a continuous ramp from -0.5 V to +0.5 V differential over
 32 periods, from ``.ic`` after four periods at -0.5 V, and compares its 64 held samples with the
-model's. model_match_mv is the worst difference: 0.032 mV at tt, 0.037 mV at ss_cold, 0.037 mV at
+model's. model_match_mv is the worst difference: 0.032 mV at tt, 0.036 mV at ss_cold, 0.038 mV at
 ss_hot and 0.005 mV at ff_hot, against 1 mV (extracted pass of the CI run named in the README). A
 straight line through the input would miss by 0.28 to 0.43 mV. With the tracking lag and the bend in it, the model
 now follows the paths' common lag and the bend at ss_hot, which left up to 0.16 mV before.
@@ -428,10 +429,10 @@ the nyquist bench takes them, and prints the model's SFDR beside the transistors
      - ss_hot
      - ff_hot
    * - transistors, nyquist bench (sfdr_db)
-     - 90.5
-     - 82.4
-     - 78.8
-     - 94.8
+     - 90.9
+     - 83.1
+     - 79.2
+     - 95.0
    * - model, model bench (model_sfdr_db)
      - 89.9
      - 82.5
@@ -439,7 +440,7 @@ the nyquist bench takes them, and prints the model's SFDR beside the transistors
      - 95.4
 
 Both are from the extracted pass of the CI run named in the README, and the model lies within
-0.6 dB of the transistors at every corner. At tt the third harmonic sets both (-90.5 dBc on the
+1.0 dB of the transistors at every corner. At tt the third harmonic sets both (-90.9 dBc on the
 transistors, -89.9 dBc on the model), from the static bend that the model fits to the gain deck, whose
 third-order term is four times that of stage 4 at the halved bias current. At ss_cold, ss_hot and
 ff_hot the image at fs/2 - fin sets both, from the paths' skew, with the third harmonic of the bend
@@ -447,9 +448,9 @@ within 1 dB of it at ss_hot.
 
 These are corners without mismatch, and with mismatch the SFDR at tt is lower. The nyquist bench with
 30 mismatch samples at tt on the extracted core (``make nyquist-mismatch``, outside CI, run on
-commit 54a7cb0, 3,555 CPU-seconds) read 62.8 to 85.9 dB, under 70 dB in 9 of the 30 samples. In 26
+commit 12f525d, 3,581 CPU-seconds) read 62.9 to 85.7 dB, under 70 dB in 9 of the 30 samples. In 26
 samples the tone at fs/2 sets it, from the two paths' offset difference, and in the other four the
-image at fs/2 - fin (-74.6 dBc at worst). The third harmonic stays between -92.7 and -89.4 dBc. No row
+image at fs/2 - fin (-74.6 dBc at worst). The third harmonic stays between -92.9 and -89.6 dBc. No row
 judges this figure, because sfdr_db holds at the corners without mismatch. An SFDR above 70 dB under
 mismatch would need the paths' offset difference trimmed or cancelled, which the circuit does not do.
 
@@ -460,7 +461,7 @@ end, a stiff source on vbot left it alone, and the voltage across each Cs was cl
 switch opened but carried it from the first 100 ns of the hold. The summing node is kicked up to vdd
 at the start of a hold after a large step, and the minimum-length PMOS switches that join it to vbot
 leaked charge off the holding Cs in deep subthreshold. Those switches are now 0.25 um long (see
-Sampler), and the harmonic is -105.3 dBc at ff_hot (nyquist bench, extracted core, last CI run).
+Sampler), and the harmonic is -104.3 dBc at ff_hot (nyquist bench, extracted core, last CI run).
 
 .. image:: plots/corners_sfdr.png
 
@@ -472,14 +473,15 @@ and one 9.2 us whole-circuit deck with the nyquist bench's full-scale 906.25 kHz
 held samples after three warm-up periods fit its gain, offset and whole sampling instant, the clock
 edge, the phase generator's delay and the tracking lag together, beside a third harmonic, from that
 sample's own circuit. The model then computes a coherent full-scale sine at 29/64 of fs. The spur
-at fs/2 - fin is -74.7 dBc in the worst sample against the -62 dBc stretch row (extracted pass of
-the CI run named in the README), sample 23, where the paths' whole instants are 64.9 ps apart.
+at fs/2 - fin is -74.5 dBc in the worst sample against the -62 dBc stretch row (extracted pass of
+the CI run named in the README), sample 28, where the paths' whole instants are 66.4 ps apart.
 
 The spur bench was checked against the nyquist bench with the same 30 mismatch samples (``make
 nyquist-mismatch`` on the same commit, extracted core). It lies within 3 dB of the held samples'
-image at 25 of the 30, and within 2.1 dB at all 21 whose image is above -90 dBc; in the worst sample
-the two read -74.7 and -74.6 dBc. The five that miss 3 dB have images from -90.0 to -111.6 dBc, where
-six samples a path leave the fit about as far off as the image itself (up to 9.4 dB). Before, the
+image at 25 of the 30, and within 2.1 dB at all 21 whose image is above -90 dBc, the first five
+among them (1.1, 0.8, 0.9, 1.2 and 1.1 dB); in the worst sample both read -74.6 dBc. The five that
+miss 3 dB have images from -92.5 to -117.2 dBc, where six samples a path leave the fit about as far
+off as the image itself (up to 15.3 dB). Before, the
 bench fitted four samples a path of a 750 kHz tone without the third harmonic and read 3.9 to
 27.6 dB high at the first five samples; those fits were the fault, not the circuit (design
 failures, Spur bench against the held samples).
@@ -488,7 +490,7 @@ failures, Spur bench against the held samples).
 frequencies, with and without an ideal 10-bit quantiser. Its tables are in doc/spectrum.rst. With
 the quantiser every corner gives 61.8 to 62.0 dB of SNDR (9.98 to 10.01 bits) at all three
 frequencies. Without it the model alone gives its lowest SFDR, 78.8 dB, at ss_hot near fs/2, where
-the skew's image and the static bend's third harmonic lie within 2 dB of each other, and 82.5 dB
+the skew's image and the static bend's third harmonic lie within 2 dB of each other, and 82.4 dB
 at ss_cold near fs/2, where the skew sets the image. These are model figures with no noise in them, from the CI run of the extracted pass.
 
 Design and sizing
@@ -819,7 +821,7 @@ Bias
   and a detector of L = 1 um raises ready, which opens the park. An NMOS of L = 2 um on ready pulls
   the capacitor to vss as soon as ready starts to rise, so the detector switches once and cleanly, and
   is weak enough that the precharge overrides it when pd rises. The delay starts only when vbn is
-  back, and it scales with the current that recharges vbot. It released the park 7.44 us (ff_hot) to 8.97 us (ss_hot) after pd fell, 8.41 us at ss_cold
+  back, and it scales with the current that recharges vbot. It released the park 12.80 us (ff_hot) to 14.99 us (ss_hot) after pd fell, 13.14 us at ss_cold
   (park_release_us, wake bench, CI run). With pd low the sink holds the capacitor at vss, so the
   delay has a DC state, which the frozen small-signal decks rely on.
 - Decoupling. vbot takes the bottom plates' charge at every sampling edge, so it has a MIM of 42.4 um
@@ -885,8 +887,8 @@ Also not run or not covered:
 
 - The clock-to-phase delay of the phase generator is not measured by any row.
 - The summing nodes' own kT/C is a design estimate (about 24 uV at 85 C) and is not simulated.
-- The extracted pass reads more output CM error after power-up than the schematic (2.96 against
-  2.09 mV at tt), from the capacitor straps' crossings of the complement clock tracks in the PMOS
+- The extracted pass reads more output CM error after power-up than the schematic (3.42 against
+  2.53 mV at tt), from the capacitor straps' crossings of the complement clock tracks in the PMOS
   switch band.
 - Antenna and density rules are not run on the core, no LEF is written, and the core's gain row is
   not run with mismatch.

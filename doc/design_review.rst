@@ -253,7 +253,7 @@ CI run named in the README's results, unless a single-bench run is named.
      - The spur bench reads each seed's sampling instants from held samples of its own
        whole-circuit sine and no longer runs a 21-level switches deck, the schematic pass runs
        ``--only spec``, and the sine deck starts from ``.ic``.
-     - doc/ci_time.rst, from a timed clean-clone run: met. The run of commit 54a7cb0 took 9,536
+     - doc/ci_time.rst, from a timed clean-clone run: met. The run of commit 12f525d took 9,339
        CPU-seconds against 10,000, after the park count's 160 transistors gave way to a delay from
        the bias, the whole-circuit decks took the KLU solver, and the phases, offset and model
        benches were trimmed; the run of commit c13510f had taken 21,931
@@ -264,13 +264,13 @@ CI run named in the README's results, unless a single-bench run is named.
      - serious
      - An output park (a transmission gate a side to vcmref, in the drawn core) closes with pd and
        stays closed, with the phases running, until a delay taken from the bias runs out: a
-       capacitor precharged in power-down and discharged from a vbn-mirrored sink, 7.4 to 9.0 us after pd
+       capacitor precharged in power-down and discharged from a vbn-mirrored sink, 12.8 to 15.0 us after pd
        falls. A count of four clock periods was built first and was too few at ss_cold: vbcm came
        back only about 4 us after pd fell, and vdd plus 132 mV stood across an input switch when the
        park let go. A count of eight periods then met the rows but cost a third of every
        whole-circuit run (design failures, bootstrap records).
      - wake_cm_error_mv and boot_overstress_mv on the wake deck, every corner, both passes
-       (3.32 mV and 89.3 mV at worst); park_release_us printed by the wake deck
+       (3.87 mV and 89.6 mV at worst); park_release_us printed by the wake deck
    * - 25
      - A clock receiver of up to 10 uA would not fit the cut power, and one ahead of the NOR pair
        that pd does not cut would read at least 10 uA in power-down.
@@ -312,9 +312,8 @@ CI run named in the README's results, unless a single-bench run is named.
      - The spur bench fits each path's gain, offset and whole sampling instant, tracking lag
        included, from held samples of the same seed's whole-circuit sine.
      - The spur bench against the nyquist bench at the same 30 samples (``make nyquist-mismatch``,
-       commit 54a7cb0): within 3 dB at 25 of 30 and within 2.1 dB at all 21 whose image is above
-       -90 dBc; at the first five 2.0, 0.9, 0.2, 3.5 and 1.0 dB off, so one of the five misses the
-       3 dB asked for, at an image of -90.0 dBc. The earlier fits, four samples a path of a 750 kHz
+       commit 12f525d): within 3 dB at 25 of 30 and within 2.1 dB at all 21 whose image is above
+       -90 dBc, the first five among them (1.1, 0.8, 0.9, 1.2 and 1.1 dB off). The earlier fits, four samples a path of a 750 kHz
        tone without the third harmonic, read 3.9 to 27.6 dB high and were the fault (design
        failures, Spur bench against the held samples)
    * - 30
@@ -323,5 +322,5 @@ CI run named in the README's results, unless a single-bench run is named.
      - minor
      - Stated in the datasheet beside sfdr_db as the figure under mismatch, from a recorded run.
      - ``make nyquist-mismatch`` (crossings/nyquist_mismatch.toml, 30 samples at tt, outside CI):
-       62.8 to 85.9 dB over the 30 samples (commit 54a7cb0), under 70 dB in 9 and set by the tone
+       62.9 to 85.7 dB over the 30 samples (commit 12f525d), under 70 dB in 9 and set by the tone
        at fs/2 in 26, stated in the datasheet

@@ -300,8 +300,8 @@ fell, because every track phase draws the bottom plates' charge from vbot while 
 outputs (a copy of the wake deck with the bias nets saved, extracted core). The park let go with
 vbcm at 0.19 V, the output common mode rose to 1.57 V, and at the next hold end vdd plus 132 mV stood
 across an input switch (boot_overstress_mv). A count of eight stages then met the row (76.6 mV at
-ss_cold), and the release delay that replaced it holds the park 8.4 us at ss_cold, where the row
-reads 77.8 mV (wake bench, extracted pass of the CI run on commit 54a7cb0).
+ss_cold), and the release delay that replaced it holds the park 13.1 us at ss_cold, where the row
+reads 77.9 mV (wake bench, extracted pass of the CI run on commit 12f525d).
 
 Spur bench against the held samples
 -----------------------------------
@@ -322,12 +322,13 @@ nyquist bench's own tone, fitted beside a third harmonic, gave -94.5 to -97.2 dB
 after 2 us (scratch fits of the nyquist bench's record at tt on the schematic). The spur deck now runs
 that tone, 906.25 kHz, for three warm-up periods and six held samples a path (six for CI time; at
 five seeds of the nyquist bench's records eight did no better). Against ``make nyquist-mismatch``
-on the same circuit and samples (commit 54a7cb0, extracted core, spur bench of that commit's CI
+on the same circuit and samples (commit 12f525d, extracted core, spur bench of that commit's CI
 run), it now lies within 3 dB of the held samples' image at 25 of the 30 samples, and within 2.1 dB
-at all 21 whose image is above -90 dBc, the worst -74.7 against -74.6 dBc. At the first five it is
-2.0, 0.9, 0.2, 3.5 and 1.0 dB off, so the fourth, at -93.6 against -90.0 dBc, misses the 3 dB that
-was asked. The five misses all have an image below -90 dBc, where six samples a path leave the fit
-about as far off as the image itself (up to 9.4 dB at -111.6 dBc).
+at all 21 whose image is above -90 dBc; in the worst sample both read -74.6 dBc. At the first five
+it is 1.1, 0.8, 0.9, 1.2 and 1.1 dB off. The five misses all have an image from -92.5 to
+-117.2 dBc, where six samples a path leave the fit about as far off as the image itself (up to
+15.3 dB at -117.2 dBc). On commit 54a7cb0, before vbot's capacitor doubled, the same comparison
+gave 25 of 30 as well, with the fourth of the first five 3.5 dB off at an image of -90.0 dBc.
 
 Park count a third of every whole-circuit run
 ---------------------------------------------
@@ -339,8 +340,9 @@ transistors, which every whole-circuit deck carried, and which switch on every p
 budget of 10,000. The park's release now comes from a delay in the bias network: a capacitor
 precharged in power-down and discharged from a vbn-mirrored sink, read by a detector with feedback,
 seven devices in all. It is taken from the bias, as the park must wait for vbot and vbcm, and it
-releases the park 8.4 us after pd falls at ss_cold (wake bench); the nyquist bench at tt then took
-136 s with the same sfdr_db, 90.5 dB. The frozen decks no longer need sources on the park, because
+released the park 8.4 us after pd fell at ss_cold with its first sink, 13.1 us with the longer one
+that a crossing asked for (wake bench); the nyquist bench at tt then took 136 s with the same
+sfdr_db, 90.5 dB. The frozen decks no longer need sources on the park, because
 the delay has a DC state: with pd low its sink holds the capacitor at vss.
 
 Replica's mismatch over the row once the samples were redrawn

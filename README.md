@@ -36,7 +36,7 @@ takes the CMFB gate, so that mismatch meets the gm of all the sinks.
 ## Results
 
 The tables below come from the two runs of the same configuration that `make check` makes, in one
-`.ci/run` on a clean clone of commit 54a7cb0 (doc/ci_time.rst). Only documents changed after it, no
+`.ci/run` on a clean clone of commit 12f525d (doc/ci_time.rst). Only documents changed after it, no
 circuit, bench or script. The datasheet's generated files and the plots come from the same run:
 
 - extracted: `signoff run signoff/crest_hold.toml`, with the drawn core extracted (capacitance
@@ -57,17 +57,17 @@ it says so.
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
 | settle_mv, 400 ns after a full-scale step | at most 0.5 mV | 0.140 | 0.140 (tt) | 0.128 | 0.140 (ff_hot) | met |
-| gain_error_pct | at most 0.3 % | 0.062 | 0.065 (ss_hot) | 0.060 | 0.067 (ss_hot) | met |
-| cm_error_mv, 20 cycles after power-up | at most 20 mV | 2.09 | 2.09 (tt) | 2.96 | 3.31 (ff_hot) | met |
+| gain_error_pct | at most 0.3 % | 0.062 | 0.066 (ss_hot) | 0.060 | 0.067 (ss_hot) | met |
+| cm_error_mv, 20 cycles after power-up | at most 20 mV | 2.53 | 2.62 (ff_hot) | 3.42 | 3.89 (ff_hot) | met |
 | pm_deg, differential loop in hold | at least 60 deg | 87.3 | 86.2 (ss_cold) | 86.0 | 85.4 (ss_cold) | met |
-| cm_pm_deg, CM loop in hold | at least 60 deg | 89.3 | 88.2 (ss_cold) | 90.0 | 88.4 (ss_cold) | met |
+| cm_pm_deg, CM loop in hold | at least 60 deg | 89.3 | 88.2 (ss_cold) | 89.9 | 88.4 (ss_cold) | met |
 | noise_uvrms, .noise estimate plus 2kT/Cs | at most 250 uV | 175.5 (27 C) | 194.5 (85 C) | 173.8 (27 C) | 192.7 (85 C) | met |
 | path_offset_mv, 30 mismatch samples at tt | at most 2 mV |  | 0.49 |  | 0.50 | met |
 | power_uw at 1.8 V, 27 C | at most 150 uW | 83.6 |  | 84.0 |  | met |
 | function_tt, held sample error, full-scale sine | at most 5 mV | 0.68 |  | 0.67 |  | met |
-| function, at every corner | at most 5 mV | 0.68 | 1.02 (ss_hot) | 0.67 | 1.05 (ss_hot) | met |
-| model_match_mv, model against the transistors on a 64-point ramp | at most 1 mV | 0.032 | 0.038 (ss_cold) | 0.032 | 0.037 (ss_hot) | met |
-| spur_dbc (stretch), from the model, 30 mismatch samples at tt | at most -62 dBc |  | -74.8 |  | -74.7 | met |
+| function, at every corner | at most 5 mV | 0.68 | 1.03 (ss_hot) | 0.67 | 1.05 (ss_hot) | met |
+| model_match_mv, model against the transistors on a 64-point ramp | at most 1 mV | 0.031 | 0.037 (ss_cold) | 0.032 | 0.038 (ss_hot) | met |
+| spur_dbc (stretch), from the model, 30 mismatch samples at tt | at most -62 dBc |  | -74.8 |  | -74.5 | met |
 
 The noise row is the specification's estimate: hold-phase `.noise` at the output plus the sampled
 2kT/Cs of the track phase, with each Cs read from its simulated capacitor (1.017 pF at tt). Not in
@@ -83,17 +83,17 @@ The project's own rows, from the same runs:
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|---|
-| memory_pct, share of the previous held sample | at most 0.02 % | 0.0163 | 0.0163 (tt) | 0.0157 | 0.0157 (tt) | met |
+| memory_pct, share of the previous held sample | at most 0.02 % | 0.0162 | 0.0162 (tt) | 0.0158 | 0.0158 (tt) | met |
 | sum_overshoot_v, summing node above vdd | at most 0.3 V | 0.088 | 0.168 (ss_cold) | 0.088 | 0.167 (ss_cold) | met |
 | loop_dc_cm_mismatch_mv, 30 mismatch samples at tt | at most 20 mV |  | 9.2 |  | 8.9 | met |
-| sfdr_db, 64 held samples of a full-scale 906.25 kHz sine | at least 70 dB | 90.7 | 79.1 (ss_hot) | 90.5 | 78.8 (ss_hot) | met |
+| sfdr_db, 64 held samples of a full-scale 906.25 kHz sine | at least 70 dB | 90.5 | 79.2 (ss_hot) | 90.9 | 79.2 (ss_hot) | met |
 | power_budget_uw, sine bench at 1.8 V, 27 C | at most 90 uW | 83.6 |  | 84.0 |  | met |
-| pd_current_tt_ua, pd high, clock running, reference off | at most 1 uA | 0.087 |  | 0.088 |  | met |
-| pd_current_ua, the same at every corner | at most 5 uA | 0.087 | 3.239 (ff_hot) | 0.088 | 3.239 (ff_hot) | met |
+| pd_current_tt_ua, pd high, clock running, reference off | at most 1 uA | 0.088 |  | 0.090 |  | met |
+| pd_current_ua, the same at every corner | at most 5 uA | 0.088 | 3.239 (ff_hot) | 0.090 | 3.239 (ff_hot) | met |
 | pd_phase_mv, p1, p2, p1e, p2e with pd high | at most 50 mV | 0.005 | 0.136 (ff_hot) | 0.005 | 0.136 (ff_hot) | met |
-| wake_cm_error_mv, 20 and 21 cycles after pd falls | at most 20 mV | 2.07 | 2.07 (ff_hot) | 2.95 | 3.32 (ff_hot) | met |
+| wake_cm_error_mv, 20 and 21 cycles after pd falls | at most 20 mV | 2.51 | 2.61 (ff_hot) | 3.40 | 3.87 (ff_hot) | met |
 | wake_error_mv, held samples from then on | at most 5 mV | 0.68 | 1.03 (ss_hot) | 0.68 | 1.05 (ss_hot) | met |
-| boot_overstress_mv, bootstrap terminal pairs above vdd, wake bench from power-up | at most 100 mV | 72.4 | 89.2 (ff_hot) | 68.9 | 89.3 (ff_hot) | met |
+| boot_overstress_mv, bootstrap terminal pairs above vdd, wake bench from power-up | at most 100 mV | 72.6 | 89.6 (ff_hot) | 68.9 | 89.5 (ff_hot) | met |
 | boot_forward_mv, bootstrap junctions, wake bench from power-up | at most 300 mV | 242.8 | 429.5 (ss_cold) | 243.9 | 429.5 (ss_cold) | missed at ss_cold (t = 0), out of reach |
 | ron_input_kohm, tracking switch over 0.65 to 1.15 V, bootstrap clocked | at most 2 kohm | 0.081 | 0.119 (ss_hot) | 0.081 | 0.119 (ss_hot) | met |
 | lag_spread_ps, Cs (Ron max - Ron min) of the tracking switch | at most 50 ps | 5.48 | 22.22 (ss_cold) | 5.48 | 22.22 (ss_cold) | met |
@@ -126,16 +126,16 @@ moved it was not run down.
 ### Power-down
 
 pd high holds every phase low, pulls the bias lines off and parks the outputs at vcmref. With the
-clock running and the 10 uA reference off, the IP draws 0.087 uA at tt and at most 3.28 uA
+clock running and the 10 uA reference off, the IP draws 0.090 uA at tt and at most 3.24 uA
 at ff_hot (powerdown bench, both passes), almost all of it in the phase generator, whose clock input pd does not cut. The system
 must hold pd high while vdd ramps. When pd falls, the phases resume at once, but the output park
 stays closed until vbot and vbcm are back and the CMFB capacitors have settled on them, which took
 about 4 us at ss_cold (a copy of the wake deck with the bias nets saved, extracted core). A delay
-taken from the bias, a capacitor discharged from a vbn-mirrored sink, opens it 7.4 to 9.0 us after pd falls (8.4 us at ss_cold)
+taken from the bias, a capacitor discharged from a vbn-mirrored sink, opens it 12.8 to 15.0 us after pd falls (13.1 us at ss_cold)
 (park_release_us, wake bench). An eight-stage count of clock periods did this before, with 160
 transistors that cost a third of every whole-circuit run. The wake bench starts at power-up with pd high
 for 3 us after the ramp and reads the output common mode 20 and 21 cycles after pd falls (at most
-3.85 mV from vcmref) and the held samples of a full-scale sine from then on (at most
+3.87 mV from vcmref) and the held samples of a full-scale sine from then on (at most
 1.05 mV of error). The datasheet gives the sequence in full.
 
 ### Linearity near fs/2
@@ -145,11 +145,11 @@ from the model bench's model of the extracted pass, in the same runs:
 
 | SFDR at 906.25 kHz (dB) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| transistors, extracted core (sfdr_db) | 90.5 | 82.4 | 78.8 | 94.8 |
-| transistors, schematic (sfdr_db) | 90.7 | 82.8 | 79.1 | 94.2 |
+| transistors, extracted core (sfdr_db) | 90.9 | 83.1 | 79.2 | 95.0 |
+| transistors, schematic (sfdr_db) | 90.5 | 82.4 | 79.2 | 94.5 |
 | model, fitted on the extracted pass (model_sfdr_db) | 89.9 | 82.5 | 78.8 | 95.4 |
 
-The model lies within 0.6 dB of the transistors at every corner. The third harmonic of the static
+The model lies within 1.0 dB of the transistors at every corner. The third harmonic of the static
 bend sets both at tt, and the image at fs/2 - fin from the paths' skew sets both at the other three
 corners. Until this stage a third harmonic of -77.1 dBc at ff_hot grew steeply with frequency and
 was in no term of the model. Copies of the nyquist deck located it in the PMOS switches that join a
@@ -158,7 +158,7 @@ vdd, and at minimum length those switches leaked charge off the holding Cs in de
 At L = 0.25 um it is -102.3 dBc at ff_hot (nyquist bench, extracted pass; design failures).
 
 With mismatch the SFDR at tt is lower. `make nyquist-mismatch` (30 samples at tt, extracted core,
-outside CI, commit 54a7cb0) read 62.8 to 85.9 dB, under 70 dB in 9 samples, set in 26 of them by the
+outside CI, commit 12f525d) read 62.9 to 85.7 dB, under 70 dB in 9 samples, set in 26 of them by the
 tone at fs/2 from the two paths' offset difference. No row judges it, and the datasheet states it
 beside sfdr_db. The spur bench, which lets the model compute the image from each sample's fitted
 path gains, offsets and whole sampling instants, now fits six held samples a path at the nyquist
@@ -275,7 +275,7 @@ make datasheet   # the datasheet's table and corner plots from the last runs
 
 CI runs `bash .ci/run`, which installs make and patch if they are missing, checks that the tools are
 on PATH, and runs `make setup` and `make check`. Its time is in doc/ci_time.rst: the last run took
-9,536 CPU-seconds, within the budget of 10,000 that this stage set.
+9,339 CPU-seconds, within the budget of 10,000 that this stage set.
 
 ## Layout of the repository
 
