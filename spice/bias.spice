@@ -88,7 +88,8 @@ XPP_2 vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * switch. The delay came to 12.8 us (ff_hot) to 15.0 us (ss_hot) at the four corners and 9.6 us at the
 * ff_cold_1v62 crossing (wake bench).
 * sink: a 28th of a unit's W/L; off in power-down with vbn at vss. At L = 8 the delay was 5.7 us at
-* the ff_cold_1v62 crossing, too short for vbcm there (boot_overstress_mv 285 mV, make crossings).
+* the ff_cold_1v62 crossing, short of the 7.75 us that the eight-stage count gave there; L = 14 gives
+* 9.6 us.
 XDS release vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * precharge: minimum, acts only in power-down and overrides the detector's feedback
 XDP release pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
