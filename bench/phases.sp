@@ -56,7 +56,7 @@ xp1eb_wire p1eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 xp2eb_wire p2eb vss sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 
 .control
-save v(vdd) i(vdd) v(park) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
+save v(vdd) i(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
 * A 50 ps step limit is enough, because error control already shortens the step on
 * every edge. Against a 10 ps limit no figure moved by more than 5 ps (skew by 1.3 ps),
 * at a fifth of the run time.
