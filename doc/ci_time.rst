@@ -1,18 +1,21 @@
 CI time
 =======
 
-One ``.ci/run`` on a clean clone of commit 12f525d, beside a copy of the shared folder, with an empty
-HOME, took 22 min 0 s of wall time and 9,339 CPU-seconds (9,271 s user, 67 s system) on the
+One ``.ci/run`` on a clean clone of commit 3c6daec, beside a copy of the shared folder, with an empty
+HOME, took 21 min 53 s of wall time and 9,297 CPU-seconds (9,230 s user, 66 s system) on the
 8-core machine, timed by ``/usr/bin/time -v`` with nothing else running. It ended with exit 0: 280
 tests passed, signoff/core.toml gave SIGNOFF PASS, the extracted pass of signoff/crest_hold.toml
 SIGNOFF OPEN and its schematic pass (``--only spec``) SIGNOFF PARTIAL, with only skew_ps and
 boot_forward_mv failing, which are on the pending list. ngspice runs at one thread, so CPU time is
-what a slower machine pays in proportion to its cores: about 78 minutes on two cores, within the
-120-minute limit.
+what a slower machine pays in proportion to its cores: about 77 minutes on two cores, within the
+120-minute limit. ``make setup sim`` then exited 0 on the same clone with an empty HOME. Every row
+value of both passes and of signoff/core.toml was the same as in the run on commit 12f525d, from
+which the README's tables come; 3c6daec differs from it only in the phases deck's save list, one
+comment and the pending list. That run took 9,339 CPU-seconds.
 
-That meets the stage's budget of 10,000 CPU-seconds, with 6.6 % to spare. The run before it, on
+That meets the stage's budget of 10,000 CPU-seconds, with 7.0 % to spare. The run on
 commit 54a7cb0 (before the longer release sink, the larger vbot capacitor and the wake deck's second
-pd edge), took 9,536 CPU-seconds; the one on commit b9649f3 (the park count replaced and the
+pd edge) took 9,536 CPU-seconds; the one on commit b9649f3 (the park count replaced and the
 full-scale replica, without the solver change and the two trims below) 11,893, and the stage-5 run
 on commit c13510f 21,931.
 
@@ -28,10 +31,10 @@ The wall time of each check, as signoff's own report.json of the run gives it:
      - 2 (DRC 3, LVS 1, extraction 1)
      - 1
    * - ``signoff run signoff/crest_hold.toml`` (extracted core)
-     - 593
-     - 195
+     - 588
+     - 196
    * - the same with ``-D pass=schematic``, the core's layout blanked and ``--only spec``
-     - 507
+     - 505
      - not run
 
 Each bench's share, as the sum over its runs of the time from a run folder's first file to its last
@@ -46,64 +49,64 @@ Each bench's share, as the sum over its runs of the time from a run folder's fir
      - Schematic pass, s
    * - spur (loop deck and a 9.2 us sine for each mismatch sample)
      - 30
-     - 1,053
-     - 870
+     - 1,039
+     - 861
    * - model (core gain, loop, gain, phases, switches and ramp decks at each corner)
      - 4
-     - 970
-     - 855
+     - 954
+     - 858
    * - nyquist
      - 4
-     - 479
-     - 409
+     - 492
+     - 403
    * - offset
      - 30
-     - 453
-     - 383
+     - 442
+     - 381
    * - wake
      - 4
-     - 387
-     - 328
+     - 399
+     - 325
    * - startup
      - 4
-     - 290
-     - 244
+     - 289
+     - 243
    * - phases
      - 4
+     - 197
      - 192
-     - 193
    * - switches
      - 4
-     - 170
-     - 169
+     - 172
+     - 168
    * - gain
      - 4
-     - 171
+     - 170
      - 145
    * - sine
      - 4
-     - 163
+     - 158
      - 136
    * - settle
      - 4
-     - 130
-     - 110
+     - 127
+     - 108
    * - loop, noise, powerdown and cmloop
      - 48
-     - 159
-     - 119
+     - 160
+     - 118
    * - all benches
      -
-     - 4,617
-     - 3,962
+     - 4,600
+     - 3,939
 
 The five planted faults of the extracted pass rerun the switches bench twice and the phases, gain
-and powerdown benches once, at four corners each, 1,302 s more by the same count. These spans add
-up to 9,881 s against the 9,339 CPU-seconds measured, because a run folder's span also holds the
+and powerdown benches once, at four corners each, 1,295 s more by the same count. These spans add
+up to 9,834 s against the 9,297 CPU-seconds measured, because a run folder's span also holds the
 time its run waited for the machine. The extracted core's wiring capacitance makes the extracted
 pass about a fifth slower than the schematic pass.
 
-What brought the run from 21,931 to 9,339 CPU-seconds, in the order it was done:
+What brought the run from 21,931 to 9,297 CPU-seconds, in the order it was done:
 
 - The park count, eight master-slave stages and 160 of the circuit's 526 transistors, went. A
   delay in the bias network, seven devices, releases the output park instead (datasheet, Bias).

@@ -1001,7 +1001,8 @@ after the crossings run, with nothing else on the machine.
 
 The SFDR of the 64 held samples ranged from 62.9 to 85.7 dB and was under 70 dB in 9 of the 30
 samples, so the configuration's own row (sfdr_mismatch_db, at least 70 dB) fails and the run ends in
-SIGNOFF FAIL; it gates nothing in CI. The tone at fs/2, from the two paths' offset difference, set
+SIGNOFF FAIL; it gates nothing in CI. The row has been on the pending list since that run, with its
+reason, so a rerun would end in SIGNOFF OPEN; it was not rerun. The tone at fs/2, from the two paths' offset difference, set
 the SFDR in 26 samples, and the image at fs/2 - fin in the other four (-74.6 dBc at worst, sample
 23). The third harmonic lay between -92.9 and -89.6 dBc in every sample. The datasheet states this
 beside sfdr_db, and the spur bench's image is compared with these samples' in the datasheet

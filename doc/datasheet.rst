@@ -209,8 +209,8 @@ vbot and vbcm have no pull-downs. They discharge in power-down and must recharge
 while every track phase draws the bottom plates' charge from vbot, which at ss_cold took about 4 us
 with the half-scale replica of the time (a copy of the wake deck with the bias nets saved, extracted
 core). The output park therefore stays closed, with the phases running, until a delay taken from
-the bias runs out (see Bias, release delay): 12.8 to 15.0 us after pd falls, 13.1 us at ss_cold (park_release_us, wake bench of the
-CI run), so that the CMFB capacitors settle on the restored vbcm before the loop takes over. The held samples are ready within 20 clock periods of pd
+the bias runs out (see Bias, release delay): 12.8 to 15.0 us after pd falls, 13.1 us at ss_cold (park_release_us, wake bench, extracted
+pass of the CI run), so that the CMFB capacitors settle on the restored vbcm before the loop takes over. The held samples are ready within 20 clock periods of pd
 falling. At the ends of the phases 20 and 21 cycles after pd falls the output common mode is within
 3.87 mV of vcmref, and from then on the held samples of a full-scale sine are within
 1.05 mV of the input (wake_cm_error_mv and wake_error_mv, every corner, both passes of the CI run).
@@ -822,7 +822,7 @@ Bias
   the capacitor to vss as soon as ready starts to rise, so the detector switches once and cleanly, and
   is weak enough that the precharge overrides it when pd rises. The delay starts only when vbn is
   back, and it scales with the current that recharges vbot. It released the park 12.80 us (ff_hot) to 14.99 us (ss_hot) after pd fell, 13.14 us at ss_cold
-  (park_release_us, wake bench, CI run). With pd low the sink holds the capacitor at vss, so the
+  (park_release_us, wake bench, extracted pass of the CI run). With pd low the sink holds the capacitor at vss, so the
   delay has a DC state, which the frozen small-signal decks rely on.
 - Decoupling. vbot takes the bottom plates' charge at every sampling edge, so it has a MIM of 42.4 um
   by 42.4 um, and vbcm one of 15 um by 15 um. vbot's capacitor was 30 um by 30 um with the half-scale

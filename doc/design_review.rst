@@ -253,7 +253,7 @@ CI run named in the README's results, unless a single-bench run is named.
      - The spur bench reads each seed's sampling instants from held samples of its own
        whole-circuit sine and no longer runs a 21-level switches deck, the schematic pass runs
        ``--only spec``, and the sine deck starts from ``.ic``.
-     - doc/ci_time.rst, from a timed clean-clone run: met. The run of commit 12f525d took 9,339
+     - doc/ci_time.rst, from a timed clean-clone run: met. The run of commit 3c6daec took 9,297
        CPU-seconds against 10,000, after the park count's 160 transistors gave way to a delay from
        the bias, the whole-circuit decks took the KLU solver, and the phases, offset and model
        benches were trimmed; the run of commit c13510f had taken 21,931

@@ -36,8 +36,9 @@ takes the CMFB gate, so that mismatch meets the gm of all the sinks.
 ## Results
 
 The tables below come from the two runs of the same configuration that `make check` makes, in one
-`.ci/run` on a clean clone of commit 12f525d (doc/ci_time.rst). Only documents changed after it, no
-circuit, bench or script. The datasheet's generated files and the plots come from the same run:
+`.ci/run` on a clean clone of commit 12f525d. After it only documents, one comment, the phases deck's
+save list and the pending list changed, and the final run on 3c6daec (doc/ci_time.rst) gave the same
+value in every row. The datasheet's generated files and the plots come from the 12f525d run:
 
 - extracted: `signoff run signoff/crest_hold.toml`, with the drawn core extracted (capacitance
   only) and the other blocks as schematics with estimated wire loads;
@@ -132,7 +133,7 @@ must hold pd high while vdd ramps. When pd falls, the phases resume at once, but
 stays closed until vbot and vbcm are back and the CMFB capacitors have settled on them, which took
 about 4 us at ss_cold (a copy of the wake deck with the bias nets saved, extracted core). A delay
 taken from the bias, a capacitor discharged from a vbn-mirrored sink, opens it 12.8 to 15.0 us after pd falls (13.1 us at ss_cold)
-(park_release_us, wake bench). An eight-stage count of clock periods did this before, with 160
+(park_release_us, wake bench, extracted pass of the CI run above). An eight-stage count of clock periods did this before, with 160
 transistors that cost a third of every whole-circuit run. The wake bench starts at power-up with pd high
 for 3 us after the ramp and reads the output common mode 20 and 21 cycles after pd falls (at most
 3.87 mV from vcmref) and the held samples of a full-scale sine from then on (at most
@@ -275,7 +276,7 @@ make datasheet   # the datasheet's table and corner plots from the last runs
 
 CI runs `bash .ci/run`, which installs make and patch if they are missing, checks that the tools are
 on PATH, and runs `make setup` and `make check`. Its time is in doc/ci_time.rst: the last run took
-9,339 CPU-seconds, within the budget of 10,000 that this stage set.
+9,297 CPU-seconds, within the budget of 10,000 that this stage set.
 
 ## Layout of the repository
 
