@@ -3,8 +3,9 @@ crest-hold output common mode after power-up
 .include ../spice/crest_hold.spice
 .include stimulus.spice
 
-* Power-up as the datasheet asks: pd high while vdd ramps from zero, every capacitor discharged, and
-* low once the ramp has ended. The system's 10 uA reference comes up with pd falling.
+* Power-up with pd high while vdd ramps from zero, every capacitor discharged, and low once the ramp
+* has ended. That is shorter than the datasheet asks, so the output park is not held, and the row
+* reads the common mode without it. The system's 10 uA reference comes up with pd falling.
 vsup vdd 0 pwl(0 0 100n {vdd})
 vpd pd_src 0 pwl(0 0 100n {vdd} 101n 0)
 iref vdd ibias pwl(0 0 100n 0 101n 10u)

@@ -70,7 +70,8 @@ Pins
      - input
      - 0 to vdd, high is off
      - the pdb inverter and the bias network's two pull-downs, about 2.3 um of gate. Must be high
-       while vdd ramps (see Power-down and power-up)
+       while vdd ramps and for 3 us once vdd is in range, or the output park is not held (see
+       Power-down and power-up)
 
 Operating conditions
 --------------------
@@ -198,11 +199,13 @@ the phases bench's power-down run at tt on commit c13510f, a run that the phases
 makes). No phase line
 rises more than 0.14 mV above vss meanwhile (pd_phase_mv).
 
-The system must hold pd high while vdd ramps and until vdd is within its range, as a power-on reset
-does. Below about 0.75 V of supply no device is above threshold, and the phase generator's lead
-chain needs pd at its main NAND to keep both phases low through the ramp. The wake and startup
-benches follow that sequence: a 100 ns ramp from 0 V with pd high, then pd low at the end of the ramp
-(startup) or 3 us later (wake), with the reference switched on as pd falls.
+The system must hold pd high while vdd ramps and then for 3 us with vdd within its range, as a
+power-on reset does. Below about 0.75 V of supply no device is above threshold, and the phase
+generator's lead chain needs pd at its main NAND to keep both phases low through the ramp. The
+3 us give the release delay's capacitor time to charge (see Bias, release delay). The wake bench
+follows that sequence: a 100 ns ramp from 0 V with pd high, pd low 3 us after the ramp, and the
+reference switched on as pd falls. Holds shorter than 3 us were simulated only at zero, in the
+startup bench.
 
 When pd falls, the bias restarts from the reference and the phases resume at the next clock edge.
 vbot and vbcm have no pull-downs. They discharge in power-down and must recharge from the replica
@@ -214,6 +217,16 @@ pass of the CI run), so that the CMFB capacitors settle on the restored vbcm bef
 falling. At the ends of the phases 20 and 21 cycles after pd falls the output common mode is within
 3.87 mV of vcmref, and from then on the held samples of a full-scale sine are within
 1.05 mV of the input (wake_cm_error_mv and wake_error_mv, every corner, both passes of the CI run).
+
+Releasing pd at the end of the supply ramp, as the startup bench does, fails. The park was already
+open when pd fell at ss_cold and ss_hot and opened 5.4 us after pd fell at tt, so the outputs were
+not parked while vbot and vbcm came back, and boot_overstress_mv read 202.0 mV at ss_cold and
+167.0 mV at ss_hot against its 100 mV (68.9 mV at tt). The output common mode 20 cycles later is
+still met (cm_error_mv, startup bench, every corner of the CI run), and the held samples from then on
+were within 1.05 mV of the input. These figures come from copies of the startup deck on commit
+355be5e, extracted core, at ss_cold, ss_hot and tt, one with the park and the release node saved
+and one with the wake deck's saved nodes, whose record the wake bench's script read. ff_hot was
+not run.
 
 A pd edge that is not synchronised to the clock can cut a phase short. The design review found that
 no bootstrap node leaves the rails when that happens, by reading and calculation. The wake bench now
@@ -577,8 +590,9 @@ about the centre for a common-centroid array.
 - Output park. A transmission gate from each output to vcmref, 8 um of lvt NMOS in two fingers on
   park and 3.3 um of PMOS in six fingers on parkb. It holds the outputs at vcmref in power-down and
   until the bias network's release delay runs out after it, while the OTA's bias comes back, and it
-  sits under the sense pair in the drawn core. It is off in normal operation, with its gates at the
-  rails.
+  sits under the sense pair in the drawn core. It does so only once pd has been high for 3 us with
+  vdd in range. With pd released at the end of the supply ramp the outputs are not parked (see
+  Power-down and power-up). It is off in normal operation, with its gates at the rails.
 
 Sampler
 ~~~~~~~
@@ -822,8 +836,12 @@ Bias
   the capacitor to vss as soon as ready starts to rise, so the detector switches once and cleanly, and
   is weak enough that the precharge overrides it when pd rises. The delay starts only when vbn is
   back, and it scales with the current that recharges vbot. It released the park 12.80 us (ff_hot) to 14.99 us (ss_hot) after pd fell, 13.14 us at ss_cold
-  (park_release_us, wake bench, extracted pass of the CI run). With pd low the sink holds the capacitor at vss, so the
-  delay has a DC state, which the frozen small-signal decks rely on.
+  (park_release_us, wake bench, extracted pass of the CI run). These delays hold once pd has been
+  high for 3 us with vdd in range, as in the wake bench. At the end of a 100 ns supply ramp the
+  capacitor held only 0.34 V at ss_cold, 0.59 V at ss_hot and 1.14 V at tt, so a pd released there
+  left the park open or opened it early (see Power-down and power-up for the run). With pd low the
+  sink holds the capacitor at vss, so the delay has a DC state, which the frozen small-signal decks
+  rely on.
 - Decoupling. vbot takes the bottom plates' charge at every sampling edge, so it has a MIM of 42.4 um
   by 42.4 um, and vbcm one of 15 um by 15 um. vbot's capacitor was 30 um by 30 um with the half-scale
   replica and doubled with it, so that vbot still returns after power-down no faster than the

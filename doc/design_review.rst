@@ -324,3 +324,9 @@ CI run named in the README's results, unless a single-bench run is named.
      - ``make nyquist-mismatch`` (crossings/nyquist_mismatch.toml, 30 samples at tt, outside CI):
        62.9 to 85.7 dB over the 30 samples (commit 12f525d), under 70 dB in 9 and set by the tone
        at fs/2 in 26, stated in the datasheet
+   * - 31
+     - pd falling at the end of the ramp leaves the park open at ss_cold and ss_hot and
+       boot_overstress_mv over its limit.
+     - serious
+     - The datasheet requires pd high 3 us with vdd in range.
+     - Wake bench. Startup-deck copies outside CI

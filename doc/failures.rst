@@ -373,3 +373,17 @@ place of 8 um) left it at 288 mV. vbot's decoupling capacitor now doubles with t
 square, so vbot returns at the rate it did from the half-scale replica, and the crossing reads
 67.5 mV (wake bench at ff_cold_1v62, scratch run). The longer sink stays, for margin on vbcm's
 return there (release 9.6 us at ff_cold_1v62, 5.7 us with the shorter sink).
+
+Park not held when pd fell at the end of the supply ramp
+--------------------------------------------------------
+
+The datasheet allowed pd to fall as soon as vdd was in range, as the startup bench does, and gave
+the release delay from then. The wake bench, which holds pd high for 3 us after the ramp, was the
+only one that read the park. In copies of the startup deck with the park and the release node
+saved, the release capacitor had not charged by the end of the 100 ns ramp, so the park was already
+open when pd fell at ss_cold and ss_hot and opened early at tt. Read from the bias netlist (ready
+was not saved), the capacitor starts the ramp at 0 V, the detector raises ready, and ready's
+feedback NMOS (L = 2 um) then pulls against the minimum precharge PMOS while vdd comes up. With the
+outputs not parked, boot_overstress_mv went over its limit at ss_cold and ss_hot, while cm_error_mv
+stayed met. The circuit is unchanged. The datasheet now asks for pd high for 3 us with vdd in range
+and gives the figures of those runs under Power-down and power-up.

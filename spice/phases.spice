@@ -203,8 +203,8 @@ Xpd_invert_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * park drivers
 * ready comes from the bias network's release delay and rises 12.8 to 15.0 us after pd falls, once vbot
-* and vbcm are back (see the bias network). park drives the two lvt nfets of the park switches,
-* parkb their two pfets.
+* and vbcm are back, provided pd was high for 3 us with vdd up (see the bias network). park drives
+* the two lvt nfets of the park switches, parkb their two pfets.
 Xpark_n park ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpark_p park ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xparkb_n parkb park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

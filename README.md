@@ -129,7 +129,7 @@ moved it was not run down.
 pd high holds every phase low, pulls the bias lines off and parks the outputs at vcmref. With the
 clock running and the 10 uA reference off, the IP draws 0.090 uA at tt and at most 3.24 uA
 at ff_hot (powerdown bench, both passes), almost all of it in the phase generator, whose clock input pd does not cut. The system
-must hold pd high while vdd ramps. When pd falls, the phases resume at once, but the output park
+must hold pd high while vdd ramps and then for 3 us with vdd in range. When pd falls, the phases resume at once, but the output park
 stays closed until vbot and vbcm are back and the CMFB capacitors have settled on them, which took
 about 4 us at ss_cold (a copy of the wake deck with the bias nets saved, extracted core). A delay
 taken from the bias, a capacitor discharged from a vbn-mirrored sink, opens it 12.8 to 15.0 us after pd falls (13.1 us at ss_cold)
@@ -137,7 +137,10 @@ taken from the bias, a capacitor discharged from a vbn-mirrored sink, opens it 1
 transistors that cost a third of every whole-circuit run. The wake bench starts at power-up with pd high
 for 3 us after the ramp and reads the output common mode 20 and 21 cycles after pd falls (at most
 3.87 mV from vcmref) and the held samples of a full-scale sine from then on (at most
-1.05 mV of error). The datasheet gives the sequence in full.
+1.05 mV of error). With pd released at the end of the ramp instead, the release delay's capacitor
+is not charged. The park was then already open at ss_cold and ss_hot and opened early at tt, so the
+outputs were not parked, and boot_overstress_mv went over its limit at ss_cold and ss_hot. The
+datasheet gives the sequence and those runs in full.
 
 ### Linearity near fs/2
 
@@ -198,7 +201,7 @@ and doc/failures.rst.
 boot_forward_mv is out of reach at ss_cold and stays printed as unmet. The bootstrap's charge device
 is now an NMOS with its drain on vdd and its gate pumped, and the phase generator holds both phases
 low through the supply ramp, so the row is met through the ramp at tt, ss_hot and ff_hot and
-boot_overstress_mv is met everywhere. At ss_cold the worst junction is a lower plate over its deep
+boot_overstress_mv is met at every corner of the wake bench's sequence. At ss_cold the worst junction is a lower plate over its deep
 n-well at t = 0 of the wake bench, 429.5 mV, while vdd is still 0 V and the inputs already sit at
 0.9 V. Nothing conducts there, and only the simulator's junction conductances set the plate. The
 records and the analysis are in doc/attempts/boot_forward_mv-5 to 7, which the row's out_of_reach
@@ -251,7 +254,7 @@ largest near the zero crossings, as a lag of about 1.3 ns would be.
 | clk | input | 1 MHz, path A tracks while it is high |
 | ibias | input | 10 uA into the bias reference |
 | vcmref | input | 0.9 V output common-mode reference |
-| pd | input | high powers the IP down: phases off, bias lines pulled off, outputs parked at vcmref; hold high while vdd ramps |
+| pd | input | high powers the IP down: phases off, bias lines pulled off, outputs parked at vcmref; hold high while vdd ramps and 3 us beyond |
 
 ## Setting up and running
 
