@@ -79,8 +79,8 @@ XPP_2 vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 
 * release delay
 * ready holds the output park closed until vbot and vbcm are back after pd falls. In power-down
-* release is precharged to vdd, which takes pd high for 3 us with vdd up (a 100 ns ramp is too
-* short); when pd falls, a sink mirrored from vbn discharges it, and ready rises once it passes the
+* release is precharged to vdd. pd high for 3 us with vdd up is enough, the end of a 100 ns ramp
+* is not. When pd falls, a sink mirrored from vbn discharges it, and ready rises once it passes the
 * detector's threshold. The delay is taken from the bias, so it starts only when vbn is back, and it
 * scales with the current that recharges vbot. At ss_cold vbot and vbcm were
 * back about 4 us after pd fell, with the phases running and each track phase drawing the bottom
