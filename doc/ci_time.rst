@@ -1,6 +1,13 @@
 CI time
 =======
 
+The last ``.ci/run``, on a clean clone of commit 4399a6b beside a copy of the shared folder with an
+empty HOME, took 17 min 40 s of wall time and 7,559 CPU-seconds (7,439 s user, 120 s system) on the
+8-core machine and exited 0 with the same rows failing and every row value the same as the run on
+commit 3c6daec below (its tables regenerated from that run left the committed ones unchanged).
+4399a6b differs from 3c6daec in documents and comments alone, so the drop in CPU time is the
+machine's and not the design's. ``make setup sim`` exited 0 on the same clone.
+
 One ``.ci/run`` on a clean clone of commit 3c6daec, beside a copy of the shared folder, with an empty
 HOME, took 21 min 53 s of wall time and 9,297 CPU-seconds (9,230 s user, 66 s system) on the
 8-core machine, timed by ``/usr/bin/time -v`` with nothing else running. It ended with exit 0: 280
@@ -19,7 +26,7 @@ pd edge) took 9,536 CPU-seconds; the one on commit b9649f3 (the park count repla
 full-scale replica, without the solver change and the two trims below) 11,893, and the stage-5 run
 on commit c13510f 21,931.
 
-The wall time of each check, as signoff's own report.json of the run gives it:
+The wall time of each check, as signoff's own report.json of the run on 3c6daec gives it:
 
 .. list-table::
    :header-rows: 1

@@ -279,7 +279,8 @@ make datasheet   # the datasheet's table and corner plots from the last runs
 
 CI runs `bash .ci/run`, which installs make and patch if they are missing, checks that the tools are
 on PATH, and runs `make setup` and `make check`. Its time is in doc/ci_time.rst: the last run took
-9,297 CPU-seconds, within the budget of 10,000 that this stage set.
+7,559 CPU-seconds on commit 4399a6b (9,297 on 3c6daec), within the budget of 10,000 that this stage
+set.
 
 ## Layout of the repository
 
